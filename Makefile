@@ -1,0 +1,55 @@
+# hubward-rx build, simulation and tests
+
+PYTHON ?= python3
+CONFIG := signoff/hubward_rx.toml
+LIGHT := build/light/prbs7.spice
+
+.PHONY: all deps build eye test pytest signoff clean corners-r1 corners-r2 corners-r3 corners-r6 corners-r9
+
+all: build
+
+include mk/logic.mk
+
+build: logic $(LIGHT)
+
+# Install the Python packages that measure/, the tests and the plots import
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy pytest matplotlib
+
+# Generate the PRBS7 light
+$(LIGHT): tools/prbs_pwl.py measure/prbs.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) tools/prbs_pwl.py $@
+
+# Run the whole receiver at tt and plot its eye
+eye: deps build
+	signoff sim $(CONFIG) link --corner tt
+	$(PYTHON) tools/plot_eye.py build/signoff/hubward_rx/spec/link/tt/link.dat build/eye_tt.png
+
+# Run what CI runs
+test: deps build pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+# Review cases that run at corners other than tt
+corners-r1: build
+	signoff sim $(CONFIG) agc_loop overload --corner ss_cold,ff_cold
+
+corners-r2: build
+	signoff sim $(CONFIG) overload --corner tt,ss_hot,ss_cold,ff_cold
+
+corners-r3: build
+	signoff sim $(CONFIG) ac --corner ss_cold
+
+corners-r6: build
+	signoff sim $(CONFIG) startup --corner ss_hot,ff_cold
+
+corners-r9: build
+	signoff sim $(CONFIG) link overload --corner ff_cold,ss_hot
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,22 @@
+* Calibration logic in Icarus, with its bench clock and inputs
+* ngspice runs a d_cosim image once, so a deck that includes this file runs exactly one analysis.
+.param ovr=0 ovr_until=10u
+
+* 25 MHz clock and override through 50 ohm with real edges; trim_in at mid-code
+vclk clk_src 0 pulse(0 {vdd} 20n 200p 200p 19.8n 40n)
+rclk clk_src clk 50
+vovr ovr_src 0 pwl(0 {ovr*vdd} {ovr_until} {ovr*vdd} {ovr_until+200p} 0)
+rovr ovr_src trim_override 50
+vtrim_low trim_low 0 0
+vtrim_high trim_high 0 {vdd}
+
+* bridges and the logic; the first node of each list is the vector's MSB
+acal_in [trim_high trim_low trim_low trim_low trim_low trim_low trim_override comp rst_n clk]
++ [dtrim_in5 dtrim_in4 dtrim_in3 dtrim_in2 dtrim_in1 dtrim_in0 doverride dcomp drst_n dclk] cal_adc
+acal [dtrim_in5 dtrim_in4 dtrim_in3 dtrim_in2 dtrim_in1 dtrim_in0 doverride dcomp drst_n dclk]
++ [dcal_done dcclk dhalf dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] cal_logic
+acal_out [dcal_done dcclk dhalf dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0]
++ [cal_done cclk_logic half trim5 trim4 trim3 trim2 trim1 trim0] cal_dac
+.model cal_adc adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
+.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar_cosim.vvp"] delay=10p
+.model cal_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=100p t_fall=100p

@@ -1,0 +1,33 @@
+hubward-rx input noise and sensitivity, AGC off
+.param vdd=1.2 vpd=2.5
+.include rx_board.spice
+.include trim_fixed.spice
+.param reset_pulse=0 agc_level=0
+.options sparse
+
+* 4 mW of light per volt of ac is 1 mA of photocurrent
+vlight light 0 dc 0 ac 4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+
+* transimpedance to the output
+ac dec 40 1k 10g
+let zt_ohm = mag(v(outp,outn)) / 1m
+wrdata zt.dat zt_ohm
+
+* noise at vtia referred to the photocurrent, 0.25 mA per volt of light
+noise v(xdut.vtia) vlight dec 40 1k 150meg
+setplot previous
+let inoise_a = inoise_spectrum * 0.25m
+wrdata noise_in.dat inoise_a
+
+* noise at the output over the whole band
+noise v(outp,outn) vlight dec 40 1k 10g
+setplot previous
+wrdata noise_out.dat onoise_spectrum
+.endc
+.end

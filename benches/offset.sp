@@ -1,0 +1,27 @@
+hubward-rx input offset before and after trim, AGC off
+.param vdd=1.2 vpd=2.5
+.include rx_board.spice
+.include cal_logic.spice
+.param agc_level=0 ovr=1 ovr_until=400n rerun_at=400n
+
+* dark photodiode and a test current of +-12 uA, 100 ns period, into PDA
+vlight light 0 0
+vtri tri 0 pwl(0 0 100n 0 125n 12 175n -12 225n 12 275n -12 325n 12 375n -12 400n 0
++ 1200n 0 1225n 12 1275n -12 1325n 12 1375n -12 1425n 12 1475n -12 1500n 0)
+gtest 0 pda tri 0 1u
+rtest pda 0 10meg
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(xdut.vtia) v(xdut.vref) v(tri) v(cal_done)
+
+* one run, as the logic image runs once: untrimmed at mid-code in override from 0.1 to 0.4 us, then a
+* second reset starts the calibration, and the trimmed triangle runs from 1.2 to 1.5 us
+tran 20p 1.5u
+meas tran done_level find v(cal_done) at=1.2u
+let i_test = v(tri) * 1u
+wrdata offset.dat v(outp) v(outn) v(xdut.vtia) v(xdut.vref) i_test
+.endc
+.end

@@ -1,0 +1,19 @@
+hubward-rx link at 300 uA peak-to-peak
+.param vdd=1.2 vpd=2.5
+.include rx_board.spice
+.include cal_logic.spice
+.include ../build/light/prbs7.spice
+.param ipp=300u
+
+* PRBS7 light
+elight light 0 prbs 0 {ipp/0.25m}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+tran 20p 2.5u
+wrdata overload.dat v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,83 @@
+* Bias generator
+.subckt bias iref ibp_tia ibp_rep ib_agc ib_lim1 ib_lim2 ib_lim3 ib_dac ib_cml vdd vss
+
+* NMOS input, self-biased cascode
+* The iref pin is the cascode gate and sits one rppd drop above the bottom
+* gates, so the bottom devices get about 0.13 V of Vds with no extra branch.
+xrn iref ngate vss rppd w=1u l=25u b=0                                  $ 6.5 kOhm, 0.13 V at 20 uA
+xmn_refc ngate iref sn_ref vss sg13_lv_nmos w=40u l=1u ng=8             $ wide: low Vgs keeps 0.2 V compliance
+xmn_ref sn_ref ngate vss vss sg13_lv_nmos w=20u l=2u ng=4               $ weak inversion, Vdsat under 0.1 V
+xcdec_ngate ngate vss cap_cmim w=15u l=15u                               $ 0.34 pF, quiets the gate line
+
+* Sinks into the TIA cores
+xmn_tiac ibp_tia iref sn_tia vss sg13_lv_nmos w=40u l=1u ng=8           $ same as reference cascode
+xmn_tia sn_tia ngate vss vss sg13_lv_nmos w=20u l=2u ng=4               $ 1:1 with reference
+xmn_repc ibp_rep iref sn_rep vss sg13_lv_nmos w=40u l=1u ng=8           $ same as reference cascode
+xmn_rep sn_rep ngate vss vss sg13_lv_nmos w=20u l=2u ng=4               $ 1:1 with reference
+
+* PMOS reference, self-biased cascode
+xmn_pc pcas iref sn_p vss sg13_lv_nmos w=40u l=1u ng=8                  $ same as reference cascode
+xmn_p sn_p ngate vss vss sg13_lv_nmos w=20u l=2u ng=4                   $ 1:1 with reference
+xrp pgate pcas vss rppd w=1u l=25u b=0                                  $ 6.5 kOhm, 0.13 V of Vsd for the bottoms
+xmp_refc pgate pcas sp_ref vdd sg13_lv_pmos w=40u l=1u ng=8             $ wide: low Vsg keeps VDD-0.25 V compliance
+xmp_ref sp_ref pgate vdd vdd sg13_lv_pmos w=20u l=2u ng=4               $ weak to moderate inversion, L for low DIBL
+xcdec_pgate pgate vdd cap_cmim w=15u l=15u                               $ 0.34 pF, holds Vsg against supply ripple
+
+* Sources into the blocks
+xmp_agcc ib_agc pcas sp_agc vdd sg13_lv_pmos w=40u l=1u ng=8            $ same as reference cascode
+xmp_agc sp_agc pgate vdd vdd sg13_lv_pmos w=20u l=2u ng=4               $ 1:1 with reference
+xmp_lim2c ib_lim2 pcas sp_lim2 vdd sg13_lv_pmos w=40u l=1u ng=8         $ same as reference cascode
+xmp_lim2 sp_lim2 pgate vdd vdd sg13_lv_pmos w=20u l=2u ng=4             $ 1:1 with reference
+xmp_lim3c ib_lim3 pcas sp_lim3 vdd sg13_lv_pmos w=40u l=1u ng=8         $ same as reference cascode
+xmp_lim3 sp_lim3 pgate vdd vdd sg13_lv_pmos w=20u l=2u ng=4             $ 1:1 with reference
+xmp_dacc ib_dac pcas sp_dac vdd sg13_lv_pmos w=40u l=1u ng=8            $ same as reference cascode
+xmp_dac sp_dac pgate vdd vdd sg13_lv_pmos w=20u l=2u ng=4               $ 1:1 with reference
+xmp_cmlc ib_cml pcas sp_cml vdd sg13_lv_pmos w=40u l=1u ng=8            $ same as reference cascode
+xmp_cml sp_cml pgate vdd vdd sg13_lv_pmos w=20u l=2u ng=4               $ 1:1 with reference
+
+* Constant-gm core
+* M2 is four times M1, so Vgs1 - Vgs2 across rs sets the current. The PMOS
+* mirror is cascoded like the main one, with its own rppd.
+xmb1 nb nb vss vss sg13_lv_nmos w=10u l=2u ng=2                         $ unit device, moderate inversion at 20 uA
+xmb2 ab nb sb vss sg13_lv_nmos w=40u l=2u ng=8                          $ K = 4 units
+xrs sb vss vss rppd w=2u l=33.4u b=0                                    $ 4.4 kOhm, 20 uA at 27 C
+xrb bb ab vss rppd w=1u l=25u b=0                                       $ cascode drop, as in the main mirror
+xmb3 s3 bb vdd vdd sg13_lv_pmos w=20u l=2u ng=4                         $ same as main PMOS mirror
+xmb3c bb ab s3 vdd sg13_lv_pmos w=40u l=1u ng=8                         $ same as main PMOS cascode
+xmb4 s4 bb vdd vdd sg13_lv_pmos w=20u l=2u ng=4                         $ 1:1 into M1
+xmb4c nb ab s4 vdd sg13_lv_pmos w=40u l=1u ng=8                         $ same as main PMOS cascode
+xmb5 s5 bb vdd vdd sg13_lv_pmos w=20u l=2u ng=4                         $ 1:1 output to limiter stage 1
+xmb5c ib_lim1 ab s5 vdd sg13_lv_pmos w=40u l=1u ng=8                    $ same as main PMOS cascode
+xcdec_bb bb vdd cap_cmim w=15u l=15u                                     $ 0.34 pF, holds Vsg against supply ripple
+
+* Start-up
+* While nb is low the weak pull-up lifts wake and the kick device pulls the
+* PMOS gates down. Once M1 conducts, the sense device holds wake near ground.
+xsu_pull wake vss vdd vdd sg13_lv_pmos w=0.15u l=10u                    $ long: well under 1 uA when idle
+xsu_sense wake nb vss vss sg13_lv_nmos w=2u l=2u                        $ sinks microamps at Vgs(M1), beats the pull-up
+xsu_kick bb wake vss vss sg13_lv_nmos w=0.5u l=0.5u                     $ strong enough to turn the mirror on
+
+* Wire loads
+cw_ngate ngate vss 10f                                                  $ wire
+cw_pgate pgate vss 10f                                                  $ wire
+cw_pcas pcas vss 10f                                                    $ wire
+cw_sn_ref sn_ref vss 1f                                                 $ wire
+cw_sn_tia sn_tia vss 1f                                                 $ wire
+cw_sn_rep sn_rep vss 1f                                                 $ wire
+cw_sn_p sn_p vss 1f                                                     $ wire
+cw_sp_ref sp_ref vss 1f                                                 $ wire
+cw_sp_agc sp_agc vss 1f                                                 $ wire
+cw_sp_lim2 sp_lim2 vss 1f                                               $ wire
+cw_sp_lim3 sp_lim3 vss 1f                                               $ wire
+cw_sp_dac sp_dac vss 1f                                                 $ wire
+cw_sp_cml sp_cml vss 1f                                                 $ wire
+cw_nb nb vss 3f                                                         $ wire
+cw_ab ab vss 3f                                                         $ wire
+cw_bb bb vss 3f                                                         $ wire
+cw_sb sb vss 2f                                                         $ wire
+cw_s3 s3 vss 1f                                                         $ wire
+cw_s4 s4 vss 1f                                                         $ wire
+cw_s5 s5 vss 1f                                                         $ wire
+cw_wake wake vss 2f                                                     $ wire
+
+.ends bias

@@ -1,0 +1,47 @@
+* hubward-rx receiver top
+.subckt hubward_rx pda outp outn iref rst_n agc_en trim0 trim1 trim2 trim3 trim4 trim5 half cclk_logic comp
++ vdd vss
+
+* bias
+xbias iref ibp_tia ibp_rep ib_agc ib_lim1 ib_lim2 ib_lim3 ib_dac ib_cml vdd vss bias
+
+* signal TIA, replica and AGC
+xtia pda pda vtia vagc ibp_tia vdd vss tia_core
+xrep rep_in rep_in vrep vagc ibp_rep vdd vss tia_core
+* the replica input carries the photodiode's 4.4 pF as MIM, so both cores see the same input pole
+xcrep rep_in vss cap_cmim w=54.2u l=54.2u
+xagc vtia vagc run runb ib_agc vdd vss agc
+
+* reference
+xref vtia vref vrep rst rstb vdd vss ref_filter
+
+* limiter with the offset DAC on stage 1
+xlim1 vref vtia lim1p lim1n ib_lim1 vdd vss limiter_stage first=1
+xdac lim1p lim1n d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b d5 d5b hs hsb ib_dac vdd vss offset_dac
+xlim2 lim1p lim1n lim2p lim2n ib_lim2 vdd vss limiter_stage
+xlim3 lim2p lim2n lim3p lim3n ib_lim3 vdd vss limiter_stage
+
+* comparator and output buffer
+xcmp lim3p lim3n cclk compq compqb vdd vss strongarm
+xbuf lim3p lim3n outp outn ib_cml vdd vss cml_buffer
+
+* interface between the logic and the analog blocks
+xio rst_n agc_en trim0 trim1 trim2 trim3 trim4 trim5 half cclk_logic compq d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b
++ d5 d5b hs hsb cclk rst rstb run runb comp vdd vss logic_io
+
+* wire
+cw_vtia vtia vss 20f
+cw_vref vref vss 10f
+cw_vrep vrep vss 10f
+cw_vagc vagc vss 15f
+cw_rep_in rep_in vss 10f
+cw_lim1p lim1p vss 8f
+cw_lim1n lim1n vss 8f
+cw_lim2p lim2p vss 5f
+cw_lim2n lim2n vss 5f
+cw_lim3p lim3p vss 10f
+cw_lim3n lim3n vss 10f
+cw_cclk cclk vss 10f
+cw_compq compq vss 3f
+cw_ibias ib_cml vss 5f
+.ends hubward_rx
