@@ -36,19 +36,22 @@ xmp_cmlc ib_cml pcas sp_cml vdd sg13_lv_pmos w=40u l=1u ng=8            $ same a
 xmp_cml sp_cml pgate vdd vdd sg13_lv_pmos w=20u l=2u ng=4               $ 1:1 with reference
 
 * Constant-gm core
-* M2 is four times M1, so Vgs1 - Vgs2 across rs sets the current. The PMOS
-* mirror is cascoded like the main one, with its own rppd.
+* M2 is four times M1, so Vgs1 - Vgs2 across rs sets the current. M2 is
+* cascoded because its DIBL in weak inversion otherwise moves the current by
+* 40 %/V of supply. rx lifts the cascode gate above nb to give M2 its Vds.
 xmb1 nb nb vss vss sg13_lv_nmos w=10u l=2u ng=2                         $ unit device, moderate inversion at 20 uA
-xmb2 ab nb sb vss sg13_lv_nmos w=40u l=2u ng=8                          $ K = 4 units
-xrs sb vss vss rppd w=2u l=33.4u b=0                                    $ 4.4 kOhm, 20 uA at 27 C
-xrb bb ab vss rppd w=1u l=25u b=0                                       $ cascode drop, as in the main mirror
+xmb2 m2d nb sb vss sg13_lv_nmos w=40u l=2u ng=8                         $ K = 4 units
+xmb2c ab nc m2d vss sg13_lv_nmos w=80u l=1u ng=16                       $ wide: low Vgs, fits under ab at ss_hot
+xrx nc nb vss rppd w=1u l=30u b=0                                       $ 7.8 kOhm, about 0.15 V of Vds for M2
+xrs sb vss vss rppd w=2u l=30.6u b=0                                    $ 4 kOhm, 20 uA at 27 C
+xrb bb ab vss rppd w=1u l=15u b=0                                       $ 3.9 kOhm, leaves headroom for the M2 cascode
 xmb3 s3 bb vdd vdd sg13_lv_pmos w=20u l=2u ng=4                         $ same as main PMOS mirror
 xmb3c bb ab s3 vdd sg13_lv_pmos w=40u l=1u ng=8                         $ same as main PMOS cascode
 xmb4 s4 bb vdd vdd sg13_lv_pmos w=20u l=2u ng=4                         $ 1:1 into M1
-xmb4c nb ab s4 vdd sg13_lv_pmos w=40u l=1u ng=8                         $ same as main PMOS cascode
+xmb4c nc ab s4 vdd sg13_lv_pmos w=40u l=1u ng=8                         $ same as main PMOS cascode
 xmb5 s5 bb vdd vdd sg13_lv_pmos w=20u l=2u ng=4                         $ 1:1 output to limiter stage 1
 xmb5c ib_lim1 ab s5 vdd sg13_lv_pmos w=40u l=1u ng=8                    $ same as main PMOS cascode
-xcdec_bb bb vdd cap_cmim w=15u l=15u                                     $ 0.34 pF, holds Vsg against supply ripple
+xcdec_bb bb vdd cap_cmim w=15u l=15u                                    $ 0.34 pF, holds Vsg against supply ripple
 
 * Start-up
 * While nb is low the weak pull-up lifts wake and the kick device pulls the
@@ -72,6 +75,8 @@ cw_sp_lim3 sp_lim3 vss 1f                                               $ wire
 cw_sp_dac sp_dac vss 1f                                                 $ wire
 cw_sp_cml sp_cml vss 1f                                                 $ wire
 cw_nb nb vss 3f                                                         $ wire
+cw_nc nc vss 2f                                                         $ wire
+cw_m2d m2d vss 1f                                                       $ wire
 cw_ab ab vss 3f                                                         $ wire
 cw_bb bb vss 3f                                                         $ wire
 cw_sb sb vss 2f                                                         $ wire

@@ -6,21 +6,21 @@
 xmd ib ib vss vss sg13_lv_nmos w=1u l=5u ng=1 m=18          $ sets the unit to 20 uA / 18, so one code is 0.45 mV at the stage 1 input
 
 * Bit 0
-xs0n outn d0 cell0 vss sg13_lv_nmos w=0.3u l=0.26u ng=1   $ W follows the bit current at one L, so every cell node sits alike
+xs0n outn d0 cell0 vss sg13_lv_nmos w=0.3u l=0.26u ng=1   $ one 0.3 um finger per unit, so every cell node sits alike
 xs0p outp d0b cell0 vss sg13_lv_nmos w=0.3u l=0.26u ng=1
 xu0_1 cell0 ib vss vss sg13_lv_nmos w=1u l=5u ng=1   $ long L for 2 % unit matching
 cw0 cell0 vss 2f                                       $ wire
 
 * Bit 1
-xs1n outn d1 cell1 vss sg13_lv_nmos w=0.6u l=0.26u ng=1   $ W follows the bit current at one L, so every cell node sits alike
-xs1p outp d1b cell1 vss sg13_lv_nmos w=0.6u l=0.26u ng=1
+xs1n outn d1 cell1 vss sg13_lv_nmos w=0.6u l=0.26u ng=2   $ one 0.3 um finger per unit, so every cell node sits alike
+xs1p outp d1b cell1 vss sg13_lv_nmos w=0.6u l=0.26u ng=2
 xu1_1 cell1 ib vss vss sg13_lv_nmos w=1u l=5u ng=1   $ long L for 2 % unit matching
 xu1_2 cell1 ib vss vss sg13_lv_nmos w=1u l=5u ng=1
 cw1 cell1 vss 3f                                       $ wire
 
 * Bit 2
-xs2n outn d2 cell2 vss sg13_lv_nmos w=1.2u l=0.26u ng=1   $ W follows the bit current at one L, so every cell node sits alike
-xs2p outp d2b cell2 vss sg13_lv_nmos w=1.2u l=0.26u ng=1
+xs2n outn d2 cell2 vss sg13_lv_nmos w=1.2u l=0.26u ng=4   $ one 0.3 um finger per unit, so every cell node sits alike
+xs2p outp d2b cell2 vss sg13_lv_nmos w=1.2u l=0.26u ng=4
 xu2_1 cell2 ib vss vss sg13_lv_nmos w=1u l=5u ng=1   $ long L for 2 % unit matching
 xu2_2 cell2 ib vss vss sg13_lv_nmos w=1u l=5u ng=1
 xu2_3 cell2 ib vss vss sg13_lv_nmos w=1u l=5u ng=1
@@ -28,8 +28,8 @@ xu2_4 cell2 ib vss vss sg13_lv_nmos w=1u l=5u ng=1
 cw2 cell2 vss 4f                                       $ wire
 
 * Bit 3
-xs3n outn d3 cell3 vss sg13_lv_nmos w=2.4u l=0.26u ng=1   $ W follows the bit current at one L, so every cell node sits alike
-xs3p outp d3b cell3 vss sg13_lv_nmos w=2.4u l=0.26u ng=1
+xs3n outn d3 cell3 vss sg13_lv_nmos w=2.4u l=0.26u ng=8   $ one 0.3 um finger per unit, so every cell node sits alike
+xs3p outp d3b cell3 vss sg13_lv_nmos w=2.4u l=0.26u ng=8
 xu3_1 cell3 ib vss vss sg13_lv_nmos w=1u l=5u ng=1   $ long L for 2 % unit matching
 xu3_2 cell3 ib vss vss sg13_lv_nmos w=1u l=5u ng=1
 xu3_3 cell3 ib vss vss sg13_lv_nmos w=1u l=5u ng=1
@@ -41,8 +41,8 @@ xu3_8 cell3 ib vss vss sg13_lv_nmos w=1u l=5u ng=1
 cw3 cell3 vss 5f                                       $ wire
 
 * Bit 4
-xs4n outn d4 cell4 vss sg13_lv_nmos w=4.8u l=0.26u ng=1   $ W follows the bit current at one L, so every cell node sits alike
-xs4p outp d4b cell4 vss sg13_lv_nmos w=4.8u l=0.26u ng=1
+xs4n outn d4 cell4 vss sg13_lv_nmos w=4.8u l=0.26u ng=16   $ one 0.3 um finger per unit, so every cell node sits alike
+xs4p outp d4b cell4 vss sg13_lv_nmos w=4.8u l=0.26u ng=16
 xu4_1 cell4 ib vss vss sg13_lv_nmos w=1u l=5u ng=1   $ long L for 2 % unit matching
 xu4_2 cell4 ib vss vss sg13_lv_nmos w=1u l=5u ng=1
 xu4_3 cell4 ib vss vss sg13_lv_nmos w=1u l=5u ng=1
@@ -62,8 +62,8 @@ xu4_16 cell4 ib vss vss sg13_lv_nmos w=1u l=5u ng=1
 cw4 cell4 vss 6f                                       $ wire
 
 * Bit 5
-xs5n outn d5 cell5 vss sg13_lv_nmos w=9.6u l=0.26u ng=1   $ W follows the bit current at one L, so every cell node sits alike
-xs5p outp d5b cell5 vss sg13_lv_nmos w=9.6u l=0.26u ng=1
+xs5n outn d5 cell5 vss sg13_lv_nmos w=9.6u l=0.26u ng=32   $ one 0.3 um finger per unit, so every cell node sits alike
+xs5p outp d5b cell5 vss sg13_lv_nmos w=9.6u l=0.26u ng=32
 xu5_1 cell5 ib vss vss sg13_lv_nmos w=1u l=5u ng=1   $ long L for 2 % unit matching
 xu5_2 cell5 ib vss vss sg13_lv_nmos w=1u l=5u ng=1
 xu5_3 cell5 ib vss vss sg13_lv_nmos w=1u l=5u ng=1
@@ -104,13 +104,13 @@ xubal cellbal ib vss vss sg13_lv_nmos w=1u l=5u ng=1
 cwbal cellbal vss 2f                                        $ wire
 
 * Half step
-xshp outp hs cellhalf vss sg13_lv_nmos w=0.15u l=0.26u ng=1
-xshn outn hsb cellhalf vss sg13_lv_nmos w=0.15u l=0.26u ng=1
+xshp outp hs cellhalf vss sg13_lv_nmos w=0.3u l=0.52u ng=1
+xshn outn hsb cellhalf vss sg13_lv_nmos w=0.3u l=0.52u ng=1
 xuhalf cellhalf ib vss vss sg13_lv_nmos w=1u l=11.5u ng=1      $ long L for half the unit current
 cwhalf cellhalf vss 2f                                      $ wire
 
 * Balance for the half step
-xsfix outp vdd cellfix vss sg13_lv_nmos w=0.15u l=0.26u ng=1
+xsfix outp vdd cellfix vss sg13_lv_nmos w=0.3u l=0.52u ng=1
 xufix cellfix ib vss vss sg13_lv_nmos w=1u l=10u ng=1
 cwfix cellfix vss 2f                                        $ wire
 

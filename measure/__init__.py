@@ -1,0 +1,1 @@
+"""Measurements of the hubward-rx benches."""
