@@ -1,21 +1,13 @@
 * Limiter stage
 
-* Set first=1 on stage 1 only. Its inputs sit at the TIA dark level (0.6 V at tt), so it takes a
-* pair wide enough for weak inversion and drops the cross-coupled pair, whose gain boost stages 2
-* and 3 need because their load drop is held to 0.2 V at rppd wcs.
-.subckt limiter_stage inp inn outp outn ib vdd vss first=0
+* Stages 2 and 3. The cross-coupled pair gives the gain boost that they need, because their load
+* drop is held to 0.2 V at rppd wcs.
+.subckt limiter_stage inp inn outp outn ib vdd vss
 
 * Loads
 xrp vdd outp vss rppd w=1u l=2.67u b=0               $ 0.2 V drop at wcs with 0.25 mA per side
 xrn vdd outn vss rppd w=1u l=2.67u b=0
 
-.if (first == 1)
-
-* Input pair and tail
-xm1 outn inp tail vss sg13_lv_nmos w=160u l=0.13u ng=32   $ Vgs 0.22 V below the TIA M1, so the tail keeps headroom
-xm2 outp inn tail vss sg13_lv_nmos w=160u l=0.13u ng=32
-xmt tail ib vss vss sg13_lv_nmos w=376u l=2u ng=47        $ 23.5 x ib, 8 um fingers as in the diode
-.else
 
 * Input pair and tail
 xm1 outn inp tail vss sg13_lv_nmos w=60u l=0.13u ng=12    $ gain against bandwidth with 0.2 V of load drop
@@ -28,7 +20,6 @@ xm3 outn outp tailc vss sg13_lv_nmos w=4u l=0.13u ng=1     $ negative conductanc
 xm4 outp outn tailc vss sg13_lv_nmos w=4u l=0.13u ng=1
 xmtc tailc ib vss vss sg13_lv_nmos w=40u l=2u ng=5         $ 2.5 x ib
 cwc tailc vss 2f                                           $ wire
-.endif
 
 * Bias diode
 xmd ib ib vss vss sg13_lv_nmos w=16u l=2u ng=2             $ long L, so the tails follow ib closely over Vds
@@ -39,3 +30,4 @@ cwn outn vss 8f                                            $ wire
 cwt tail vss 5f                                            $ wire
 cwb ib vss 5f                                              $ wire
 .ends
+

@@ -1,4 +1,5 @@
 * Logic interface
+
 .subckt logic_io rst_n agc_en trim0 trim1 trim2 trim3 trim4 trim5 half cclk_in comp_in
 + d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b d5 d5b hs hsb cclk rst rstb run runb comp vdd vss
 
