@@ -24,7 +24,7 @@ $(LIGHT): tools/prbs_pwl.py measure/prbs.py
 # Run the whole receiver at tt and plot its eye
 eye: deps build
 	signoff sim $(CONFIG) link --corner tt
-	$(PYTHON) tools/plot_eye.py build/signoff/hubward_rx/spec/link/tt/link.dat build/eye_tt.png
+	$(PYTHON) tools/plot_eye.py build/signoff/hubward_rx.sim.link/spec/link/tt/link.dat build/eye_tt.png
 
 # Run what CI runs
 test: deps build pytest signoff

@@ -80,3 +80,45 @@ First review
 
 Second review
 -------------
+
+A second review read the plan and the specification without simulation. Its five cases were checked against the
+first cut as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The replica's Mf was always off, so with Mf open at 300 uA the two cores' output impedances differ and
+       supply ripple reaches the limiter as about 200 uA/V, while the AC run at the dark point sees Mf off in both.
+     - high
+     - The replica's Mf gate is on vagc too, so its output impedance tracks the signal core's.
+     - psr bench at the dark point; the sweep over forced vagc settings is not written yet and is listed open.
+   * - S2
+     - The AGC loop is open at any DC operating point, so an AC phase margin cannot be taken as defined.
+     - high
+     - Measure in transient with data running, from the averaged vagc response to an injected step or tone.
+     - The agc_loop bench is not written yet and is listed open.
+   * - S3
+     - With no minimum reset length, calibration can start while vtia still moves, and a wrong MSB stays.
+     - medium
+     - RST_N must stay low for at least 1 us after VDD is valid, checked by a ramp-then-calibrate run.
+     - The run is not written yet and is listed open. The startup bench shows settling within 1 us at tt.
+   * - S4
+     - The DAC current is constant while the stage 1 gm falls as 1/T in weak inversion, so a trim made cold
+       grows by 1.5 times when hot.
+     - medium
+     - Stage 1's tail comes from a constant-gm reference in the bias block.
+     - The cold-calibrate hot-measure bench is not written yet and is listed open.
+   * - S5
+     - Subtracting the step from the mean put both error-amplifier inputs 150 mV below dark at 300 uA, leaving
+       its tail 70 mV at ss_cold.
+     - medium
+     - The step is added on the detector side (1 uA of decay current through 75 kOhm of rppd), so both inputs
+       regulate near the mean.
+     - Not yet simulated at ss_cold with 300 uA; listed open.

@@ -1,0 +1,22 @@
+# Design failures
+
+Each failure met while building the first cut, with its cause and its fix.
+
+## Limiter stage 1 and 2 in one subcircuit
+A `.if` on a subcircuit parameter selected the stage 1 pair. ngspice expanded both branches, and the run
+stopped with "device already exists". Stage 1 is now its own cell, limiter_first, since the sign-off also
+carries only the named subcircuit out of each cell's file.
+
+## Helper subcircuits inside a cell file
+Inverters defined as small subcircuits inside logic_io.spice were not found ("unknown subckt"), because only the
+cell's own subcircuit is taken from its file. The inverters are written out as transistors.
+
+## Calibration logic in a second analysis
+An Icarus image loaded by d_cosim runs once. A second analysis in the same ngspice run warned of mismatched
+co-simulator port counts and left the logic outputs at 0. Every deck that includes the logic now runs exactly one
+analysis. The offset bench takes its untrimmed and trimmed readings in one transient, with a second reset that
+starts the calibration, and the small-signal benches hold the logic-side nodes at fixed levels.
+
+## Noise grid short of the band
+`.noise` with decade steps ending at 150 MHz stopped at 149.6 MHz, and the integration refused a band that its
+grid did not cover. The input-noise run now ends at 160 MHz and the integration is cut at 150 MHz.
