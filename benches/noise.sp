@@ -20,7 +20,7 @@ let zt_ohm = mag(v(outp,outn)) / 1m
 wrdata zt.dat zt_ohm
 
 * noise at vtia referred to the photocurrent, 0.25 mA per volt of light
-noise v(xdut.vtia) vlight dec 40 1k 160meg
+noise v(xdut.xcore.vtia) vlight dec 40 1k 160meg
 setplot previous
 let inoise_a = inoise_spectrum * 0.25m
 wrdata noise_in.dat inoise_a

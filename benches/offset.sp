@@ -15,13 +15,13 @@ rtest pda 0 10meg
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.vtia) v(xdut.vref) v(tri) v(cal_done)
+save v(outp) v(outn) v(xdut.xcore.vtia) v(xdut.xcore.vref) v(tri) v(cal_done)
 
 * one run, as the logic image runs once: untrimmed at mid-code in override from 0.1 to 0.4 us, then a
 * second reset starts the calibration, and the trimmed triangle runs from 1.2 to 1.5 us
 tran 20p 1.5u
 meas tran done_level find v(cal_done) at=1.2u
 let i_test = v(tri) * 1u
-wrdata offset.dat v(outp) v(outn) v(xdut.vtia) v(xdut.vref) i_test
+wrdata offset.dat v(outp) v(outn) v(xdut.xcore.vtia) v(xdut.xcore.vref) i_test
 .endc
 .end

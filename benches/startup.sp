@@ -8,14 +8,14 @@ vlight light 0 0
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.vtia) v(xdut.vref) v(xdut.vrep) v(xdut.vagc) v(xdut.ibp_tia) v(xdut.ib_lim1) v(xdut.ib_cml)
+save v(vdd) v(xdut.xcore.vtia) v(xdut.xcore.vref) v(xdut.xcore.vrep) v(xdut.vagc) v(xdut.xcore.ibp_tia) v(xdut.xcore.ib_lim1) v(xdut.xcore.ib_cml)
 
 * every node at 0 V, VDD ramped over 100 ns, reset held until 1.1 us
 tran 100p 1100n uic
 
 * last time each node leaves a 2 mV band around its value just before release
 let settle_s = 0
-foreach node xdut.vtia xdut.vref xdut.vrep xdut.vagc xdut.ibp_tia xdut.ib_lim1 xdut.ib_cml
+foreach node xdut.xcore.vtia xdut.xcore.vref xdut.xcore.vrep xdut.vagc xdut.xcore.ibp_tia xdut.xcore.ib_lim1 xdut.xcore.ib_cml
   unlet left_s
   meas tran final_v find v($node) at=1090n
   let deviation = abs(v($node) - final_v)

@@ -2,15 +2,26 @@
 .subckt hubward_rx pda outp outn iref rst_n agc_en trim0 trim1 trim2 trim3 trim4 trim5 half cclk_logic comp
 + vdd vss
 
+* both loops closed
+xcore pda pda vagc vagc outp outn iref rst_n agc_en trim0 trim1 trim2 trim3 trim4 trim5 half cclk_logic comp
++ vdd vss hubward_rx_open
+.ends hubward_rx
+
+* Receiver with its two feedback loops brought out. The TIA loop opens between M1's gate (pda) and the
+* feedback end of Rf and Mf (tia_fb); the AGC loop opens between the error amplifier's output (agc_out) and
+* the Mf gates of both cores (mf_gate). Only the stability benches use it open.
+.subckt hubward_rx_open pda tia_fb agc_out mf_gate outp outn iref rst_n agc_en trim0 trim1 trim2 trim3 trim4
++ trim5 half cclk_logic comp vdd vss
+
 * bias
 xbias iref ibp_tia ibp_rep ib_agc ib_lim1 ib_lim2 ib_lim3 ib_dac ib_cml vdd vss bias
 
 * signal TIA, replica and AGC
-xtia pda pda vtia vagc ibp_tia vdd vss tia_core
-xrep rep_in rep_in vrep vagc ibp_rep vdd vss tia_core
+xtia pda tia_fb vtia mf_gate ibp_tia vdd vss tia_core
+xrep rep_in rep_in vrep mf_gate ibp_rep vdd vss tia_core
 * the replica input carries the photodiode's 4.4 pF as MIM, so both cores see the same input pole
 xcrep rep_in vss cap_cmim w=54.2u l=54.2u
-xagc vtia vagc run runb ib_agc vdd vss agc
+xagc vtia agc_out run runb ib_agc vdd vss agc
 
 * reference
 xref vtia vref vrep rst rstb vdd vss ref_filter
@@ -33,7 +44,8 @@ xio rst_n agc_en trim0 trim1 trim2 trim3 trim4 trim5 half cclk_logic compq d0 d0
 cw_vtia vtia vss 20f
 cw_vref vref vss 10f
 cw_vrep vrep vss 10f
-cw_vagc vagc vss 15f
+cw_agc_out agc_out vss 5f
+cw_mf_gate mf_gate vss 10f
 cw_rep_in rep_in vss 10f
 cw_lim1p lim1p vss 8f
 cw_lim1n lim1n vss 8f
@@ -44,4 +56,4 @@ cw_lim3n lim3n vss 10f
 cw_cclk cclk vss 10f
 cw_compq compq vss 3f
 cw_ibias ib_cml vss 5f
-.ends hubward_rx
+.ends hubward_rx_open

@@ -1,0 +1,37 @@
+hubward-rx AGC loop gain at steady photocurrents
+.param vdd=1.2 vpd=2.5
+.include board.spice
+.include trim_fixed.spice
+.param reset_pulse=0 agc_level=1
+
+* 4 mW of light per mA of photocurrent; the deck steps the dc level
+vlight light 0 0
+
+* Tian probe between the Mf gates (mf_gate) and the error amplifier output (agc_out)
+vprobe mf_gate agc_out dc 0 ac 0
+iprobe 0 mf_gate dc 0 ac 0
+
+xdut pda pda agc_out mf_gate outp outn iref rst_n agc_en trim0 trim1 trim2 trim3 trim4 trim5 half cclk_logic
++ comp vdd 0 hubward_rx_open
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* the peaks of 40, 100, 150 and 300 uA inputs, in mW of light
+foreach light 0.16 0.4 0.6 1.2
+  alter vlight dc = $light
+  op
+  print v(xdut.vtia) v(xdut.vrep) v(mf_gate) v(xdut.xagc.vhold) v(xdut.xagc.vthr) v(xdut.xagc.vmean)
+  alter vprobe acmag = 1
+  alter iprobe acmag = 0
+  ac dec 40 1k 10g
+  wrdata tian_v_{$light}.dat v(mf_gate) v(agc_out) i(vprobe)
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
+  ac dec 40 1k 10g
+  wrdata tian_i_{$light}.dat v(mf_gate) v(agc_out) i(vprobe)
+end
+.endc
+.end
