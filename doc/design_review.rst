@@ -103,7 +103,10 @@ first cut as follows.
      - The AGC loop is open at any DC operating point, so an AC phase margin cannot be taken as defined.
      - high
      - Measure in transient with data running, from the averaged vagc response to an injected step or tone.
-     - The agc_loop bench is not written yet and is listed open.
+       The revised plan instead compares the ones level plus a step with the replica's dark level, which
+       closes the loop at DC, so that the AC method applies.
+     - The agc_loop bench (Tian's method at the Mf gate, steady photocurrents of 40 to 300 uA) shows the case
+       at tt: Mf stays off and the loop gain is 5e-4 at most. The fix is not built yet and is listed open.
    * - S3
      - With no minimum reset length, calibration can start while vtia still moves, and a wrong MSB stays.
      - medium

@@ -20,3 +20,11 @@ starts the calibration, and the small-signal benches hold the logic-side nodes a
 ## Noise grid short of the band
 `.noise` with decade steps ending at 150 MHz stopped at 149.6 MHz, and the integration refused a band that its
 grid did not cover. The input-noise run now ends at 160 MHz and the integration is cut at 150 MHz.
+
+## AGC loop open at every steady photocurrent
+The agc_loop bench found no phase margin to take. At tt with steady photocurrents of 40 to 300 uA the Mf gate
+stayed at 1.18 to 1.19 V, vtia fell to 0.11 V at 300 uA, and the loop gain was 5e-4 at most. The error amplifier
+compares the held ones level plus 75 mV with a 150 ns low-pass of vtia. With no swing both follow vtia, so the
+amplifier sits 75 mV off balance and holds Mf shut. The fix is to compare the held ones level plus a step with the
+replica's output vrep, the dark level, so that a steady photocurrent opens Mf as a peak does and the loop closes at
+DC. Until then the agc_stability row has no figure.
