@@ -18,5 +18,7 @@ acal [dtrim_in5 dtrim_in4 dtrim_in3 dtrim_in2 dtrim_in1 dtrim_in0 doverride dcom
 acal_out [dcal_done dcclk dhalf dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0]
 + [cal_done cclk_logic half trim5 trim4 trim3 trim2 trim1 trim0] cal_dac
 .model cal_adc adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
-.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar_cosim.vvp"] delay=10p
+* Keep the output delay above the longest time step. d_cosim cannot undo a step, and with a shorter delay it cuts
+* the step back to each logic output, which at 100 ps steps can land behind the time Icarus has already reached.
+.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar_cosim.vvp"] delay=200p
 .model cal_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=100p t_fall=100p

@@ -28,3 +28,11 @@ compares the held ones level plus 75 mV with a 150 ns low-pass of vtia. With no 
 amplifier sits 75 mV off balance and holds Mf shut. The fix is to compare the held ones level plus a step with the
 replica's output vrep, the dark level, so that a steady photocurrent opens Mf as a peak does and the loop closes at
 DC. Until then the agc_stability row has no figure.
+
+## Co-simulation time reversal at 100 ps steps
+With the transient benches stepped at 100 ps, 2 of the 40 offset runs stopped with "time reversal in Icarus Shim
+VPI" at 0.4 us, where the override and the second reset fall together. d_cosim cannot undo a time step. When a
+logic output comes more than its output delay (10 ps) before the end of a step, it cuts the step back to the
+output, and ngspice then stepped back behind the time that Icarus had already reached. The logic's output delay
+is now 200 ps, above the longest step, so an output is always sent within the step that made it. The five tt
+samples that include both failing ones then ran clean, and their readings moved by less than 0.1%.
