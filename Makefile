@@ -4,13 +4,14 @@ PYTHON ?= python3
 CONFIG := signoff/hubward_rx.toml
 LIGHT := build/light/prbs7.spice
 
-.PHONY: all deps build eye test pytest signoff clean corners-r1 corners-r2 corners-r3 corners-r6 corners-r9
+.PHONY: all deps build layout eye test pytest signoff crossings agc-step clean corners-r1 corners-r2 corners-r3 corners-r6 corners-r9
 
 all: build
 
 include mk/logic.mk
+include mk/layout.mk
 
-build: logic $(LIGHT)
+build: logic layout $(LIGHT)
 
 # Install the Python packages that measure/, the tests and the plots import
 deps:
@@ -33,6 +34,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	signoff run signoff/tia_core.toml
 	signoff run $(CONFIG)
 
 # Review cases that run at corners other than tt
@@ -50,6 +52,21 @@ corners-r6: build
 
 corners-r9: build
 	signoff sim $(CONFIG) link overload --corner ff_cold,ss_hot
+
+# Run the short benches at the crossings of the specification's ranges
+CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
+CROSSING_BENCHES := ac noise psr tia_loop agc_loop agc_acquire startup cal_sequence comparator_offset link
+JOBS ?= 8
+
+crossings: deps build
+	signoff sim benches/extra.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+		--out build/crossings
+	$(PYTHON) tools/crossings_table.py build/crossings/spec/values.csv doc/crossings.md
+
+# Step the AGC's reference with data running, in both signs and two sizes
+agc-step: deps build
+	signoff sim benches/extra.toml agc_step --corner tt --at step_mv=-10,-5,0,5,10 -j 5 --out build/agc_step
+	$(PYTHON) tools/agc_step_check.py build/agc_step/spec/agc_step doc/agc_step.md
 
 clean:
 	rm -rf build spec

@@ -23,7 +23,9 @@ set wr_vecnames
 foreach light 0.16 0.4 0.6 1.2
   alter vlight dc = $light
   op
-  print v(xdut.vtia) v(xdut.vrep) v(mf_gate) v(xdut.xagc.vhold) v(xdut.xagc.vthr) v(xdut.xagc.vmean)
+  print v(xdut.vtia) v(xdut.vrep) v(mf_gate) v(xdut.xagc.hold) v(xdut.xagc.threshold) v(xdut.xagc.tail)
+  let gate_now = v(mf_gate)
+  set gate_at_light = "$&gate_now"
   alter vprobe acmag = 1
   alter iprobe acmag = 0
   ac dec 40 1k 10g
@@ -33,5 +35,12 @@ foreach light 0.16 0.4 0.6 1.2
   ac dec 40 1k 10g
   wrdata tian_i_{$light}.dat v(mf_gate) v(agc_out) i(vprobe)
 end
+
+* amplifier floor: 2 mA of steady light drives its output as low as it goes
+alter vlight dc = 8
+op
+let amp_floor_mv = 1000 * v(agc_out)
+let gate_margin_mv = 1000 * $gate_at_light - amp_floor_mv
+print amp_floor_mv gate_margin_mv
 .endc
 .end

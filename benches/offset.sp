@@ -15,14 +15,15 @@ rtest pda 0 10meg
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.xcore.vtia) v(xdut.xcore.vref) v(tri) v(cal_done)
+save v(outp) v(outn) v(xdut.xcore.vtia) v(xdut.xcore.vref) v(tri) v(cal_done) v(vdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * one run, as the logic image runs once: untrimmed at mid-code in override from 0.1 to 0.4 us, then a
 * second reset starts the calibration, and the trimmed triangle runs from 1.2 to 1.5 us. The print step caps
-* the time step; 100 ps moved neither reading by more than 0.05% from 20 ps at tt on two seeds.
-tran 100p 1.5u
+* the time step. 250 ps moved neither reading by more than 0.001 uA from 200 ps at tt, and 200 ps by less than
+* 0.05% from 100 ps.
+tran 250p 1.5u
 meas tran done_level find v(cal_done) at=1.2u
 let i_test = v(tri) * 1u
-wrdata offset.dat v(outp) v(outn) v(xdut.xcore.vtia) v(xdut.xcore.vref) i_test
+wrdata offset.dat v(outp) v(outn) v(xdut.xcore.vtia) v(xdut.xcore.vref) i_test v(vdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

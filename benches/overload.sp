@@ -13,9 +13,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-* The print step caps the time step. 100 ps moved no figure by more than 0.0012 UI or 0.05% from 20 ps
-* at tt, in a quarter of the time.
-tran 100p 2.5u
+* The print step caps the time step. 200 ps moved no figure of the tt link run by more than 0.0003 UI or
+* 0.05% from 100 ps, and 100 ps none by more than 0.0012 UI from 20 ps.
+tran 200p 2.5u
 wrdata overload.dat v(outp) v(outn)
 .endc
 .end

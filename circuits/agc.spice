@@ -1,62 +1,84 @@
 * AGC loop
 
-.subckt agc vtia vagc run runb ib vdd vss
+.subckt agc vtia vrep vagc run runb ib vdd vss
 
-* bias from ib
-xmb0 ib ib vss vss sg13_lv_nmos w=2u l=1u ng=1
-* 10 uA detector tail, fast enough to slew the discharge gate within a bit
-xmtd td ib vss vss sg13_lv_nmos w=1u l=1u ng=1
-* 4 uA error amplifier tail, pair in weak inversion
-xmte te ib vss vss sg13_lv_nmos w=0.4u l=1u ng=1
-* 5 uA into the step mirror
-xmsk pb ib vss vss sg13_lv_nmos w=0.5u l=1u ng=1
-xmpd pb pb vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-* 0.5 uA droop current, which also forms the threshold step in xrstep
-xmpu vthr pb vdd vdd sg13_lv_pmos w=0.2u l=2u ng=1
+* bias
+* Every mirror is built from 1 um fingers at l=2u, so each finger carries 1 uA.
+xmb0 ib ib vss vss sg13_lv_nmos w=20u l=2u ng=20                        $ 20 uA from the bias block
+xmte tail ib vss vss sg13_lv_nmos w=2u l=2u ng=2                        $ 2 uA, with xcc sets the loop crossover
+xmtd detector_tail ib vss vss sg13_lv_nmos w=10u l=2u ng=10             $ 10 uA, detector fast against a bit
+xmpd detector_out ib vss vss sg13_lv_nmos w=2u l=2u ng=2                $ 2 uA, turns the discharge off
+xmlim attack ib vss vss sg13_lv_nmos w=20u l=2u ng=20                   $ caps the attack at 20 uA
+xmsk step_bias ib vss vss sg13_lv_nmos w=2u l=2u ng=2                   $ 2 uA into the PMOS mirror
+xmsp step_bias step_bias vdd vdd sg13_lv_pmos w=2u l=2u ng=2            $ PMOS mirror input
+xmst threshold step_bias vdd vdd sg13_lv_pmos w=1u l=2u ng=1            $ 1 uA step and droop current
 
 * negative peak detector
-xmd1 dd vhold td vss sg13_lv_nmos w=4u l=0.5u ng=1
-xmd2 dout vtia td vss sg13_lv_nmos w=4u l=0.5u ng=1
-xmd3 dd dd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-xmd4 dout dd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-* small and long to limit the attack current and the overshoot below the ones level
-xmdis vhold dout vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
-* 1 pF: 0.5 mV/ns of droop
-xchold vhold vss cap_cmim w=26u l=26u
+xmd1 detector_mirror hold detector_tail vss sg13_lv_nmos w=20u l=0.5u ng=4   $ weak inversion, works down to the ones level
+xmd2 detector_out vtia detector_tail vss sg13_lv_nmos w=20u l=0.5u ng=4      $ same as xmd1
+xmd3 detector_mirror detector_mirror vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1  $ mirror load
+xmd4 detector_out detector_mirror vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1     $ same as xmd3
+xmdis hold detector_out attack vss sg13_lv_nmos w=2u l=0.13u ng=1            $ switch in series with the attack limit
+* The droop of 1 uA into 1.35 pF (0.74 mV/ns) lets the held level follow the ones up during acquisition. A
+* slower droop delays acquisition, and a faster one lifts the tail during runs of zeros.
+xchold hold vss cap_cmim w=30u l=30u                                         $ 1.35 pF
 
 * threshold step
-* 150 kOhm at 0.5 uA: 75 mV above the held ones level
-xrstep vthr vhold vss rppd w=0.5u l=295u b=0
-
-* mean of vtia
-* 100 kOhm and 1.5 pF: 150 ns
-xrmean vtia vmean vss rppd w=0.5u l=196u b=0
-xcmean vmean vss cap_cmim w=31u l=31u
+* The step is 1 uA from IREF through rppd, so it tracks Rf and the loop engages near 75 uA over corners.
+xrstep threshold hold vss rppd w=0.5u l=250u b=0                             $ about 130 kOhm, a swing near 150 mV at 300 uA
 
 * error amplifier
-* vthr on the diode side, so vagc falls when vthr drops below vmean
-xme1 ed vthr te vss sg13_lv_nmos w=10u l=0.5u ng=2
-xme2 vagc vmean te vss sg13_lv_nmos w=10u l=0.5u ng=2
-xme3 ed ed vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xme4 vagc ed vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-* 2 pF: loop crossover near 3 MHz at 300 uA
-xcc vagc vss cap_cmim w=36u l=36u
+* A symmetrical OTA, so that the gate can be pulled to the output sink's saturation, well below the pair's tail.
+xme1 fold_sink vrep tail vss sg13_lv_nmos w=8u l=0.5u ng=2                  $ weak inversion: the tail keeps its headroom at ss_cold
+xme2 fold_source threshold tail vss sg13_lv_nmos w=8u l=0.5u ng=2           $ same as xme1
+xme3 fold_sink fold_sink vdd vdd sg13_lv_pmos w=2u l=1u ng=1                 $ PMOS diode
+xme4 fold_source fold_source vdd vdd sg13_lv_pmos w=2u l=1u ng=1             $ same as xme3
+xme5 sink_mirror fold_sink vdd vdd sg13_lv_pmos w=2u l=1u ng=1               $ 1:1 copy into the NMOS mirror
+xme6 vagc fold_source vdd vdd sg13_lv_pmos w=2u l=1u ng=1                    $ 1:1 source onto the gate
+xme7 sink_mirror sink_mirror vss vss sg13_lv_nmos w=2u l=2u ng=2             $ NMOS diode
+xme8 vagc sink_mirror vss vss sg13_lv_nmos w=2u l=2u ng=2                    $ output sink, floor near 0.1 V
+xcc vagc vss cap_cmim w=41u l=41u                                            $ 2.5 pF, crossover near 4 MHz at 300 uA
+
+* acquisition assist
+* Pull the gate down while a one lies more than about 50 mV below the regulated ones level, and stop the
+* detector meanwhile, so that the held level never falls below the ones it will have to follow back up.
+xrsh vrep assist_ref vss rppd w=0.5u l=192u b=0                              $ 200 mV below vrep at 2 uA
+xmsh assist_ref ib vss vss sg13_lv_nmos w=2u l=2u ng=2                       $ 2 uA
+xmtb assist_tail step_bias vdd vdd sg13_lv_pmos w=20u l=2u ng=20             $ 20 uA
+xma1 assist vtia assist_tail assist_tail sg13_lv_pmos w=20u l=0.5u ng=4      $ PMOS pair: vtia clips near 0.12 V
+xma2 vss assist_ref assist_tail assist_tail sg13_lv_pmos w=20u l=0.5u ng=4   $ same as xma1
+* Take the first 10 uA before the mirror, so the assist is dead at the regulated ones level at every corner.
+xmth assist ib vss vss sg13_lv_nmos w=10u l=2u ng=10                         $ 10 uA dead zone
+xmn1 assist assist vss vss sg13_lv_nmos w=2u l=0.5u ng=1                     $ mirror input
+xmn2 vagc assist vss vss sg13_lv_nmos w=12u l=0.5u ng=1                      $ up to 60 uA on the gate
+xmn3 detector_out assist vss vss sg13_lv_nmos w=6u l=0.5u ng=1               $ 30 uA beats the detector's 10 uA
+
+* rest clamp
+* Rest the gate on an NMOS diode near where Mf starts to conduct instead of at VDD, to shorten its slew.
+xmcl vagc vagc clamp vss sg13_lv_nmos w=1u l=0.13u ng=1                      $ 2 uA at 0.45 to 0.6 V
+xmcs clamp run vss vss sg13_lv_nmos w=4u l=0.13u ng=1                        $ opens while run is low
 
 * reset
-xmoff vagc run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmpn vtia runb vhold vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmpp vtia run vhold vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmoff vagc run vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1                        $ holds the gate at VDD
+xmpn vtia runb hold vss sg13_lv_nmos w=1u l=0.13u ng=1                       $ precharge the detector to vtia
+xmpp vtia run hold vdd sg13_lv_pmos w=2u l=0.13u ng=1                        $ PMOS half near 0.8 V
 
 * wire
-cw_td td vss 3f
-cw_te te vss 3f
-cw_pb pb vss 2f
-cw_dd dd vss 2f
-cw_dout dout vss 2f
-cw_vhold vhold vss 5f
-cw_vthr vthr vss 5f
-cw_vmean vmean vss 5f
-cw_ed ed vss 2f
+cw_tail tail vss 3f
+cw_detector_tail detector_tail vss 3f
+cw_step_bias step_bias vss 3f
+cw_detector_mirror detector_mirror vss 2f
+cw_detector_out detector_out vss 3f
+cw_attack attack vss 2f
+cw_hold hold vss 5f
+cw_threshold threshold vss 5f
+cw_fold_sink fold_sink vss 2f
+cw_fold_source fold_source vss 2f
+cw_sink_mirror sink_mirror vss 2f
+cw_assist_ref assist_ref vss 3f
+cw_assist_tail assist_tail vss 3f
+cw_assist assist vss 3f
+cw_clamp clamp vss 1f
 cw_vagc vagc vss 10f
 
 .ends agc

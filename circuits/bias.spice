@@ -36,28 +36,34 @@ xmp_cmlc ib_cml pcas sp_cml vdd sg13_lv_pmos w=40u l=1u ng=8            $ same a
 xmp_cml sp_cml pgate vdd vdd sg13_lv_pmos w=20u l=2u ng=4               $ 1:1 with reference
 
 * Constant-gm core
-* M2 is four times M1, so Vgs1 - Vgs2 across rs sets the current. M2 is
-* cascoded because its DIBL in weak inversion otherwise moves the current by
-* 40 %/V of supply. rx lifts the cascode gate above nb to give M2 its Vds.
-xmb1 nb nb vss vss sg13_lv_nmos w=10u l=2u ng=2                         $ unit device, moderate inversion at 20 uA
-xmb2 m2d nb sb vss sg13_lv_nmos w=40u l=2u ng=8                         $ K = 4 units
-xmb2c ab nc m2d vss sg13_lv_nmos w=80u l=1u ng=16                       $ wide: low Vgs, fits under ab at ss_hot
-xrx nc nb vss rppd w=1u l=30u b=0                                       $ 7.8 kOhm, about 0.15 V of Vds for M2
-xrs sb vss vss rppd w=2u l=30.6u b=0                                    $ 4 kOhm, 20 uA at 27 C
-xrb bb ab vss rppd w=1u l=15u b=0                                       $ 3.9 kOhm, leaves headroom for the M2 cascode
-xmb3 s3 bb vdd vdd sg13_lv_pmos w=20u l=2u ng=4                         $ same as main PMOS mirror
-xmb3c bb ab s3 vdd sg13_lv_pmos w=40u l=1u ng=8                         $ same as main PMOS cascode
-xmb4 s4 bb vdd vdd sg13_lv_pmos w=20u l=2u ng=4                         $ 1:1 into M1
-xmb4c nc ab s4 vdd sg13_lv_pmos w=40u l=1u ng=8                         $ same as main PMOS cascode
-xmb5 s5 bb vdd vdd sg13_lv_pmos w=20u l=2u ng=4                         $ 1:1 output to limiter stage 1
-xmb5c ib_lim1 ab s5 vdd sg13_lv_pmos w=40u l=1u ng=8                    $ same as main PMOS cascode
+* M1 and M2 sit at L = 1 um with the pair's W/L. That is 59 times the gate
+* area of a 0.13 um copy, so their Vth mismatch against the 42 mV across rs
+* falls to an eighth. Their lower Vth puts them deeper in weak inversion than
+* the pair, so the core current rises faster with temperature, and the rsil
+* share of rs is raised to hold the pair's gm flat. The cascodes put M2 about
+* 20 mV below the Vds of M1, which leaves the M2 cascode its saturation at
+* ss_cold. At 1 um that costs under 2 % of current through DIBL, and rs
+* absorbs it.
+xmb1 nb nb vss vss sg13_lv_nmos w=115u l=1u ng=23                       $ 115 um2 for matching, pair W/L kept
+xmb1c nc nc nb vss sg13_lv_nmos w=80u l=2u ng=16                        $ long and wide: low Vgs keeps nc low
+xmb2 m2d nb sb vss sg13_lv_nmos w=460u l=1u ng=92                       $ K = 4 units
+xmb2c ab nc m2d vss sg13_lv_nmos w=160u l=2u ng=32                      $ 2 x M1 cascode, sets M2 Vds 20 mV under M1
+xrs sb st vss rppd w=2u l=9.1u b=0                                      $ 1.2 kOhm, with rt 20 uA at 27 C
+xrt st vss vss rsil w=1u l=132u b=0                                     $ 0.9 kOhm at +3100 ppm/K holds the step over temperature
+xrb bb ab vss rppd w=1u l=26u b=0                                       $ 6.7 kOhm, splits the room between M3 and the M2 cascode
+xmb3 s3 bb vdd vdd sg13_lv_pmos w=40u l=2u ng=8                         $ twice the main mirror: lower Vdsat and better matching
+xmb3c bb ab s3 vdd sg13_lv_pmos w=80u l=1u ng=16                        $ twice the main cascode: low Vsg lets ab sit higher
+xmb4 s4 bb vdd vdd sg13_lv_pmos w=40u l=2u ng=8                         $ 1:1 into M1
+xmb4c nc ab s4 vdd sg13_lv_pmos w=80u l=1u ng=16                        $ same as M3 cascode
+xmb5 s5 bb vdd vdd sg13_lv_pmos w=40u l=2u ng=8                         $ 1:1 output to limiter stage 1
+xmb5c ib_lim1 ab s5 vdd sg13_lv_pmos w=80u l=1u ng=16                   $ same as M3 cascode
 xcdec_bb bb vdd cap_cmim w=15u l=15u                                    $ 0.34 pF, holds Vsg against supply ripple
 
 * Start-up
 * While nb is low the weak pull-up lifts wake and the kick device pulls the
 * PMOS gates down. Once M1 conducts, the sense device holds wake near ground.
 xsu_pull wake vss vdd vdd sg13_lv_pmos w=0.15u l=10u                    $ long: well under 1 uA when idle
-xsu_sense wake nb vss vss sg13_lv_nmos w=2u l=2u                        $ sinks microamps at Vgs(M1), beats the pull-up
+xsu_sense wake nb vss vss sg13_lv_nmos w=15u l=1u ng=3                  $ M1 length and density: microamps at Vgs(M1), beats the pull-up
 xsu_kick bb wake vss vss sg13_lv_nmos w=0.5u l=0.5u                     $ strong enough to turn the mirror on
 
 * Wire loads
@@ -75,11 +81,12 @@ cw_sp_lim3 sp_lim3 vss 1f                                               $ wire
 cw_sp_dac sp_dac vss 1f                                                 $ wire
 cw_sp_cml sp_cml vss 1f                                                 $ wire
 cw_nb nb vss 3f                                                         $ wire
-cw_nc nc vss 2f                                                         $ wire
 cw_m2d m2d vss 1f                                                       $ wire
+cw_nc nc vss 3f                                                         $ wire
 cw_ab ab vss 3f                                                         $ wire
 cw_bb bb vss 3f                                                         $ wire
 cw_sb sb vss 2f                                                         $ wire
+cw_st st vss 1f                                                         $ wire
 cw_s3 s3 vss 1f                                                         $ wire
 cw_s4 s4 vss 1f                                                         $ wire
 cw_s5 s5 vss 1f                                                         $ wire

@@ -2,10 +2,11 @@
 
 .subckt ref_filter vtia vref vrep rst rstb vdd vss
 
-* 50 kOhm and 3 pF: 150 ns
-xr vtia vref vss rppd w=0.5u l=98u b=0
-* returns to the replica output so that supply ripple reaches vref as it reaches vtia
-xc vref vrep cap_cmim w=45u l=45u
+* 12 kOhm and 12 pF: 150 ns
+* The limiter input pair's 50 fF of gate-drain capacitance carries the supply ripple of its loads into
+* vref. At 3 pF that alone came to 19 mV/V, or 40 uA/V at the input with Mf open, so C is four times that.
+xr vtia vref vss rppd w=1u l=47u b=0                   $ 12.3 kOhm for 150 ns with xc
+xc vref vrep cap_cmim w=90u l=90u                      $ 12 pF, returned to the replica output so vref takes the ripple that vtia takes
 
 * reset switch
 * The NMOS barely conducts near 0.8 V at 1.08 V, so the PMOS carries the reset.

@@ -18,17 +18,12 @@ xcb pg vdd cap_cmim w=35u l=35u
 * feedback
 * 7.5 squares: 2.0 kOhm, Zt 1.85 kOhm with the loop gain of about 20
 xrf out fb vss rppd w=2u l=15u b=0
-* w 80u: Rf||Mf reaches 0.5 kOhm with mfg near 0.15 V at ss_cold
-xmf out mfg fb fb sg13_lv_pmos w=80u l=0.13u ng=16
+* w 320u: Rf||Mf reaches 0.5 kOhm at ss_cold with the gate 50 mV above the AGC's floor, and the bandwidth
+* still holds at ss_hot, which at 1200u fell to 84 MHz
+xmf out mfg fb fb sg13_lv_pmos w=320u l=0.13u ng=64
 
 * Add 1.5 pF at the output to raise the loop Q towards 0.6. The photodiode
 * pole alone gives 20% less bandwidth.
 xco out vss cap_cmim w=31u l=31u
-
-* wire
-cw_out out vss 10f
-cw_in in vss 5f
-cw_pg pg vss 5f
-cw_ibp ibp vss 5f
 
 .ends tia_core

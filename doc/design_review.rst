@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, without circuit simulation. The table
-keeps each fault that held, its failing case, its severity, the fix and the run that covers it. Runs marked
+The plan was reviewed before design work by reading and arithmetic, without circuit simulation, and again after
+the first cut, whose simulated figures were reviewed as well. The tables keep each fault that held, its failing
+case, its severity, the fix and the run that covers it. Runs marked
 "with the corners" are make targets that run outside CI at corners other than tt, and their results are
 recorded in the README once run.
 
@@ -98,30 +99,152 @@ first cut as follows.
        supply ripple reaches the limiter as about 200 uA/V, while the AC run at the dark point sees Mf off in both.
      - high
      - The replica's Mf gate is on vagc too, so its output impedance tracks the signal core's.
-     - psr bench at the dark point; the sweep over forced vagc settings is not written yet and is listed open.
+     - psr bench at every corner in CI, now over forced Mf gate settings from VDD down past the 300 uA setting
+       (row C5).
    * - S2
      - The AGC loop is open at any DC operating point, so an AC phase margin cannot be taken as defined.
      - high
      - Measure in transient with data running, from the averaged vagc response to an injected step or tone.
        The revised plan instead compares the ones level plus a step with the replica's dark level, which
        closes the loop at DC, so that the AC method applies.
-     - The agc_loop bench (Tian's method at the Mf gate, steady photocurrents of 40 to 300 uA) shows the case
-       at tt: Mf stays off and the loop gain is 5e-4 at most. The fix is not built yet and is listed open.
+     - agc_loop bench at every corner in CI (row C3 and R13); ``make agc-step`` for the transient cross-check.
    * - S3
      - With no minimum reset length, calibration can start while vtia still moves, and a wrong MSB stays.
      - medium
      - RST_N must stay low for at least 1 us after VDD is valid, checked by a ramp-then-calibrate run.
-     - The run is not written yet and is listed open. The startup bench shows settling within 1 us at tt.
+     - reset_offset bench in CI: VDD ramped from 0 V, RST_N released 1 us after VDD is valid, residual offset on
+       two samples at ss_cold. The minimum is in the README's port table.
    * - S4
      - The DAC current is constant while the stage 1 gm falls as 1/T in weak inversion, so a trim made cold
        grows by 1.5 times when hot.
      - medium
      - Stage 1's tail comes from a constant-gm reference in the bias block.
-     - The cold-calibrate hot-measure bench is not written yet and is listed open.
+     - trim_drift bench in CI: calibration at -40 C, the code held through TRIM_OVERRIDE at 85 C, two samples
+       (row R14).
    * - S5
      - Subtracting the step from the mean put both error-amplifier inputs 150 mV below dark at 300 uA, leaving
        its tail 70 mV at ss_cold.
      - medium
      - The step is added on the detector side (1 uA of decay current through 75 kOhm of rppd), so both inputs
        regulate near the mean.
-     - Not yet simulated at ss_cold with 300 uA; listed open.
+     - agc_acquire bench at every corner in CI, row agc_tail_headroom (the error amplifier's tail during the
+       ones of a 300 uA input).
+
+Review of the first cut
+-----------------------
+
+The first cut ran at all four corners in CI, and its figures were reviewed. Each repair below was measured first
+and is covered by a run in CI unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The logic ran on both edges of its clock. The bridges' unknown band between 0.3 and 0.7 VDD made each
+       edge go 0, x, 1, and Icarus took both steps as rising edges. CAL_DONE came 0.32 us after release, and at
+       tt with no mismatch the search ended at code 48.
+     - high
+     - The bridges switch at VDD/2. The tt link run then gave code 32, CAL_DONE at 0.680 us, 0.926 UI and 311 mV.
+     - cal_sequence bench (the logic alone through d_cosim: six strobes, the planted code found, CAL_DONE at
+       0.70 us) at every corner, rows cal_strobes, cal_search_error and cal_done_time; link bench.
+   * - C2
+     - Calibration did not lower the offset. With C1 mended, one tt seed still ended 0.33 uA off. Three causes were
+       measured: the comparator's output latch loaded its regenerating nodes by the state it held (10 mV of
+       hysteresis); the comparator's offset was 3.8 to 5.5 mV sigma, from a strong clocked tail and small latch
+       devices; and the buffer's 4 mV sigma lay outside the loop.
+     - high
+     - Inverters between the comparator and a NOR latch, a weak clocked tail with larger latch and precharge
+       devices (1.58 mV sigma), and the comparator on OUTP and OUTN. The constant-gm core's spread, which scaled
+       the trim step by 7.5% sigma, is now 0.8%.
+     - offset bench with 10 seeds at every corner (offset_trimmed); rows cal_code_error (final code against the
+       untrimmed offset, 10 seeds at tt), comparator_offset (10 samples at tt) and bias_gm_spread.
+   * - C3
+     - The AGC neither acquired nor reached its range: vtia clipped for 0.5 us while the gate slewed at 2 V/us
+       from 1.17 V, and then the swing stayed at 295 mV with Mf near its threshold.
+     - high
+     - The error amplifier compares the held ones level plus a step with vrep (R12). It is a symmetrical OTA,
+       whose output can go well below its pair's tail (R11), Mf is 320 um, an acquisition assist pulls the gate
+       down only while the ones lie far below their regulated level, and the gate rests near Mf's threshold.
+     - agc_acquire bench at every corner, rows agc_acquire_time and agc_tail_headroom; agc_loop bench, rows
+       agc_gate_margin and agc_stability; overload bench. The planted fault agc_inputs_swapped aims at
+       agc_acquire_time.
+   * - C4
+     - The loop benches did not exist, and the AGC loop could not be measured in AC as built.
+     - medium
+     - tia_loop (Tian's method between M1's gate and the feedback end of Rf and Mf, eight gate settings) and
+       agc_loop (at the Mf gate, steady light at the peaks of 40 to 300 uA). A setting whose loop gain stays below
+       0.5 at every frequency is reported as not engaged and has no margin to take, as the AGC at 40 uA.
+     - tia_loop and agc_loop at every corner; ``make agc-step`` (steps of +-5 and +-10 mV into the AGC's
+       reference with data running), outside CI, with its result in doc/agc_step.md.
+   * - C5
+     - Supply sensitivity was 59 and 60.5 uA/V at ss_hot and ss_cold with the AGC off, and was never taken with
+       Mf open.
+     - medium
+     - A 50 ohm rppd in series with the replica's input capacitor (R10). The psr bench opens Mf step by step until
+       the transimpedance is 10% below the 300 uA value. That sweep found 19 mV/V of ripple injected into vref by
+       the limiter pair's gate-drain capacitance, so the reference capacitor went from 3 to 12 pF at the same tau.
+     - psr bench at every corner.
+   * - C6
+     - The print step capped the time step, so runs took four times what they needed.
+     - medium
+     - Link and overload step at 200 ps and the offset runs at 250 ps. On one run each, 200 ps moved the tt eye
+       by 0.0003 UI from 100 ps and 250 ps moved the offset readings by under 0.001 uA from 200 ps.
+     - Run times in the README.
+
+Review of the revised plan
+--------------------------
+
+The plan revised after the first cut was reviewed once more, by reading and arithmetic. Its five faults were folded
+into the repairs above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - Putting the replica's Mf on vagc leaves the AGC-off supply sensitivity untouched. The signal core's input
+       sees 50 ohm in series with 4.4 pF and the replica's a bare capacitor, so their output impedances differ by
+       37 to 46% at 150 MHz.
+     - high
+     - A 50 ohm rppd in series with the replica's input capacitor.
+     - psr bench at every corner (C5).
+   * - R11
+     - Widening Mf cannot meet the 50 mV floor margin alone, because a five-transistor amplifier cannot pull the
+       gate below its tail, which sits near the dark level less the pair's Vgs.
+     - high
+     - The amplifier's output can reach well below the pair's tail (a symmetrical OTA), Mf is 320 um, and the
+       margin from the gate at the 300 uA setting to the AGC's lowest gate is printed at every corner.
+     - agc_loop bench, row agc_gate_margin (C3).
+   * - R12
+     - Comparing the ones level plus a step with a 150 ns low-pass of vtia makes a closed-loop mode of twice that
+       time constant, so the swing settles in 0.44 to 0.62 us.
+     - medium
+     - The comparison is with vrep, the dark level, so the slow mode goes and the loop closes at DC.
+     - agc_acquire and overload benches (C3).
+   * - R13
+     - A transient step read as damping takes the slow mode for a well-damped loop, and a hunting loop has no
+       settled state to step from.
+     - high
+     - With the loop closed at DC, agc_loop takes the loop gain by Tian's method. The step stays as a cross-check
+       outside CI, with a settling check and steps of two sizes and both signs.
+     - agc_loop bench; ``make agc-step`` (C4).
+   * - R14
+     - A beta multiplier holds gm constant only at its own inversion level, so the stage 1 pair's gm still rose
+       8 to 13% from -40 to 85 C.
+     - low
+     - The constant-gm core keeps the pair's W/L, at 1 um for matching. That puts it somewhat deeper in weak
+       inversion than the pair (gm/Id of 26.8 against 21.8 per volt), so an rsil share of its degeneration
+       resistor holds the rest. Its block bench gave a change of the trim step referred to the stage 1 input of
+       -1.1, +2.4 and -2.2% from -40 to 85 C at tt, ss and ff, against -25 to -28% for the first cut.
+     - trim_drift bench; benches/blocks/gm_temperature.sp, run by hand.

@@ -10,6 +10,8 @@ from .table import MeasureError, read, report, run
 # columns of each table: frequency, then real and imaginary parts of v(x), v(y) and i(vprobe)
 COLUMNS = 7
 NAME = re.compile(r"tian_v_(.+)\.dat$")
+# Largest loop gain of a setting that counts as not engaged: 6 dB of gain margin
+UNENGAGED = 0.5
 
 
 def return_ratio(voltage_run, current_run):
@@ -73,6 +75,14 @@ def main(arguments):
     for name in names:
         frequency, gain = setting(folder, name)
         low = 20 * np.log10(abs(gain[0]))
+        peak = np.abs(gain).max()
+
+        # Skip a loop that stays below unity gain with margin, such as an AGC that has not engaged: it cannot
+        # oscillate, and it has no phase margin to take.
+        if peak <= UNENGAGED:
+            print(f"{label} {name}: {low:.1f} dB at {frequency[0] / 1e3:.4g} kHz, below unity gain at every "
+                  f"frequency (gain margin {-20 * np.log10(peak):.1f} dB), not engaged")
+            continue
         try:
             margin, at = phase_margin(frequency, gain)
         except MeasureError as error:
@@ -84,6 +94,8 @@ def main(arguments):
         margins.append((margin, at))
     if missed:
         raise MeasureError(f"no phase margin at {label} {', '.join(missed)}")
+    if not margins:
+        raise MeasureError("no setting has a unity-gain crossing")
     margin, at = min(margins)
     report({"phase_margin_deg": margin, "crossover_mhz": at / 1e6})
 

@@ -128,3 +128,23 @@ def test_garbled_table_fails(tmp_path):
     (tmp_path / "tian_v_1.dat").write_text((CASES / "garbled_tian.dat").read_text())
     with pytest.raises(MeasureError):
         loop.main([str(tmp_path), "1", "gate"])
+
+
+def test_unengaged_setting_is_skipped(tmp_path, capsys):
+    write_runs(tmp_path, "0.16", *probe_runs(0.05, 300e6))
+    write_runs(tmp_path, "1.2", *probe_runs(10, 300e6))
+    loop.main([str(tmp_path), "2", "light"])
+    assert printed_margin(capsys) == pytest.approx(expected_margin(10, 300e6)[0], abs=0.3)
+
+
+def test_loop_just_below_unity_still_fails(tmp_path):
+    write_runs(tmp_path, "0.16", *probe_runs(0.8, 300e6))
+    write_runs(tmp_path, "1.2", *probe_runs(10, 300e6))
+    with pytest.raises(MeasureError):
+        loop.main([str(tmp_path), "2", "light"])
+
+
+def test_no_engaged_setting_fails(tmp_path):
+    write_runs(tmp_path, "0.16", *probe_runs(0.05, 300e6))
+    with pytest.raises(MeasureError):
+        loop.main([str(tmp_path), "1", "light"])

@@ -1,7 +1,4 @@
-* Calibration logic co-simulation
-* Run from benches/blocks after `make logic`: d_cosim opens the image relative
-* to the directory that ngspice runs in.
-
+Calibration logic alone, through d_cosim
 .param vdd=1.2 planted=45
 .csparam vdd={vdd} planted={planted}
 
@@ -35,7 +32,7 @@ aleave [d_cal_done d_cclk d_half d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
 + [cal_done cclk half trim5 trim4 trim3 trim2 trim1 trim0] to_analog
 
 .model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
-.model cal_logic d_cosim simulation="ivlng" sim_args=["../../build/rtl/cal_sar_cosim.vvp"] delay=10p
+.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar_cosim.vvp"] delay=200p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
 
 cw_cal_done cal_done 0 10f
@@ -61,17 +58,26 @@ aq [d_q] [q] to_analog
 rcomp q comp 1k
 cw_comp comp 0 10f
 
-.options method=gear reltol=1e-4
-
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(cclk) v(cal_done) v(half) v(code) v(comp)
 tran 50p 1.2u
 
+* Count the comparator strobes
+* A failed measure keeps its old value, so each one starts from -1.
+let strobes = 0
+let last_strobe = 0
+foreach edge 1 2 3 4 5 6 7 8
+  let strobe_at = -1
+  meas tran strobe_at when v(cclk)=$&vdd/2 rise=$edge
+  if strobe_at > 0
+    let strobes = strobes + 1
+    let last_strobe = strobe_at
+  end
+end
+
 * Measure the search
 meas tran t_done when v(cal_done)=$&vdd/2 rise=1
-meas tran strobe_area integ v(cclk) from=0 to=1.2u
-meas tran late_area integ v(cclk) from=0.82u to=1.2u
 meas tran code_reset find v(code) at=90n
 meas tran code_final find v(code) at=1.15u
 meas tran half_search find v(half) at=0.5u
@@ -79,9 +85,8 @@ meas tran half_after find v(half) at=1.15u
 
 * Print figures
 let cal_time_us = (t_done - 100n) / 1u
-let strobes = strobe_area / (vdd * 20n)
-let strobes_after = late_area / (vdd * 20n)
+let last_strobe_us = (last_strobe - 100n) / 1u
 let search_error = code_final - planted
-print cal_time_us strobes strobes_after code_reset code_final search_error half_search half_after
+print cal_time_us strobes last_strobe_us code_reset code_final search_error half_search half_after
 .endc
 .end

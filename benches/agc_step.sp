@@ -1,0 +1,62 @@
+hubward-rx AGC step response with data running, a cross-check outside CI
+.param vdd=1.2 vpd=2.5
+.include photodiode.spice
+.include ../build/light/prbs7.spice
+.param ipp=300u step_mv=0
+
+* supply and bench bias
+vsupply vdd 0 {vdd}
+vpd_src vpd_node 0 {vpd}
+rpd_src vpd_node cathode 10
+iref 0 iref 20u
+
+* PRBS7 light from 1.0 us
+elight light 0 prbs 0 {ipp/0.25m}
+xpd pda cathode light photodiode
+
+* run released at 0.1 us through real edges
+vrun run_src 0 pwl(0 0 100n 0 100.2n {vdd})
+rrun run_src run 50
+vrunb runb_src 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
+rrunb runb_src runb 50
+
+* bias, signal and replica cores, reference and AGC
+xbias iref ibp_tia ibp_rep ib_agc ib_lim1 ib_lim2 ib_lim3 ib_dac ib_cml vdd 0 bias
+xtia pda pda vtia mf_gate ibp_tia vdd 0 tia_core
+xrep rep_in rep_in vrep mf_gate ibp_rep vdd 0 tia_core
+xrrep rep_in rep_pd 0 rppd w=10u l=1.65u b=0
+xcrep rep_pd 0 cap_cmim w=54.2u l=54.2u
+xref vtia vref vrep runb run vdd 0 ref_filter
+* The AGC reads vrep through 1 kOhm, which carries no DC, so that a bench current can step its reference.
+* A step of the reference is a step of the threshold of the opposite sign.
+rsense vrep agc_reference 1k
+istep 0 agc_reference pwl(0 0 1.6u 0 1.601u {step_mv*1u})
+xagc vtia agc_reference mf_gate run runb ib_agc vdd 0 agc
+
+* loads on the bias outputs of the blocks left out
+rlim1 ib_lim1 0 10k
+rlim2 ib_lim2 0 10k
+rlim3 ib_lim3 0 10k
+rdac ib_dac 0 10k
+rcml ib_cml 0 10k
+
+* wire
+cw_vtia vtia 0 20f
+cw_vrep vrep 0 10f
+cw_mf_gate mf_gate 0 15f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vtia) v(mf_gate)
+tran 100p 2.5u
+
+* settled before the step: the gate moves less than 5 mV over the 0.3 us before it
+meas tran gate_low min v(mf_gate) from=1.3u to=1.6u
+meas tran gate_high max v(mf_gate) from=1.3u to=1.6u
+let settled_span_mv = 1000 * (gate_high - gate_low)
+print settled_span_mv
+wrdata agc_step.dat v(mf_gate) v(vtia)
+.endc
+.end

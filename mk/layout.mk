@@ -1,0 +1,26 @@
+# TIA core layout build
+
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_DIR := build/layout
+LAYOUT_GDS := $(LAYOUT_DIR)/tia_core.gds
+
+.PHONY: layout layout-plot
+layout: $(LAYOUT_GDS)
+
+# Draw the core with Magic's device generators
+# Magic exits cleanly even when the script fails, so the old GDS goes first
+# and the next step fails on its absence.
+$(LAYOUT_GDS): layout/tia_core.tcl layout/add_extblock.py
+	@mkdir -p $(LAYOUT_DIR)
+	rm -f $(LAYOUT_DIR)/tia_core_magic.gds
+	LAYOUT_GDS=$(LAYOUT_DIR)/tia_core_magic.gds magic -dnull -noconsole -rcfile $(MAGIC_RC) \
+		layout/tia_core.tcl < /dev/null > $(LAYOUT_DIR)/tia_core_magic.log 2>&1
+	$(PYTHON_EXE) layout/add_extblock.py $(LAYOUT_DIR)/tia_core_magic.gds $@ tia_core
+
+# Plot the layout for the documents
+layout-plot: doc/tia_core_layout.png
+
+doc/tia_core_layout.png: $(LAYOUT_GDS) tools/plot_layout.py
+	$(PYTHON_EXE) tools/plot_layout.py $(LAYOUT_GDS) tia_core $@

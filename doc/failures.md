@@ -36,3 +36,89 @@ logic output comes more than its output delay (10 ps) before the end of a step, 
 output, and ngspice then stepped back behind the time that Icarus had already reached. The logic's output delay
 is now 200 ps, above the longest step, so an output is always sent within the step that made it. The five tt
 samples that include both failing ones then ran clean, and their readings moved by less than 0.1%.
+
+## Calibration clocked on both edges
+CAL_DONE came 0.32 us after release in every whole-circuit run, against 0.68 us in Icarus alone, and at tt with
+no mismatch the search ended at code 48. The adc_bridge between the clock pin and the logic had an unknown band
+from 0.3 to 0.7 VDD, and Icarus took 0 to x and x to 1 each as a rising edge. The bridges now switch at VDD/2.
+The cal_sequence bench runs the logic alone and counts its six strobes, its final code and its CAL_DONE time.
+
+## Comparator hysteresis from its output latch
+The StrongARM flipped at +9.7 mV on a rising input and -9.7 mV on a falling one with no mismatch. The NAND latch
+that held q loaded o1 and o2 unequally, by the state that it held, directly on the regenerating nodes. An inverter
+on each output now drives a NOR latch, so the load is the same every cycle, and the hysteresis is under the
+0.5 mV resolution of the comparator_offset bench.
+
+## Comparator offset of 4 to 5 mV
+Over 10 samples at tt the comparator's offset had a sigma of 3.8 to 5.5 mV against the 2 mV budgeted. A strong
+clocked tail put the pair at 0.6 V of overdrive, and the small latch and precharge devices added their own. The
+tail is now weak (0.5u/1u), and the latch (32u/1u) and precharge (4u/0.5u) devices are larger. The sigma is 1.58
+mV, from 10 samples at tt, ss_cold and ff_cold.
+
+## Buffer offset outside the calibration loop
+With the comparator fixed, one of 10 tt samples still ended 0.36 uA from zero. The search had nulled the limiter
+output to 0.1 mV, but the predriver and output stage added 11 mV there. A buffer bench gave 4.0 mV sigma at its
+input, against the 0.03 uA (about 0.5 mV) budgeted. The comparator now reads OUTP and OUTN, so the buffer's
+offset is inside the loop, and the 10 tt samples end within 0.17 uA.
+
+## Supply ripple injected into vref
+With Mf forced open the supply sensitivity grew as the transimpedance fell, to 54 uA/V at 0.38 kOhm. vtia and
+vrep differed by under 1 mV/V, but vref took 19 mV/V more than vrep. The 50 fF of gate-drain capacitance of the
+limiter's input pair carried its loads' ripple into vref, which the 3 pF reference capacitor held only weakly. The
+reference is now 12 kOhm and 12 pF (the same 150 ns), and the worst figure over the gate settings is 17 to 30 uA/V
+over the four corners.
+
+## AGC limit cycle on the peak detector's release
+A peak detector's held level can rise only at its droop rate. An error amplifier fast enough to slew the Mf gate
+within the acquisition time overshot while the held level lagged, collapsed the swing and relaxed with a period of
+about 0.28 us. The AGC now has an acquisition assist, which pulls the gate down and stops the detector only while
+the ones lie more than about 50 mV below the regulated level, a droop of 0.74 mV/ns, and a gate that rests near
+where Mf starts to conduct instead of at VDD.
+
+## AGC mirrors at an eighth of their current
+Mirror outputs of 0.4 and 0.8 um at l = 1 um, against an 8 um diode, carried about an eighth of the intended
+current, and the threshold step came out near 18 mV. Every AGC mirror is now built from 1 um fingers at l = 2 um.
+
+## Assist pair with its well on VDD
+The PMOS pair of the acquisition assist had its n-well on VDD. The back bias raised its threshold and its tail
+carried 2.4 uA instead of 20 uA. The well is now on the pair's common source.
+
+## Assist dead zone too narrow
+With a 6 uA dead zone the assist sat at its threshold at the 300 uA operating point and added a high-gain path,
+and the AGC phase margin fell to 26 deg at 16 MHz. The dead zone is now 10 uA.
+
+## Mf width against bandwidth
+The five-transistor error amplifier cannot pull the Mf gate below its tail, which sits at the dark level less the
+pair's Vgs. At ss_cold the 300 uA setting then needed Mf at 760 um or more, while a bandwidth of 100 MHz at ss_hot
+allowed 620 um at most, and at 1200 um the extracted core gave 75 MHz at ss_hot. The error amplifier is now a
+symmetrical OTA, whose output sink can pull the gate well below the pair's tail, and Mf is 320 um. The AGC reaches
+the 300 uA setting 54 mV above its floor at ss_cold, and the extracted core gives 103 MHz at ss_hot.
+
+## Constant-gm core at minimum length
+The constant-gm core at the limiter pair's inversion level was first drawn at l = 0.13 um (M1 15 um wide). Its
+output current then spread by 7.5% (sigma over mean, 10 samples), and so did the trim step referred to the input,
+which put one tt sample's final code 1.5 steps from its untrimmed offset. The core now runs at l = 1 um with the same
+W/L, and its spread is 0.8%. In deep weak inversion its current rose faster with temperature, so the rsil share
+of its degeneration resistor went from 0.22 to 0.9 kOhm to keep the trim step within 3% from -40 to 85 C.
+
+## Cascodes of the constant-gm core squeezed at 1.08 V
+With long cascodes and a resistor lifting the cascode gates, M2's cascode kept 0.10 V of Vds at 1.08 V and the
+output moved 7 to 9 %/V with supply. The cascodes are now stacked diodes on M1, scaled so that M2 keeps its
+saturation at ss_cold and ss_hot, and the supply sensitivity of the stage 1 tail is 2.5 to 3.5 %/V.
+
+## Layout: MIM generator clamped to 30 um
+Magic's cap_cmim generator quietly clamps w and l to 30 um, so Cb and Co would have been drawn 30 by 30 um. The
+layout script passes the kit's larger maximum, which the MIM.g rule allows.
+
+## Layout: resistor without its EXTBlock
+Magic writes rppd without the EXTBlock layer, and a first cover of the heads alone was refused as a resistor
+without it. layout/add_extblock.py now covers the poly and the resistor body together, grown by 0.2 um.
+
+## Layout: Mf wiring across Rf
+The first Mf wiring put 0.36 fF of drain-to-source capacitance per um of width across Rf, which cost 5 MHz at tt
+with Mf at 80 um. Mf's contacts now cover the middle 40% of each strip and its second-metal straps overlap only
+their own half, about 0.09 fF/um.
+
+## Layout: Magic's exit code
+Magic exits with 0 when its script fails. The make rule deletes the old GDS first, so that the next step fails on
+its absence.
