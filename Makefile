@@ -58,10 +58,11 @@ CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
 CROSSING_BENCHES := ac noise psr tia_loop agc_loop agc_acquire startup cal_sequence comparator_offset link
 JOBS ?= 8
 
+# A run that fails there is recorded in the table as a failure, so the table is written either way.
 crossings: deps build
-	signoff sim benches/extra.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
-		--out build/crossings
-	$(PYTHON) tools/crossings_table.py build/crossings/spec/values.csv doc/crossings.md
+	-signoff sim benches/extra.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+		--out build/crossings > build/crossings.log 2>&1
+	$(PYTHON) tools/crossings_table.py build/crossings/spec/values.csv build/crossings.log doc/crossings.md
 
 # Step the AGC's reference with data running, in both signs and two sizes
 agc-step: deps build

@@ -1,6 +1,7 @@
 """Crossings table for doc/crossings.md from the values that `make crossings` leaves."""
 
 import csv
+import re
 import sys
 import tomllib
 from datetime import date
@@ -20,8 +21,8 @@ sign-off corners leave out.
 | ss_bcs | slow | 1.08 V | 85 C | bcs |
 | ff_wcs | fast | 1.32 V | -40 C | wcs |
 
-A row is missed where a crossing lies outside its limit. A blank cell is a row that the run did not reach at that
-crossing (a row held at other corners by the specification, or a bench that was not run there).
+A value is marked missed where it lies outside its limit. A row whose bench failed at some crossing has no
+values here, and the failed runs are listed below the table.
 
 | Row | Limit | {corners} |
 |---|---|{rules}
@@ -39,15 +40,28 @@ def limits():
             if "max" in row:
                 parts.append(f"<= {row['max']:g}")
             text = " and ".join(parts) or "printed"
+            if row.get("unit"):
+                text += f" {row['unit']}"
             if row.get("stretch"):
                 text += " (stretch)"
-            rows[row["name"]] = (text, row.get("min"), row.get("max"), row.get("unit", ""))
+            rows[row["name"]] = (text, row.get("min"), row.get("max"))
     return rows
 
 
+def failed_runs(log):
+    """Bench runs that the sim log reports as failed, as (bench, crossing, reason)."""
+    failures = []
+    for line in log.read_text().splitlines():
+        match = re.match(r"(\w+) (\w+): (.*(?:exited with|Error|failed|found nothing).*)", line)
+        if match and match.group(2) in CORNERS:
+            reason = re.sub(r"; see \S+", "", match.group(3)).replace("|", "/")
+            failures.append((match.group(1), match.group(2), reason[:160]))
+    return failures
+
+
 def main(arguments):
-    if len(arguments) != 2:
-        sys.exit("usage: crossings_table.py VALUES_CSV OUTPUT_MD")
+    if len(arguments) != 3:
+        sys.exit("usage: crossings_table.py VALUES_CSV SIM_LOG OUTPUT_MD")
     table = {}
     with open(arguments[0], newline="") as handle:
         for record in csv.DictReader(handle):
@@ -59,7 +73,7 @@ def main(arguments):
                            rules="---|" * len(CORNERS))]
     misses = 0
     for name, values in sorted(table.items()):
-        text, low, high, unit = rows.get(name, ("", None, None, ""))
+        text, low, high = rows.get(name, ("", None, None))
         cells = []
         for corner in CORNERS:
             if corner not in values:
@@ -69,9 +83,17 @@ def main(arguments):
             missed = (low is not None and value < low) or (high is not None and value > high)
             misses += missed and "stretch" not in text
             cells.append(f"{value:.4g}{' missed' if missed else ''}")
-        lines.append(f"| {name} | {text} {unit} | " + " | ".join(cells) + " |\n")
-    Path(arguments[1]).write_text("".join(lines))
-    print(f"crossings_table: {len(table)} rows, {misses} binding misses, written to {arguments[1]}")
+        lines.append(f"| {name} | {text} | " + " | ".join(cells) + " |\n")
+    failures = failed_runs(Path(arguments[1]))
+    lines.append("\n## Runs that gave no figure\n\n")
+    if failures:
+        lines.append("| Bench | Crossing | What the run reported |\n|---|---|---|\n")
+        lines.extend(f"| {bench} | {corner} | {reason} |\n" for bench, corner, reason in failures)
+    else:
+        lines.append("Every run gave its figures.\n")
+    Path(arguments[2]).write_text("".join(lines))
+    print(f"crossings_table: {len(table)} rows, {misses} binding misses, {len(failures)} failed runs, "
+          f"written to {arguments[2]}")
 
 
 if __name__ == "__main__":

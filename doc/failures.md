@@ -122,3 +122,9 @@ their own half, about 0.09 fF/um.
 ## Layout: Magic's exit code
 Magic exits with 0 when its script fails. The make rule deletes the old GDS first, so that the next step fails on
 its absence.
+
+## Mf open in the dark at fast MOS, 85 C and 1.08 V
+At that crossing the link's eye height was 98 mV. With the AGC enabled in the dark the transimpedance was 11 dB
+below its AGC-off value, because the rest clamp (an NMOS diode at 2 uA) holds the gate about 0.25 V below the dark
+level, and there that opens Mf. Without the clamp the dark transimpedance held, but the AGC then took longer than
+0.35 us to acquire at ss_hot and ss_cold. The rest level has to follow Mf's own threshold, and the item is open.
