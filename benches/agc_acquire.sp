@@ -46,7 +46,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vtia) v(mf_gate) v(xagc.tail)
-tran 100p 2u
+tran 200p 2u
 wrdata agc_acquire.dat v(vtia) v(mf_gate) v(xagc.tail)
 .endc
 .end

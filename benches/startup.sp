@@ -11,7 +11,7 @@ set num_threads=1
 save v(vdd) v(xdut.xcore.vtia) v(xdut.xcore.vref) v(xdut.xcore.vrep) v(xdut.vagc) v(xdut.xcore.ibp_tia) v(xdut.xcore.ib_lim1) v(xdut.xcore.ib_cml)
 
 * every node at 0 V, VDD ramped over 100 ns, reset held until 1.1 us
-tran 100p 1100n uic
+tran 200p 1100n uic
 
 * last time each node leaves a 2 mV band around its value just before release
 let settle_s = 0

@@ -7,8 +7,8 @@ import numpy as np
 from .eye import crossings
 from .table import MeasureError, read, report, run
 
-UNTRIMMED = (100e-9, 400e-9)
-TRIMMED = (1200e-9, 1500e-9)
+UNTRIMMED = (100e-9, 300e-9)
+TRIMMED = (1150e-9, 1350e-9)
 
 # DAC step referred to the input, and the sign that a code above mid-code corrects
 STEP = 0.25e-6
