@@ -36,39 +36,56 @@ Calibration runs in the dark. A later reset, with VDD already valid, may be as s
 
 ## Results
 
-Every figure below is from the schematic (transistors, kit passives, estimated wire loads), from one run of
-`.ci/run` on a clean clone on 2026-12-22 (`signoff run signoff/hubward_rx.toml`, SIGNOFF OPEN, 9 of 19 rows met).
-The tt column is the typical corner (1.2 V, 27 C), and the next column the worst of tt, ss_hot, ss_cold and
-ff_cold. Offsets are the worst of 10 mismatch samples at each corner. Nothing here is extracted or signed off,
-and every row that is missed stands in signoff/pending.
+Every figure below is from one run of `.ci/run` on a clean clone of b90690b with an empty HOME, on 2026-12-23
+(`signoff run signoff/hubward_rx.toml`, SIGNOFF OPEN, with only the rows of the model and the logic open, and
+`signoff run signoff/tia_core.toml`, SIGNOFF PASS). The tt column is the typical corner (1.2 V, 27 C), and the next
+column the worst of tt, ss_hot, ss_cold and ff_cold. Offsets are the worst of 10 mismatch samples at each corner.
+"Extracted core" marks a run in which both TIA cores are the extracted layout and every other block is its
+schematic with estimated wire loads; signoff's own table words these rows as "on the schematic". Nothing here is
+signed off.
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| function_typical (bit errors at 20 uA) | 0 | 0 | tt only | schematic | met |
-| function (bit errors at 20 uA) | 0 | 0 | 0 at every corner | schematic | met |
-| eye_width | 0.5 UI or more | 0.765 UI | 0.705 UI at ss_cold | schematic | met |
-| eye_height | 200 mV or more | 286 mV | 251 mV at ss_cold | schematic | met |
-| power | 25 mW or less at tt | 18.2 mW | tt only | schematic | met |
-| cal_time (stretch) | 1 us or less | 0.320 us | 0.320 us at ff_cold | schematic | met |
-| pwd (300 uA) | 0.2 UI or less | 0.020 UI | 0.408 UI at ss_cold | schematic | missed |
-| bandwidth, AGC off | 100 MHz or more | 148.6 MHz | 121.0 MHz at ss_hot | schematic | met |
-| noise, AGC off | 150 nA or less | 70.1 nA | 73.9 nA at ss_hot | schematic | met |
-| sensitivity (stretch) | -26 dBm or better | -25.1 dBm | -25.0 dBm at ff_cold | schematic | missed |
-| supply_sensitivity | 50 uA/V or less | 42.2 uA/V | 60.5 uA/V at ss_cold | schematic | missed |
-| offset_trimmed | 0.3 uA or less | 3.86 uA | 4.78 uA at ss_cold | schematic | missed |
-| offset_untrimmed (stretch) | printed | 3.06 uA | 3.50 uA at ss_hot | schematic | printed |
-| tia_stability | 45 deg or more | 78.0 deg | 72.6 deg at ff_cold | schematic | met |
-| agc_stability | 45 deg or more | no figure | no figure | schematic | not measured |
-| startup | 1000 ns or less | 602 ns | 707 ns at ss_hot | schematic | met |
+| function_typical (bit errors at 20 uA) | 0 | 0 | tt only | extracted core | met |
+| function (bit errors at 20 uA) | 0 | 0 | 0 at every corner | extracted core | met |
+| eye_width | 0.5 UI or more | 0.908 UI | 0.902 UI at ff_cold | extracted core | met |
+| eye_height | 200 mV or more | 311 mV | 271 mV at ss_cold | extracted core | met |
+| power | 25 mW or less at tt | 18.2 mW | tt only | extracted core | met |
+| cal_time (stretch) | 1 us or less | 0.680 us | 0.680 us at ff_cold | extracted core | met |
+| pwd (300 uA) | 0.2 UI or less | 0.027 UI | 0.027 UI at tt | extracted core | met |
+| bandwidth, AGC off | 100 MHz or more | 126.7 MHz | 103.4 MHz at ss_hot | extracted core | met |
+| noise, AGC off | 150 nA or less | 71.0 nA | 75.1 nA at ss_hot | extracted core | met |
+| sensitivity (stretch) | -26 dBm or better | -25.4 dBm | -25.4 dBm at tt | extracted core | missed |
+| supply_sensitivity, over the Mf range | 50 uA/V or less | 16.4 uA/V | 33.4 uA/V at ss_hot | extracted core | met |
+| offset_trimmed | 0.3 uA or less | 0.139 uA | 0.139 uA at tt | extracted core | met |
+| offset_untrimmed (stretch) | printed | 2.58 uA | 2.72 uA at ss_hot | extracted core | printed |
+| tia_stability | 45 deg or more | 82.9 deg | 80.8 deg at ff_cold | extracted core | met |
+| agc_stability | 45 deg or more | 69.4 deg | 65.0 deg at ss_cold | extracted core | met |
+| startup | 1000 ns or less | 605 ns | 710 ns at ss_hot | extracted core | met |
+| core_noise (tia_core alone) | 150 nA or less | 70.1 nA | 75.2 nA at ss_hot | extracted | met |
 | model_agreement | 0.1 UI or less | | | model | not built |
 | logic_bench, logic_reset | 0 | | | logic | not built |
 | logic_setup, logic_hold, logic_routing | 0 ns or more, 0 ns or more, 0 | | | flow | not built |
 
-The AGC row has no figure because the first-cut AGC is open at every steady photocurrent. Its error amplifier
-compares the held ones level plus 75 mV with a low-pass of vtia, so with no swing it holds Mf shut. The agc_loop
-bench found a loop gain of 5e-4 at most at every corner, with no unity-gain crossing. At 300 uA the same AGC
-leaves 8 bit errors at tt in the overload run. Calibration leaves the offset near its untrimmed value, and the
-supply sensitivity misses at ss_hot (59.3 uA/V) and ss_cold. These are the repairs that come next.
+The project's own rows keep the cases that the reviews found, from the same run:
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| cal_strobes, cal_search_error, cal_done_time (logic alone) | 6, 0, 0.66 to 0.74 us | 6, 0, 0.700 us at every corner | logic |
+| cal_code_error (final code against the untrimmed offset) | 1 step or less | 0.39 steps, worst of 10 tt samples | extracted core |
+| comparator_offset | 2 mV sigma or less | 1.75 mV over 10 tt samples | schematic |
+| bias_gm_spread (stage 1 tail) | 2% sigma over mean or less | 0.82% over 10 tt samples | schematic |
+| reset_residual (RST_N released 1 us after VDD is valid) | 0.3 uA or less | 0.084 uA, worst of 2 ss_cold samples | extracted core |
+| trim_drift_residual (calibrated at -40 C, held at 85 C) | 0.3 uA or less | 0.205 uA, worst of 2 tt samples | extracted core |
+| agc_acquire_time (300 uA) | 0.35 us or less | 0.198 us at tt, 0.292 us at ff_cold | extracted core |
+| agc_gate_margin | 50 mV or more | 70.5 mV at tt, 54.0 mV at ss_cold | extracted core |
+| agc_tail_headroom | 150 mV or more | 360 mV at tt, 323 mV at ss_cold | extracted core |
+
+Outside CI, `make crossings` ran the short benches at four crossings of the specification's ranges, and
+doc/crossings.md holds its results. At fast MOS, 85 C, 1.08 V and bcs passives the eye height is 98 mV, because the
+AGC's resting gate opens Mf there, and two agc_loop runs gave no figure. These stand in signoff/pending. `make
+agc-step` showed the AGC's responses to steps of +-5 and +-10 mV of its reference agreeing within 0.7%
+(doc/agc_step.md).
 
 ![Eye at tt](doc/eye_tt.png)
 
@@ -131,19 +148,26 @@ through benches/trim_fixed.spice instead.
 
 ## Run times
 
-Each time below is from one run on the 8-core machine. The transient benches step at 100 ps (the print step caps
-the time step), which moved no figure by more than 0.0012 UI or 0.05% from 20 ps at tt (link, overload and two
-offset seeds) in a quarter of the time.
+Each time below is from one run on the 8-core machine. The print step caps ngspice's time step, so each transient
+bench has its own: link and overload at 200 ps, the offset runs at 250 ps, start-up and acquisition at 200 ps. On
+one run each, 200 ps moved the tt link eye by 0.0003 UI and the tt overload PWD by 0.0002 UI from 100 ps, and 250 ps
+moved the offset readings by under 0.001 uA from 200 ps. The offset run reads two triangle periods on each side,
+which on the 40 CI samples read both offsets within 0.021 uA of three.
 
 | Run | Time | Budget |
 |---|---|---|
-| link at tt, one core (`make eye`) | 2.2 core-minutes (135 s) | 3 core-minutes |
-| one offset seed at tt, one core | 1.45 core-minutes (175 s for two seeds in turn) | 1 core-minute, over |
-| `.ci/run` on a clean clone with an empty HOME | 13.7 minutes, 103 core-minutes | near 15 minutes on 8 cores |
+| link at tt, one core, the machine otherwise idle | 3.1 core-minutes | 2 core-minutes, over |
+| one offset seed at tt, with one other running | 1.75 core-minutes (1.35 us) | 1 core-minute, over |
+| the same link run with the schematic core | 1.5 core-minutes | |
+| the same offset seed with the schematic core | 0.8 core-minutes | |
+| `.ci/run` on a clean clone with an empty HOME | 22.8 minutes, 170 core-minutes | 25 minutes on 8 cores |
 
-The offset seed is over its budget. Its 1.5 us transient carries the whole receiver with the logic in Icarus, and
-0.8 us of it is the calibration between the untrimmed and the trimmed triangle. The 40 offset runs take an estimated 58
-of the 103 core-minutes of CI. On a 2-core machine CI would take about 52 minutes, which was estimated and not run.
+The link and offset runs are over their budgets because Magic extracts the TIA core finger by finger, so the two
+extracted cores carry 240 devices where the schematic has six, which doubles the cost of every whole-receiver run.
+Merging the parallel fingers of the extracted netlist, which signoff accepts as the project's own extraction if it
+matches the schematic, is the way back under budget, and it is not done yet. Under a full load
+of 8 runs each run takes about twice its time alone, which is why CI's core-minutes are high. On a 2-core machine CI
+would take an estimated 70 to 90 minutes, which was not run.
 
 ## Review cases at other corners
 
