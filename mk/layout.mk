@@ -6,8 +6,12 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_DIR := build/layout
 LAYOUT_GDS := $(LAYOUT_DIR)/tia_core.gds
 
-.PHONY: layout layout-plot
+EXTRACTED := build/extracted/tia_core.spice
+MERGED := build/extracted/tia_core_merged.spice
+
+.PHONY: layout extract layout-plot
 layout: $(LAYOUT_GDS)
+extract: $(MERGED)
 
 # Draw the core with Magic's device generators
 # Magic exits cleanly even when the script fails, so the old GDS goes first
@@ -18,6 +22,15 @@ $(LAYOUT_GDS): layout/tia_core.tcl layout/add_extblock.py
 	LAYOUT_GDS=$(LAYOUT_DIR)/tia_core_magic.gds magic -dnull -noconsole -rcfile $(MAGIC_RC) \
 		layout/tia_core.tcl < /dev/null > $(LAYOUT_DIR)/tia_core_magic.log 2>&1
 	$(PYTHON_EXE) layout/add_extblock.py $(LAYOUT_DIR)/tia_core_magic.gds $@ tia_core
+
+# Extract the core and merge its fingers
+# Magic gives one device a finger, 121 in each core, which doubles the time of every whole-receiver run.
+# The merged netlist keeps Magic's wiring capacitance and sums each finger's area and perimeter.
+$(EXTRACTED): $(LAYOUT_GDS) circuits/tia_core.spice
+	signoff extract signoff/tia_core.toml tia_core
+
+$(MERGED): $(EXTRACTED) tools/merge_fingers.py
+	$(PYTHON_EXE) tools/merge_fingers.py $(EXTRACTED) $@
 
 # Plot the layout for the documents
 layout-plot: doc/tia_core_layout.png

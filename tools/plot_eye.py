@@ -1,4 +1,4 @@
-"""Eye diagram of a link run."""
+"""Eye diagrams of link runs."""
 
 import sys
 
@@ -13,31 +13,40 @@ END = 2.5e-6
 START = END - 127 * UNIT_INTERVAL
 
 
-def main(data_path, image_path):
-    # Read the differential output over the last PRBS period
+def folded(data_path):
+    """The differential output of the last PRBS period, cut into traces of two unit intervals."""
     table = np.loadtxt(data_path, skiprows=1)
     time, differential = table[:, 0], table[:, 1] - table[:, 2]
     keep = (time >= START) & (time <= END)
     time, differential = time[keep], differential[keep]
     if time.size < 1000:
         sys.exit(f"{data_path}: too few points in the eye window")
-
-    # Fold into two unit intervals, one trace per interval
     phase = (time - START) % (2 * UNIT_INTERVAL)
     breaks = np.flatnonzero(np.diff(phase) < 0) + 1
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for piece_time, piece_value in zip(np.split(phase, breaks), np.split(differential, breaks)):
-        axes.plot(piece_time / UNIT_INTERVAL, piece_value * 1e3, color="tab:blue", linewidth=0.5, alpha=0.6)
-    axes.set_xlabel("time (UI)")
-    axes.set_ylabel("OUTP - OUTN (mV)")
-    axes.set_title("hubward-rx eye, 20 uA peak-to-peak PRBS7, tt")
-    axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
+    return zip(np.split(phase, breaks), np.split(differential, breaks))
+
+
+def main(image_path, runs, caption):
+    # Plot one panel per run, on one scale
+    figure, axes_list = plt.subplots(1, len(runs), figsize=(4.2 * len(runs), 3.6), dpi=100, sharey=True,
+                                     squeeze=False)
+    for axes, (label, data_path) in zip(axes_list[0], runs):
+        print(f"plot_eye: folding {data_path}")
+        for phase, value in folded(data_path):
+            axes.plot(phase / UNIT_INTERVAL, value * 1e3, color="tab:blue", linewidth=0.5, alpha=0.6)
+        axes.set_title(label, fontsize=10)
+        axes.set_xlabel("time (UI)")
+        axes.grid(True, linewidth=0.3)
+    axes_list[0][0].set_ylabel("OUTP - OUTN (mV)")
+
+    # Say where the picture comes from
+    figure.text(0.5, 0.01, caption, ha="center", fontsize=7, color="0.3")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(image_path)
     print(f"wrote {image_path}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_eye.py LINK_DAT IMAGE_PNG")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) < 4 or any("=" not in argument for argument in sys.argv[3:]):
+        sys.exit("usage: plot_eye.py IMAGE_PNG CAPTION LABEL=LINK_DAT ...")
+    main(sys.argv[1], [tuple(argument.split("=", 1)) for argument in sys.argv[3:]], sys.argv[2])

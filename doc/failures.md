@@ -128,3 +128,45 @@ At that crossing the link's eye height was 98 mV. With the AGC enabled in the da
 below its AGC-off value, because the rest clamp (an NMOS diode at 2 uA) holds the gate about 0.25 V below the dark
 level, and there that opens Mf. Without the clamp the dark transimpedance held, but the AGC then took longer than
 0.35 us to acquire at ss_hot and ss_cold. The rest level has to follow Mf's own threshold, and the item is open.
+
+## Extracted core: merged fingers with ng
+Magic extracts the TIA core as one device a finger, 121 in each core, which doubled the time of every
+whole-receiver run. A first merge into one device with ng fingers and the summed junction geometry gave 132.0 MHz
+of bandwidth at tt against 126.7 MHz finger by finger. The kit divides a MOS's outer fringe capacitance by ng, so
+the merged M1 lost 31% of its Cgd (a single-device run at 0.75 V of gate). tools/merge_fingers.py now writes each
+group of equal fingers as one finger times m, with the mean junction geometry, and the ac, noise and tia_loop
+benches at tt then gave the same figures as the finger-by-finger netlist to the last printed digit.
+
+## Model: string case in Icarus
+A `case` on the parameter name took the wrong branch in Icarus 13 ("VVP ERROR: %cmp/u operand width mismatch").
+The parameter loader compares names with an if/else chain.
+
+## Model bench: buffer pole outside the sweep
+The first .ac sweep ended at 3 GHz, below the buffer's pole near 4.6 GHz, so no -3 dB point was found. The sweep
+now runs to 10 GHz.
+
+## Model bench: AGC law from PRBS transients
+Four 1 us PRBS runs took 47 s each with the finger-by-finger core, and at 100 uA the loop had not settled by
+0.35 us, so they gave a law that was too steep. The law now comes from a .dc sweep of steady light, scaled to the
+settled swing of one 300 uA PRBS run. The steady swing is 145.5 mV and the swing with data 154.4 mV at tt, because
+the detector droops and holds the ones level higher.
+
+## Model bench: AGC time constant
+An exponential fitted through the swing of each one gave 4.7 ns, because the acquisition assist opens Mf within
+80 ns and the swing undershoots to about 105 mV. The time constant now comes from the time to settle within 10%,
+as the acquisition row defines it, counted from the first one of the pattern, which starts with six zeros.
+
+## Model: start-up races
+A testbench that set the offset raced the parameter file, which set the same variable at time 0. The file now
+carries the systematic offset under its own name. The link testbench's first row raced the loader too, and a #0
+puts it after both.
+
+## Logic bench: empty message in Icarus
+A $sformatf inside a conditional string expression came out empty in Icarus, which hid code misses from the case
+log. With the planted logic fault the bench counted 26 failures instead of 30. The message is now built with
+if/else.
+
+## Flow: false shorts after extraction
+check_drc after the flow's final report found 548 violations (203 shorts, 314 minimum-area) on a clean layout,
+because the report's parasitic extraction rewrites the routed wires. A session on 6_final.odb alone found none.
+The layout check now runs before the final report and the timing after it.
