@@ -170,3 +170,14 @@ if/else.
 check_drc after the flow's final report found 548 violations (203 shorts, 314 minimum-area) on a clean layout,
 because the report's parasitic extraction rewrites the routed wires. A session on 6_final.odb alone found none.
 The layout check now runs before the final report and the timing after it.
+
+## Trim held from -40 C to 85 C
+After the extracted core's fingers were merged, the mismatch samples were drawn afresh, and the trim_drift row
+missed: sample 1 calibrated at code 40 at -40 C and read 0.465 uA at 85 C. With the trim forced, its untrimmed
+offset went from -2.02 uA to -2.54 uA while the DAC step held at 0.254 to 0.260 uA, and an op run at each
+temperature put 0.45 uA of the change in limiter stage 1, whose input-referred offset rose from -3.1 to -3.9 mV
+with its gain at 3.35 and 3.22. Wider stage 1 loads (4 um by 11.4 um, 0.2% matching against 1.2%) left the miss at
+0.454 uA, so load mismatch is not the cause. Thirty diode-connected copies of the pair device at 250 uA then
+gave a Vgs spread of 1.81 mV at -40 C and 2.18 mV at 85 C, with the same order. The kit draws an absolute 2 nm of
+length mismatch for each instance, 1.5% at 0.13 um, and in weak inversion a current mismatch gives an offset of
+n Ut times it, which rises with absolute temperature while the trim does not. The row stands in signoff/pending.
