@@ -38,9 +38,9 @@ xmp_cml sp_cml pgate vdd vdd sg13_lv_pmos w=20u l=2u ng=4               $ 1:1 wi
 * Constant-gm core
 * M1 and M2 sit at L = 1 um with the pair's W/L. That is 59 times the gate
 * area of a 0.13 um copy, so their Vth mismatch against the 42 mV across rs
-* falls to an eighth. Their lower Vth puts them deeper in weak inversion than
-* the pair, so the core current rises faster with temperature, and the rsil
-* share of rs is raised to hold the pair's gm flat. The cascodes put M2 about
+* falls to an eighth. The pair's gm needs a current that rises faster with
+* temperature than this core gives with rs all rppd, and a 0.2 kOhm rsil share
+* (+3100 ppm/K) sets the balance. The cascodes put M2 about
 * 20 mV below the Vds of M1, which leaves the M2 cascode its saturation at
 * ss_cold. At 1 um that costs under 2 % of current through DIBL, and rs
 * absorbs it.
@@ -49,7 +49,8 @@ xmb1c nc nc nb vss sg13_lv_nmos w=80u l=2u ng=16                        $ long a
 xmb2 m2d nb sb vss sg13_lv_nmos w=460u l=1u ng=92                       $ K = 4 units
 xmb2c ab nc m2d vss sg13_lv_nmos w=160u l=2u ng=32                      $ 2 x M1 cascode, sets M2 Vds 20 mV under M1
 xrs sb st vss rppd w=2u l=9.1u b=0                                      $ 1.2 kOhm, with rt 20 uA at 27 C
-xrt st vss vss rsil w=1u l=132u b=0                                     $ 0.9 kOhm at +3100 ppm/K holds the step over temperature
+xrt st sr vss rppd w=2u l=5.3u b=0                                      $ 0.7 kOhm
+xrt2 sr vss vss rsil w=1u l=29u b=0                                     $ 0.2 kOhm rsil: step within 3.5% from -40 to 85 C at tt, ss and ff
 xrb bb ab vss rppd w=1u l=26u b=0                                       $ 6.7 kOhm, splits the room between M3 and the M2 cascode
 xmb3 s3 bb vdd vdd sg13_lv_pmos w=40u l=2u ng=8                         $ twice the main mirror: lower Vdsat and better matching
 xmb3c bb ab s3 vdd sg13_lv_pmos w=80u l=1u ng=16                        $ twice the main cascode: low Vsg lets ab sit higher

@@ -243,8 +243,10 @@ into the repairs above.
      - A beta multiplier holds gm constant only at its own inversion level, so the stage 1 pair's gm still rose
        8 to 13% from -40 to 85 C.
      - low
-     - The constant-gm core keeps the pair's W/L, at 1 um for matching. That puts it somewhat deeper in weak
-       inversion than the pair (gm/Id of 26.8 against 21.8 per volt), so an rsil share of its degeneration
-       resistor holds the rest. Its block bench gave a change of the trim step referred to the stage 1 input of
-       -1.1, +2.4 and -2.2% from -40 to 85 C at tt, ss and ff, against -25 to -28% for the first cut.
+     - The constant-gm core keeps the pair's W/L, at 1 um for matching, and an rsil share of its degeneration
+       resistor holds the rest. The first version gave a change of the trim step referred to the stage 1 input
+       of -1.1, +2.4 and -2.2% from -40 to 85 C at tt, ss and ff, against -25 to -28% for the first cut. Redrawn
+       mismatch samples later showed the pair's own offset rising with temperature through the kit's per-device
+       length mismatch, so the pair went to 0.26 um. With 0.2 kOhm of rsil in the 0.9 kOhm share the block bench
+       gives -0.2, +3.5 and -0.5%.
      - trim_drift bench; benches/blocks/gm_temperature.sp, run by hand.

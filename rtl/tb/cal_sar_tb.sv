@@ -71,6 +71,22 @@ module cal_sar_tb;
     return dut.tia_zt_ohm * dut.lim1_gain * dut.lim2_gain * dut.lim3_gain * dut.buffer_gain;
   endfunction
 
+  // Input current that moves OUTP minus OUTN by v, back through each stage's tanh
+  // A large comparator offset sits where the stages compress, so the small-signal gain
+  // understates its share by a fraction of a percent at 20 mV.
+  function automatic real comparator_share_a(input real v);
+    real level;
+    level = unclipped(v, dut.buffer_swing_v / 2.0) / dut.buffer_gain;
+    level = unclipped(level, dut.lim3_clip_v) / dut.lim3_gain;
+    level = unclipped(level, dut.lim2_clip_v) / dut.lim2_gain;
+    level = unclipped(level, dut.lim1_clip_v) / dut.lim1_gain;
+    return magnitude(level) / dut.tia_zt_ohm;
+  endfunction
+
+  function automatic real unclipped(input real v, input real clip_v);
+    return clip_v * $atanh(v / clip_v);
+  endfunction
+
   // Offset that the search sees, planted plus the model's systematic part, in DAC steps
   function automatic real seen_steps(input real offset_steps);
     return offset_steps + dut.systematic_offset_a / dut.dac_step_a;
@@ -214,7 +230,7 @@ module cal_sar_tb;
       remaining_steps = seen_steps(case_offset_steps[index]) + code - MID_CODE;
       half_steps = dut.dac_half_a / step_a;
       clean_steps = half_steps > 1.0 - half_steps ? half_steps : 1.0 - half_steps;
-      bound_steps = clean_steps + magnitude(case_comparator_v[index]) / comparator_gain() / step_a
+      bound_steps = clean_steps + comparator_share_a(case_comparator_v[index]) / step_a
                     + (case_noise[index] ? NOISE_SIGMAS * dut.noise_a / step_a : 0.0);
       tolerance = $rtoi($ceil(bound_steps - clean_steps - 1e-9));
       if (tolerance == 0 && code != expected)

@@ -127,8 +127,8 @@ rtl/tb/cal_sar_tb.sv drives the model with 33 cases: 17 offsets across the DAC r
 one with the AGC off, 4 with comparator offsets of +-6 and +-20 mV, 4 with noise on and 3 with TRIM_OVERRIDE. For
 each it checks the final code, the residual after calibration, CAL_DONE on the 18th clock edge after release, 6
 comparator strobes and none after CAL_DONE, and, with the override, TRIM equal to TRIM_IN and no strobe. The
-residual bound is the larger side of the model's half step (0.134 uA at tt) plus the comparator offset over the
-gain from the input to the comparator, plus 4 sigma of the model's noise where it is on. rtl/tb/cal_sar_reset_tb.sv
+residual bound is the larger side of the model's half step (0.134 uA at tt) plus the comparator offset taken back
+to the input through each stage's tanh, plus 4 sigma of the model's noise where it is on. rtl/tb/cal_sar_reset_tb.sv
 releases reset at 10 phases of the clock, on and 1 ps either side of both edges among them, with legal inputs,
 with TRIM_IN and the comparator unknown, and with the override, and counts every output bit that is unknown at any
 clock edge from the assertion of reset. benches/logic.py runs both and prints failures and unknown_outputs.

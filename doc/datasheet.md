@@ -68,12 +68,11 @@ To load a code of your own, for instance one stored from an earlier calibration,
 TRIM_OVERRIDE before the release of RST_N. TRIM then follows TRIM_IN, no decision is taken, and CAL_DONE rises
 within three clocks of the release. To calibrate again, pulse RST_N low with the fibre dark.
 
-The trim does not follow temperature. The limiter's untrimmed offset grows by about a quarter from -40 C to 85 C
-while the DAC step stays flat, so a code found cold leaves a residual near a quarter of the offset it corrects
-when the die is hot. In the trim_drift run (two tt samples, calibrated at -40 C and held at 85 C) the residuals
-were 0.164 uA and 0.465 uA, the second above the 0.3 uA that calibration reaches at any one temperature, and the
-project lists it as open. Calibrate again after the die temperature has moved by more than about 30 C, which
-keeps the drift of a 3 uA offset under 0.2 uA on the same figures.
+The trim does not follow temperature. The limiter's untrimmed offset changes with temperature while the DAC
+step stays flat, so a code found cold leaves a larger residual when the die is hot. The trim_drift row in the
+results calibrates at -40 C and holds the code at 85 C, across the whole range. A calibration at the operating
+temperature still gives the lowest residual, so calibrate again after a large change of temperature if your link
+budget needs it.
 
 ## Results
 
@@ -92,10 +91,10 @@ bench took from block runs at that corner.
 ## Long runs and input range (model)
 
 The model at tt carried 10,000 bits of PRBS7 and of PRBS15 at 20 and 300 uA with no bit error (`make prbs-long`,
-doc/prbs_long.md). With PRBS7 the eye width is 0.90 UI, as in the 2.5 us runs. With PRBS15 it is 0.73 UI, because
+doc/prbs_long.md). With PRBS7 the eye width is 0.90 UI, as in the 2.5 us runs. With PRBS15 it is 0.72 UI, because
 its runs of 15 equal bits let the reference RC wander by 19 mV peak-to-peak at 20 uA, about 11 uA at the input.
 The sweep of `make sweep` (doc/sweep.md) gives an eye width of 0.90 UI and a PWD of 0.002 UI or less from 4 to
-300 uA. The eye height is 310 mV or more from 20 uA up, 252 mV at 8 uA and 162 mV at 4 uA, where the limiter is
+300 uA. The eye height is 313 mV or more from 20 uA up, 269 mV at 8 uA and 182 mV at 4 uA, where the limiter is
 no longer fully switched. The specification holds the eye height at 20 uA, so the 4 uA figure is printed as a
 miss in that table and binds nothing.
 

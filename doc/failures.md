@@ -180,4 +180,14 @@ with its gain at 3.35 and 3.22. Wider stage 1 loads (4 um by 11.4 um, 0.2% match
 0.454 uA, so load mismatch is not the cause. Thirty diode-connected copies of the pair device at 250 uA then
 gave a Vgs spread of 1.81 mV at -40 C and 2.18 mV at 85 C, with the same order. The kit draws an absolute 2 nm of
 length mismatch for each instance, 1.5% at 0.13 um, and in weak inversion a current mismatch gives an offset of
-n Ut times it, which rises with absolute temperature while the trim does not. The row stands in signoff/pending.
+n Ut times it, which rises with absolute temperature while the trim does not. The pair is now 320 um by 0.26 um (same W/L),
+which halves both the length share and the threshold share of its offset. That raised the stage 1 gain from 3.4
+to 3.9, so the DAC reference diode went from 18.4 to 15.8 units to keep the step near 0.25 uA, and the pair's gm
+then fell 13% from -40 to 85 C (trim step +11% on benches/blocks/gm_temperature.sp at tt). Part of the rsil in
+the constant-gm core's degeneration went back to rppd (0.7 kOhm rppd and 0.2 kOhm rsil for 0.9 kOhm rsil), which
+gave -0.2, +3.5 and -0.5% at tt, ss and ff. The trim_drift bench then gave 0.237 uA at worst over 10 tt samples.
+
+## Logic bench: comparator share at 20 mV
+With the new stage 1 gain, one case with a comparator offset of -20 mV left a residual of 0.4157 uA against a
+bound of 0.4142 uA. The bound took the comparator's offset back to the input through the small-signal gain, but
+at 20 mV the model's stages compress. The testbench now takes it back through each stage's tanh.
