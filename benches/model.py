@@ -121,17 +121,26 @@ iref 0 iref 20u
 vrst_n rst_n 0 {{vdd}}
 vagc_en agc_en 0 0
 vcclk cclk_logic 0 0
-vhalf half 0 0
-vtrim5 trim5 0 {{vdd}}
-vtrim4 trim4 0 0
-vtrim3 trim3 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+vhalf half_src 0 0
+rhalf half_src half 50
+vtrim5 trim5_src 0 {{vdd}}
+vtrim4 trim4_src 0 0
+vtrim3 trim3_src 0 0
+vtrim2 trim2_src 0 0
+vtrim1 trim1_src 0 0
+vtrim0 trim0_src 0 0
+rtrim5 trim5_src trim5 50
+rtrim4 trim4_src trim4 50
+rtrim3 trim3_src trim3 50
+rtrim2 trim2_src trim2 50
+rtrim1 trim1_src trim1 50
+rtrim0 trim0_src trim0 50
 
-* limiter inputs: vref at the dark level, vtia swept
-vref vref 0 {{dark}}
-vtia vtia 0 {{dark}}
+* limiter inputs: vref at the dark level, vtia swept, each through the TIA's 1 kOhm
+vref vref_src 0 {{dark}}
+vtia vtia_src 0 {{dark}}
+rref vref_src vref 1k
+rtia_out vtia_src vtia 1k
 
 xbias iref ibp_tia ibp_rep ib_agc ib_lim1 ib_lim2 ib_lim3 ib_dac ib_cml vdd 0 bias
 xlim1 vref vtia lim1p lim1n ib_lim1 vdd 0 limiter_first
@@ -230,7 +239,7 @@ set wr_vecnames
 """
 
 # Steady light up to the largest peak, loop running
-AGC_LAW = AGC.format(light="vlight light 0 0", run="vrun run 0 {vdd}\nvrunb runb 0 0", analysis=f"""\
+AGC_LAW = AGC.format(light="vlight light 0 0", run="vrun run_src 0 {vdd}\nrrun run_src run 50\nvrunb runb_src 0 0\nrrunb runb_src runb 50", analysis=f"""\
 dc vlight 0 {AGC_LARGEST / RESPONSIVITY:g} {AGC_LARGEST / RESPONSIVITY / 60:g}
 let swing = v(vrep) - v(vtia)
 wrdata law.dat swing v(mf_gate)""")

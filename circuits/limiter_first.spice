@@ -12,7 +12,7 @@ xrn vdd outn vss rppd w=1u l=2.67u b=0
 * Input pair and tail
 * The kit draws 2 nm of length mismatch for each device. At 0.13 um that is 1.5% of current, whose offset
 * rises with absolute temperature in weak inversion while the trim is flat, so the pair is at 0.26 um.
-xm1 outn inp tail vss sg13_lv_nmos w=320u l=0.26u ng=64   $ Vgs 0.22 V below the TIA M1, so the tail keeps headroom
+xm1 outn inp tail vss sg13_lv_nmos w=320u l=0.26u ng=64   $ Vgs 0.28 V below the TIA M1 at ss_cold: 0.28 V at the tail
 xm2 outp inn tail vss sg13_lv_nmos w=320u l=0.26u ng=64
 xmt tail ib vss vss sg13_lv_nmos w=376u l=2u ng=47        $ 23.5 x ib, 8 um fingers as in the diode
 

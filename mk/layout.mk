@@ -25,7 +25,8 @@ $(LAYOUT_GDS): layout/tia_core.tcl layout/add_extblock.py
 
 # Extract the core and merge its fingers
 # Magic gives one device a finger, 121 in each core, which doubles the time of every whole-receiver run.
-# The merged netlist keeps Magic's wiring capacitance and sums each finger's area and perimeter.
+# The merged netlist keeps Magic's wiring capacitance and writes each group of equal fingers as one finger
+# times m with their mean junction area and perimeter.
 $(EXTRACTED): $(LAYOUT_GDS) circuits/tia_core.spice
 	signoff extract signoff/tia_core.toml tia_core
 
