@@ -67,8 +67,8 @@ corners-r9: build
 	signoff sim $(CONFIG) link overload --corner ff_cold,ss_hot
 
 # Run the short benches at the crossings of the specification's ranges
-CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
-CROSSING_BENCHES := ac noise psr tia_loop agc_loop agc_acquire startup cal_sequence comparator_offset link
+CROSSINGS := ss_cold_high,ff_hot_high,ss_bcs,ff_wcs
+CROSSING_BENCHES := ac noise psr tia_loop agc_loop agc_acquire agc_dark startup cal_sequence comparator_offset link
 JOBS ?= 8
 
 # A run that fails there is recorded in the table as a failure, so the table is written either way.
@@ -77,10 +77,16 @@ crossings: deps build
 		--out build/crossings > build/crossings.log 2>&1
 	$(PYTHON) tools/crossings_table.py build/crossings/spec/values.csv build/crossings.log doc/crossings.md
 
-# Step the AGC's reference with data running, in both signs and two sizes
+# Step the AGC's reference with data running, in both signs and two sizes, at every sign-off corner
+STEP_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+
 agc-step: deps build
-	signoff sim benches/extra.toml agc_step --corner tt --at step_mv=-10,-5,0,5,10 -j 5 --out build/agc_step
-	$(PYTHON) tools/agc_step_check.py build/agc_step/spec/agc_step doc/agc_step.md
+	for corner in $(STEP_CORNERS); do \
+		signoff sim benches/extra.toml agc_step --corner $$corner --at step_mv=-10,-5,0,5,10 -j 5 \
+			--out build/agc_step/$$corner || exit 1; \
+	done
+	$(PYTHON) tools/agc_step_check.py doc/agc_step.md \
+		$(foreach corner,$(STEP_CORNERS),$(corner)=build/agc_step/$(corner)/spec/agc_step)
 
 clean:
 	rm -rf build spec

@@ -10,10 +10,10 @@ xmn_ref sn_ref ngate vss vss sg13_lv_nmos w=20u l=2u ng=4               $ weak i
 xcdec_ngate ngate vss cap_cmim w=15u l=15u                               $ 0.34 pF, quiets the gate line
 
 * Sinks into the TIA cores
-xmn_tiac ibp_tia iref sn_tia vss sg13_lv_nmos w=40u l=1u ng=8           $ same as reference cascode
-xmn_tia sn_tia ngate vss vss sg13_lv_nmos w=20u l=2u ng=4               $ 1:1 with reference
-xmn_repc ibp_rep iref sn_rep vss sg13_lv_nmos w=40u l=1u ng=8           $ same as reference cascode
-xmn_rep sn_rep ngate vss vss sg13_lv_nmos w=20u l=2u ng=4               $ 1:1 with reference
+xmn_tiac ibp_tia iref sn_tia vss sg13_lv_nmos w=80u l=1u ng=16          $ twice the reference cascode
+xmn_tia sn_tia ngate vss vss sg13_lv_nmos w=40u l=2u ng=8               $ 2:1, 40 uA slews the load gate at power-up
+xmn_repc ibp_rep iref sn_rep vss sg13_lv_nmos w=80u l=1u ng=16          $ twice the reference cascode
+xmn_rep sn_rep ngate vss vss sg13_lv_nmos w=40u l=2u ng=8               $ 2:1 with reference
 
 * PMOS reference, self-biased cascode
 xmn_pc pcas iref sn_p vss sg13_lv_nmos w=40u l=1u ng=8                  $ same as reference cascode

@@ -5,15 +5,18 @@
 * amplifier
 * w 80u: Vov near 0.2 V at 2.5 mA, gm about 22 mS
 xm1 out in vss vss sg13_lv_nmos w=80u l=0.13u ng=16
-* l 0.5u: low gds at 0.35 V of Vsd, ng 40 keeps fingers at 5 um
-xm2 out pg vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40
+* 640u/1.2u: Vov near 0.3 V keeps the load saturated at ss_hot, where 200u/0.5u sat at the edge of triode
+* with 0.7 mS of gds. 800u/1.5u gave 2% more bandwidth, but its 9.6 pF of gate took the start-up to 955 ns
+xm2 out pg vdd vdd sg13_lv_pmos w=640u l=1.2u ng=32
 
 * load bias
-* w 1.49u: 1/134 of the load, which sits at lower Vsd than the diode, so 20 uA gives 2.5 mA
-xm3 ibp ibp vdd vdd sg13_lv_pmos w=1.49u l=0.5u ng=1
-* 31 kOhm and 1.8 pF filter the diode and bias noise above 2 MHz
-xrb ibp pg vss rppd w=0.5u l=60u b=0
-xcb pg vdd cap_cmim w=35u l=35u
+* w 9.1u: 1/70 of the load at 40 uA. Its gate area, 11 times the first 1.49u/0.5u diode's, and the halved
+* mirror ratio cut the bias path's 1/f noise at the input
+xm3 ibp ibp vdd vdd sg13_lv_pmos w=9.1u l=1.2u ng=1
+* 10 kOhm into Cb and the load's own 6 pF of gate filter the diode and bias noise above 1.8 MHz and settle
+* the gate in 0.1 us. Cb also holds the gate against the load's Cgd, which would feed the output back into it
+xrb ibp pg vss rppd w=0.5u l=20u b=0
+xcb pg vdd cap_cmim w=55u l=35u
 
 * feedback
 * 7.5 squares: 2.0 kOhm, Zt 1.85 kOhm with the loop gain of about 20

@@ -108,20 +108,23 @@ proc mos {name device x y w l fingers side {split 0}} {
     }
 
     # Drains, on the even strips
-    set edges [lsort -real [list [expr {$y + $side * 0.15}] [expr {$y + $side * $strip}]]]
+    # Straps wider than 5 um need 0.6 um between them (M3.f, and M4.f for the
+    # buses above), so the gap between drain and source doubles there.
+    set gap [expr {$strip > 5 ? 0.3 : 0.15}]
+    set edges [lsort -real [list [expr {$y + $side * $gap}] [expr {$y + $side * $strip}]]]
     set drain [list [expr {$x - $span - 0.15}] [lindex $edges 0] [expr {$x + $span + 0.15}] [lindex $edges 1]]
     rect m3 {*}$drain
-    set cuts [lsort -real [list [expr {$y + $side * 0.2}] [expr {$y + $side * ($strip - 0.08)}]]]
+    set cuts [lsort -real [list [expr {$y + $side * ($gap + 0.05)}] [expr {$y + $side * ($strip - 0.08)}]]]
     for {set index 0} {$index <= $fingers} {incr index 2} {
         set sx [expr {$x - $span + $index * $pitch}]
         rect v2 [expr {$sx - 0.1}] [lindex $cuts 0] [expr {$sx + 0.1}] [lindex $cuts 1]
     }
 
     # Sources, on the odd strips, and the guard ring
-    set edges [lsort -real [list [expr {$y - $side * 0.15}] [expr {$y - $side * ($half + 0.735)}]]]
+    set edges [lsort -real [list [expr {$y - $side * $gap}] [expr {$y - $side * ($half + 0.735)}]]]
     set source [list [expr {$x - $span - 0.41}] [lindex $edges 0] [expr {$x + $span + 0.41}] [lindex $edges 1]]
     rect m3 {*}$source
-    set cuts [lsort -real [list [expr {$y - $side * 0.2}] [expr {$y - $side * ($strip - 0.08)}]]]
+    set cuts [lsort -real [list [expr {$y - $side * ($gap + 0.05)}] [expr {$y - $side * ($strip - 0.08)}]]]
     for {set index 1} {$index <= $fingers} {incr index 2} {
         set sx [expr {$x - $span + $index * $pitch}]
         rect v2 [expr {$sx - 0.1}] [lindex $cuts 0] [expr {$sx + 0.1}] [lindex $cuts 1]
@@ -170,24 +173,25 @@ proc plate_up {x} {
 set cap_top 36.2
 set plate_via 38.5
 set ibp_y 37.4
-set row_b 44.25
-set row_c 53.85
-set right 74.6
-set m2a_x 9.77
-set m3_x 21.95
-set m2b_x 34.13
-set m1_x 50.17
+set row_b 51.75
+set row_c 68.85
+set right 96.22
+set m2a_x 13.61
+set m3_x 42.45
+set m2b_x 71.29
+set m1_x 91.17
+set out_x 78
 
 # Place the capacitors
 # The generator stops at 30 um unless told otherwise. The kit's rule MIM.g
 # allows 5625 um2.
-place cb cap_cmim 18.1 [expr {$cap_top - 18.1}] {w 35 l 35 wmax 75 lmax 75}
-place co cap_cmim 58.5 [expr {$cap_top - 16.1}] {w 31 l 31 wmax 75 lmax 75}
+place cb cap_cmim 28.1 [expr {$cap_top - 18.1}] {w 55 l 35 wmax 75 lmax 75}
+place co cap_cmim 80.1 [expr {$cap_top - 16.1}] {w 31 l 31 wmax 75 lmax 75}
 
-# Place Rb as two 30 um halves in series
+# Place Rb as two 10 um halves in series
 set rb_y [expr {$cap_top - 16.2}]
-lassign [rppd rb1 38.0 $rb_y 0.5 30] rb1_low rb1_high
-lassign [rppd rb2 40.6 $rb_y 0.5 30] rb2_low rb2_high
+lassign [rppd rb1 58.0 $rb_y 0.5 10] rb1_low rb1_high
+lassign [rppd rb2 60.6 $rb_y 0.5 10] rb2_low rb2_high
 rect m2 [lindex $rb1_low 0] [expr {[lindex $rb1_low 1] - 0.2}] [lindex $rb2_low 2] [lindex $rb2_low 3]
 foreach pad [list $rb1_high $rb2_high] {
     lassign $pad x1 y1 x2 y2
@@ -195,9 +199,9 @@ foreach pad [list $rb1_high $rb2_high] {
 }
 
 # Place the load, the diode and M1
-set m2a [mos m2a sg13_lv_pmos $m2a_x $row_b 5 0.5 20 -1]
-set m3 [mos m3 sg13_lv_pmos $m3_x $row_b 1.49 0.5 1 -1]
-set m2b [mos m2b sg13_lv_pmos $m2b_x $row_b 5 0.5 20 -1]
+set m2a [mos m2a sg13_lv_pmos $m2a_x $row_b 20 1.2 16 -1]
+set m3 [mos m3 sg13_lv_pmos $m3_x $row_b 9.1 1.2 1 -1]
+set m2b [mos m2b sg13_lv_pmos $m2b_x $row_b 20 1.2 16 -1]
 set m1 [mos m1 sg13_lv_nmos $m1_x $row_b 5 0.13 16 -1]
 
 # Place Mf in rows of up to 80 fingers, and Rf beside the first row
@@ -238,8 +242,12 @@ rect m5 28 37.2 30 39.4
 rect v4 28.3 37.35 29.7 37.85
 
 # Wire out from the drains, Rf and Co
-set out_bus [list [lindex [dict get $m2a drain] 0] [lindex [dict get $m2a drain] 1] 58.5 [lindex [dict get $m2a drain] 3]]
+# The bus narrows to M1's drain strap there, so that it does not cover M1's
+# gate strap.
+set out_bus [list [lindex [dict get $m2a drain] 0] [lindex [dict get $m2a drain] 1] [lindex [dict get $m2b drain] 2] [lindex [dict get $m2a drain] 3]]
 rect m4 {*}$out_bus
+set m1_drain [dict get $m1 drain]
+rect m4 [lindex $out_bus 2] [lindex $m1_drain 1] [lindex $m1_drain 2] [lindex $m1_drain 3]
 foreach device [list $m2a $m2b $m1] {
     rect v3 {*}[shrink [dict get $device drain] 0.05]
 }
@@ -248,14 +256,14 @@ pad_up $rf_left
 lassign $rf_left x1 y1 x2 y2
 rect m4 $x1 $y1 $x2 [lindex $mf_drain 3]
 rect m4 $x1 [lindex $mf_drain 1] [lindex $mf_drain 2] [lindex $mf_drain 3]
-plate_up 57
-rect m5 56 37.6 58 [lindex [dict get [lindex $mf_rows_list end] drain] 3]
-rect v4 56.3 [expr {[lindex $out_bus 1] + 0.3}] 57.7 [expr {[lindex $out_bus 3] - 0.3}]
+plate_up $out_x
+rect m5 [expr {$out_x - 1}] 37.6 [expr {$out_x + 1}] [lindex [dict get [lindex $mf_rows_list end] drain] 3]
+rect v4 [expr {$out_x - 0.7}] [expr {[lindex $out_bus 1] + 0.3}] [expr {$out_x + 0.7}] [expr {[lindex $out_bus 3] - 0.3}]
 foreach device $mf_rows_list {
     set drain [dict get $device drain]
     rect m4 {*}$drain
     rect v3 {*}[shrink $drain 0.05]
-    rect v4 56.3 [expr {[lindex $drain 1] + 0.3}] 57.7 [expr {[lindex $drain 3] - 0.3}]
+    rect v4 [expr {$out_x - 0.7}] [expr {[lindex $drain 1] + 0.3}] [expr {$out_x + 0.7}] [expr {[lindex $drain 3] - 0.3}]
 }
 port_label out m4 $m3_x [expr {([lindex $out_bus 1] + [lindex $out_bus 3]) / 2.0}]
 
@@ -281,13 +289,13 @@ port_label vdd m4 $gap [expr {([lindex $vdd_bus 1] + [lindex $vdd_bus 3]) / 2.0}
 set m1_source [dict get $m1 source]
 rect m4 {*}$m1_source
 rect v3 {*}[shrink $m1_source 0.1]
-rect m5 47 35 49 [lindex $m1_source 3]
-rect v4 47.3 [expr {[lindex $m1_source 1] + 0.4}] 48.7 [expr {[lindex $m1_source 3] - 0.4}]
+rect m5 [expr {$m1_x - 2}] 35 $m1_x [lindex $m1_source 3]
+rect v4 [expr {$m1_x - 1.7}] [expr {[lindex $m1_source 1] + 0.4}] [expr {$m1_x - 0.3}] [expr {[lindex $m1_source 3] - 0.4}]
 port_label vss m4 [expr {[lindex $m1_source 0] + 0.05}] [expr {([lindex $m1_source 1] + [lindex $m1_source 3]) / 2.0}]
 
 # Join the sources and gates of the Mf rows on Metal5
 if {$mf_rows > 1} {
-    foreach {key x} {source 70.9 gate 66.6} {
+    foreach {key x} [list source [expr {$right - 3.7}] gate [expr {$right - 8.0}]] {
         set low [lindex [dict get [lindex $mf_rows_list 0] $key] 1]
         set high [lindex [dict get [lindex $mf_rows_list end] $key] 3]
         rect m5 [expr {$x - 0.6}] $low [expr {$x + 0.6}] $high

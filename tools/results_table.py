@@ -76,12 +76,25 @@ def limit(spec):
     return "printed"
 
 
+def margin(spec, worst):
+    """Room left from the worst value to a one-sided limit, as a share of the limit; empty where none applies."""
+    try:
+        value = float(worst)
+    except (TypeError, ValueError):
+        return ""
+    if "min" in spec and "max" not in spec and spec["min"]:
+        return f"{(value - spec['min']) / abs(spec['min']):.0%}"
+    if "max" in spec and "min" not in spec and spec["max"]:
+        return f"{(spec['max'] - value) / abs(spec['max']):.0%}"
+    return ""
+
+
 def build(config, folder):
     folder = Path(folder)
     specs = rows(config)
     judged = table_rows(folder / "table.md")
     at_tt = typical(folder / "values.csv", {spec["name"]: spec for spec in specs})
-    lines = ["| Row | Limit | tt | Worst | Where | Source | Status |", "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | tt | Worst | Margin | Where | Source | Status |", "|---|---|---|---|---|---|---|---|"]
     for spec in specs:
         entry = judged.get(spec["about"])
         if entry is None:
@@ -92,7 +105,7 @@ def build(config, folder):
         if "min" not in spec and "max" not in spec:
             worst, where = entry["Greatest"], "greatest of all runs"
         lines.append(f"| {name} | {limit(spec)} | {number(at_tt.get(spec['name']))} | {number(worst)} | "
-                     f"{where} | {SOURCES.get(bench, DEFAULT_SOURCE)} | {entry['Status']} |")
+                     f"{margin(spec, worst)} | {where} | {SOURCES.get(bench, DEFAULT_SOURCE)} | {entry['Status']} |")
     return lines
 
 

@@ -191,3 +191,29 @@ gave -0.2, +3.5 and -0.5% at tt, ss and ff. The trim_drift bench then gave 0.237
 With the new stage 1 gain, one case with a comparator offset of -20 mV left a residual of 0.4157 uA against a
 bound of 0.4142 uA. The bound took the comparator's offset back to the input through the small-signal gain, but
 at 20 mV the model's stages compress. The testbench now takes it back through each stage's tanh.
+
+## AGC rest from a replica of Mf: first acquisition runs
+The rest clamp now servoes a copy of Mf (same kind and length, its source lifted above vrep by rppd) to a fixed
+current, so that the gate rests a set distance above where Mf conducts. With the lift at 0.18 V the dark
+transimpedance held within 0.15 dB everywhere, but agc_acquire ran out of the run at ff_hot (0.99 us, a swing of
+103 mV). The gate now had 0.28 V to travel there, the first clipped ones dragged the peak detector low, and the
+detector's discharge switch leaked more than its 1 uA droop, so the held level took about 300 ns to return and the
+amplifier pulled the gate 60 mV past its setting meanwhile. The switch's gate is the comparator output, whose low
+level is the comparator's tail, near 0.3 V at fast MOS and 85 C.
+
+## Peak detector: leak-free variants
+Four ways to stop the discharge switch leaking at ff_hot each cured ff_hot and broke acquisition elsewhere, on the
+measurement's last 16-bit window, which holds the run of seven ones and must stay within 10% of the final swing.
+Two inverters after the comparator made the switch bang-bang, and its overshoot below the ones gave 23 mV of gate
+ripple at ss_cold (a last window 19% above the final swing). A stack of two switches, a symmetrical OTA output, and a
+follower holding the switch's source at the comparator's tail each gave 27 to 43 mV of ripple, against 14 mV for
+the first detector. A switch 0.26 um or 1 um long leaked more, not less, at ff_hot, because the kit's threshold
+falls with length there, and it opened Mf fully in the dark (37.6 dB lower transimpedance). The detector keeps its
+first form with the switch narrowed from 2 to 1 um, which halves the leak.
+
+## AGC: ripple against overshoot
+With the narrow switch, ff_hot still failed on the last window (+11.8%). A 3.3 pF compensation capacitor passed
+that window but took 0.385 us at ff_hot, and 4.3 pF with a 1.3 uA droop gave 0.45 us at ss_hot, because the slower
+loop drifted past its setting while the held level recovered. A 0.4 uA sink on the held level, a detector floor
+200 mV below vrep and an 8 uA attack limit each made acquisition worse. The AGC keeps 3.7 pF with a 1.15 uA step
+and droop current (the step resistor scaled to keep the step), which gave 0.17 to 0.34 us at the five corners.
