@@ -3,6 +3,9 @@ hubward-rx AGC loop gain at steady photocurrents
 .include board.spice
 .include trim_fixed.spice
 .param reset_pulse=0 agc_level=1
+* Iterate longer on each operating point: at ss_cold the default limit left two of them to the transient
+* fallback, which linearises the loop around a point that may not have settled.
+.options itl1=1000
 
 * 4 mW of light per mA of photocurrent; the deck steps the dc level
 vlight light 0 0

@@ -25,9 +25,11 @@ IPP = 20e-6
 # photocurrent per volt of the light node (1 V = 1 mW)
 RESPONSIVITY = 0.25e-3
 AGC_LARGEST = 300e-6
-AGC_FIRST_BIT = 0.2e-6
+# Light starts 0.9 us after the run is released, as on the link timeline, once the gate has come down from VDD
+# to its rest
+AGC_FIRST_BIT = 1.0e-6
 AGC_SETTLED = 0.35e-6
-AGC_STOP = 0.75e-6
+AGC_STOP = 1.55e-6
 # The law's line is fitted over steady light from half the largest peak up
 LAW_FROM = 0.5
 MID_CODE = 32

@@ -3,6 +3,8 @@ hubward-rx supply sensitivity over the AGC range
 .include board.spice
 .include trim_fixed.spice
 .param reset_pulse=0 agc_level=0 supply_ac=1
+* Iterate longer on each operating point: at slow MOS, -40 C and 1.32 V the default limit failed one gate setting.
+.options itl1=1000
 
 vlight light 0 dc 0 ac 0
 

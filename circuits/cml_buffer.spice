@@ -6,8 +6,8 @@
 xmd ib ib vss vss sg13_lv_nmos w=10u l=0.5u ng=1          $ unit of both tails at 20 uA
 
 * Predriver
-xrpp vdd prep vss rppd w=4u l=2.53u b=0                    $ 182 ohm, 0.2 V drop at wcs with 1 mA per side
-xrpn vdd pren vss rppd w=4u l=2.53u b=0
+xrpp vdd prep vss rppd w=4u l=2.73u b=0                    $ 197 ohm, 0.19 V drop at ss_hot with its 0.9 mA per side
+xrpn vdd pren vss rppd w=4u l=2.73u b=0
 xm1 pren inp tailpre vss sg13_lv_nmos w=40u l=0.13u ng=8   $ two thirds of a limiter pair, to keep stage 3 fast
 xm2 prep inn tailpre vss sg13_lv_nmos w=40u l=0.13u ng=8
 xmtpre tailpre ib vss vss sg13_lv_nmos w=10u l=0.5u ng=1 m=95    $ 2 mA at the tail Vds
@@ -15,9 +15,9 @@ xmtpre tailpre ib vss vss sg13_lv_nmos w=10u l=0.5u ng=1 m=95    $ 2 mA at the t
 * Output stage
 xrop vdd outp vss rppd w=20u l=3.58u b=0                   $ 50 ohm back termination, wide for 6 mA
 xron vdd outn vss rppd w=20u l=3.58u b=0
-xm3 outp pren tailout vss sg13_lv_nmos w=100u l=0.13u ng=20   $ switches 6 mA fully on the predriver swing
-xm4 outn prep tailout vss sg13_lv_nmos w=100u l=0.13u ng=20
-xmtout tailout ib vss vss sg13_lv_nmos w=10u l=0.5u ng=1 m=288   $ 6 mA at the tail Vds
+xm3 outp pren tailout vss sg13_lv_nmos w=300u l=0.13u ng=60   $ near moderate inversion for a gain of 0.9, the predriver drives its gates
+xm4 outn prep tailout vss sg13_lv_nmos w=300u l=0.13u ng=60
+xmtout tailout ib vss vss sg13_lv_nmos w=10u l=0.5u ng=1 m=270   $ 6 mA at the tail Vds
 
 * Wire loads
 cwpp prep vss 10f                                          $ wire

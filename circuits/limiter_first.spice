@@ -2,19 +2,32 @@
 
 * Its inputs sit at the TIA dark level (0.6 V at tt), so it takes a pair wide enough for weak
 * inversion and no cross-coupled pair.
+* A cascode keeps the pair's drain capacitance and the Miller load on vtia off the output node. Its
+* source sits one Vgs below VDD, which leaves the pair 0.17 V at ss_hot.
 .subckt limiter_first inp inn outp outn ib vdd vss
 
 * Loads
-xrp vdd outp vss rppd w=1u l=2.67u b=0               $ 0.2 V drop at wcs with 0.25 mA per side
-xrn vdd outn vss rppd w=1u l=2.67u b=0
+xrp vdd outp vss rppd w=1u l=2u b=0                 $ 0.35 V drop at ss_hot, leaves the stage 2 tail 0.26 V at ss_cold
+xrn vdd outn vss rppd w=1u l=2u b=0
 
 
 * Input pair and tail
 * The kit draws 2 nm of length mismatch for each device. At 0.13 um that is 1.5% of current, whose offset
 * rises with absolute temperature in weak inversion while the trim is flat, so the pair is at 0.26 um.
-xm1 outn inp tail vss sg13_lv_nmos w=320u l=0.26u ng=64   $ Vgs 0.28 V below the TIA M1 at ss_cold: 0.28 V at the tail
-xm2 outp inn tail vss sg13_lv_nmos w=320u l=0.26u ng=64
-xmt tail ib vss vss sg13_lv_nmos w=376u l=2u ng=47        $ 23.5 x ib, 8 um fingers as in the diode
+xm1 dn inp tail vss sg13_lv_nmos w=640u l=0.26u ng=128   $ twice the current at the constant-gm core's density
+xm2 dp inn tail vss sg13_lv_nmos w=640u l=0.26u ng=128
+xmt tail ib vss vss sg13_lv_nmos w=752u l=2u ng=94        $ 47 x ib, 8 um fingers as in the diode
+
+* Cascode
+* Its gate is VDD through an RC low-pass. A gate on VDD itself moved the pair's drains with the supply,
+* and through the pair's output conductance the tail and both inputs, which doubled the supply
+* sensitivity at full AGC. The PMOS diode charges the gate at power-up, so that after a supply ramp it
+* is within 60 mV of VDD when RST_N is released 1 us later and within 14 mV when CAL_DONE rises.
+xm3 outn cg dn vss sg13_lv_nmos w=40u l=0.13u ng=8        $ narrow enough to stay saturated at ss_hot, 15 mV short of it at ff_hot
+xm4 outp cg dp vss sg13_lv_nmos w=40u l=0.13u ng=8
+xrcg vdd cg vss rppd w=0.5u l=250u b=0                    $ 130 kOhm, 0.4 us with ccg
+xccg cg vss cap_cmim w=45u l=45u                          $ 3 pF
+xmcl cg cg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2         $ clamp at power-up
 
 * Bias diode
 xmd ib ib vss vss sg13_lv_nmos w=16u l=2u ng=2             $ long L, so the tails follow ib closely over Vds
@@ -24,4 +37,7 @@ cwp outp vss 8f                                            $ wire
 cwn outn vss 8f                                            $ wire
 cwt tail vss 5f                                            $ wire
 cwb ib vss 5f                                              $ wire
+cwcp dp vss 3f                                             $ wire
+cwcn dn vss 3f                                             $ wire
+cwcg cg vss 3f                                             $ wire
 .ends

@@ -3,7 +3,7 @@
 .subckt offset_dac outp outn d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b d5 d5b hs hsb ib vdd vss
 
 * Reference diode
-xmd ib ib vss vss sg13_lv_nmos w=0.99u l=5u ng=1 m=16   $ 15.8 units, so one code is 0.25 uA at the input through the stage 1 gm
+xmd ib ib vss vss sg13_lv_nmos w=1u l=5u ng=1 m=9   $ 9 units, so one code is 0.25 uA at the input through the stage 1 gm
 
 * Bit 0
 xs0n outn d0 cell0 vss sg13_lv_nmos w=0.3u l=0.26u ng=1   $ one 0.3 um finger per unit, so every cell node sits alike

@@ -250,3 +250,91 @@ into the repairs above.
        length mismatch, so the pair went to 0.26 um. With 0.2 kOhm of rsil in the 0.9 kOhm share the block bench
        gives -0.2, +3.5 and -0.5%.
      - trim_drift bench; benches/blocks/gm_temperature.sp, run by hand.
+
+Review after sign-off
+---------------------
+
+The signed-off design was reviewed once more, with its crossings run, before the 250 Mb/s mode. Fast MOS at 85 C
+and 1.08 V became the fifth sign-off corner, ff_hot. Each repair below names the run that covers it. The figures
+are from ``signoff sim`` runs of the benches named, on the extracted core, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At fast MOS, 85 C and 1.08 V the link's eye was 110 mV, and 146 mV at 1.32 V. The NMOS rest clamp held the
+       Mf gate 0.23 V below the dark level there, where Mf conducts, and the dark transimpedance with the AGC
+       enabled was 11.2 dB below its AGC-off value (agc_dark bench at ff_hot on the first design).
+     - high
+     - The rest clamp is a servo around a copy of Mf (same kind and length, 60 um) whose source sits 0.09 V above
+       vrep. It pulls the gate down only while the copy carries less than 1 uA, so the gate rests a fixed
+       distance above Mf's conduction. The rest Vsg is 160, 165, 313, 171 and 29 mV at tt, ss_hot, ss_cold, ff_cold
+       and ff_hot, and the dark transimpedance falls by 0.14 dB at most at the first four and 0.30 dB at ff_hot.
+       The peak detector's discharge switch leaked there as well and is now 1 um wide, and the loop's capacitor
+       and droop were retuned for acquisition (doc/failures.md). The link's eye is 252 mV at ff_hot and 310 mV at
+       fast MOS, 85 C and 1.32 V.
+     - Rows agc_dark_zt (every corner), eye_height at ff_hot, eye_height_ff_hot_high, agc_acquire_time; the
+       startup bench shows the gate settling on its rest without undershoot.
+   * - D2
+     - agc_loop gave no figure at fast MOS, 85 C and 1.08 V: at 100 uA the loop gain peaked at 0.64, because Mf
+       conducted at rest and the detector's leak held the regulated swing near 95 mV.
+     - medium
+     - Mended by D1. agc_loop gives 75.2 deg at ff_hot. At 40 uA, the one setting reported as not engaged, the
+       loop gain is 39 dB or more below unity at every corner, and the gate sits within 10 mV of the dark rest
+       (Vsg 166, 172, 316, 175 and 39 mV at tt, ss_hot, ss_cold, ff_cold and ff_hot).
+     - agc_loop bench at every corner (row agc_stability); agc_dark bench for the rest.
+   * - D3
+     - At ss_cold two of agc_loop's operating points converged only by the transient fallback, so the loop gain
+       was taken around a point that may not have settled.
+     - medium
+     - The deck raises the operating point's iteration limit (itl1 = 1000). Every operating point of agc_loop,
+       tia_loop and psr then converges by gmin stepping at all five corners, and the ss_cold figures did not move
+       (71.1 deg, 53.6 mV). ``make agc-step`` ran at all five corners: the four steps agree within 2.6% and the
+       loop had settled before each step (doc/agc_step.md).
+     - agc_loop run logs; ``make agc-step``.
+   * - D4
+     - The bandwidth kept 3% of margin, 103.3 MHz at ss_hot.
+     - medium
+     - The TIA load was near triode at ss_hot (0.435 V across it against 0.37 V needed), so its 0.7 mS of output
+       conductance held the loop gain near 11. It is now 640 um by 1.2 um. The bias diode went to 9.1 um by
+       1.2 um at 40 uA and Rb to 10 kOhm, so that the load's larger gate still settles at power-up (start-up
+       819 ns at ss_hot, against 1066 ns with an 800 um by 1.5 um load, 20 uA and 31 kOhm). The core was redrawn.
+     - ac bench, row bandwidth: 112.9 MHz at ss_hot in the CI run; startup row; tia_core sign-off (DRC, LVS,
+       core_noise at five corners, the layout fault).
+   * - D5
+     - Rows kept less than 10% of margin: gate margin 54.0 mV at ss_cold (limit 50), acquisition 0.345 us at fast
+       MOS, 85 C and 1.08 V (limit 0.35), and eye height 217 mV at slow MOS, 85 C, 1.08 V and bcs passives.
+     - medium
+     - D1, D4 and D6 moved most rows (the README's results table gives each row's margin). Three rows stay under
+       10%: acquisition 0.338 us at ff_hot (3%), gate margin 53.6 mV at ss_cold (7%) and the trim held from
+       -40 to 85 C, 0.272 uA on one tt sample (9%). At the crossings the eye height at slow MOS, 85 C and bcs
+       passives is 277 mV. The acquisition at ff_hot is set by the same ripple against overshoot as the crossing
+       below, and the gate margin by Mf's width, which the drawn core keeps.
+     - README results table (Margin column); ``make crossings`` (doc/crossings.md).
+   * - D6
+     - The datasheet gives operation from 4 uA, but the model sweep gave 182 mV of eye there and the transistors
+       163 mV at tt, with a chain gain of about 36 from vtia to the output at tt and 18 at ff_hot.
+     - medium
+     - Stage 1 runs at twice the current with a 640 um pair and a cascode whose gate takes VDD through a 0.4 us
+       low-pass. Stages 2 and 3 gained cascodes and a Widlar tail current that rises with temperature and falls
+       with rppd, so their gain holds at ff_hot, and the output pair is 300 um. The chain gain is 67 to 127 over
+       the five corners, the DAC reference went from 15.8 to 9 units to keep the 0.25 uA step, and power at tt
+       rose 0.8 mW.
+     - Row eye_height_4ua at every corner (228.8 mV at ff_hot in the CI run); ``make sweep`` (297 mV at 4 uA on
+       the model). At slow MOS, 85 C, 1.08 V and bcs passives the 4 uA eye is 185 mV, which stands in
+       signoff/pending.
+   * - D7
+     - The stretch sensitivity was missed at tt (-25.73 dBm) and ff_cold (-25.79 dBm), because both cores' noise
+       reaches the limiter input.
+     - low
+     - The load's bias-path noise fell from 35 to 12 nA at tt (D4), which moved the tt figure to -25.83 dBm, and
+       the limiter of D6 moved it to -26.01 dBm. The noise bench gives -26.01, -26.23, -26.89 and -26.06 dBm at
+       tt, ss_hot, ss_cold and ff_cold in the CI run, and -25.44 dBm at ff_hot, the new corner. A 2.3 pF output capacitor and a doubled replica
+       were tried and rejected (doc/failures.md), so the row stays missed at ff_hot with that figure.
+     - noise bench, row sensitivity (stretch), at every corner.

@@ -22,8 +22,8 @@ sign-off corner ff_hot.
 | ss_bcs | slow | 1.08 V | 85 C | bcs |
 | ff_wcs | fast | 1.32 V | -40 C | wcs |
 
-A value is marked missed where it lies outside its limit. A row whose bench failed at some crossing has no
-values here, and the failed runs are listed below the table.
+A value is marked missed where it lies outside its limit. Rows held at named sign-off corners are left out. A
+row whose bench failed at some crossing has no values there, and the failed runs are listed below the table.
 
 | Row | Limit | {corners} |
 |---|---|{rules}
@@ -45,8 +45,13 @@ def limits():
                 text += f" {row['unit']}"
             if row.get("stretch"):
                 text += " (stretch)"
-            rows[row["name"]] = (text, row.get("min"), row.get("max"))
+            rows[row["name"]] = (text, row.get("min"), row.get("max"), row.get("at", {}), "corners" in row)
     return rows
+
+
+def at_text(at):
+    """The suffix that signoff gives a run's place for a row's own `at` settings, as in 'ss_bcs ipp=4u'."""
+    return " ".join(f"{key}={value}" for key, value in sorted(at.items()))
 
 
 def failed_runs(log):
@@ -63,18 +68,24 @@ def failed_runs(log):
 def main(arguments):
     if len(arguments) != 3:
         sys.exit("usage: crossings_table.py VALUES_CSV SIM_LOG OUTPUT_MD")
+    rows = limits()
     table = {}
     with open(arguments[0], newline="") as handle:
         for record in csv.DictReader(handle):
-            table.setdefault(record["row"], {})[record["where"]] = float(record["value"])
+            corner, _, extra = record["where"].partition(" ")
+            row = rows.get(record["row"])
+            # Rows held at named sign-off corners do not apply at the crossings, and a row with `at` settings
+            # counts only its own runs.
+            if row and (row[4] or extra != at_text(row[3])):
+                continue
+            table.setdefault(record["row"], {})[corner] = float(record["value"])
     if not table:
         sys.exit(f"{arguments[0]}: no values")
-    rows = limits()
     lines = [HEADER.format(day=date.today().isoformat(), corners=" | ".join(CORNERS),
                            rules="---|" * len(CORNERS))]
     misses = 0
     for name, values in sorted(table.items()):
-        text, low, high = rows.get(name, ("", None, None))
+        text, low, high = rows.get(name, ("", None, None, {}, False))[:3]
         cells = []
         for corner in CORNERS:
             if corner not in values:

@@ -49,7 +49,7 @@ def typical(values_path, specs):
     found = {}
     with open(values_path, newline="") as handle:
         for record in csv.DictReader(handle):
-            if re.fullmatch(r"tt( sample \d+|, .*)?", record["where"]):
+            if re.fullmatch(r"tt(?: [a-z_]+=\S+)*( sample \d+|, .*)?", record["where"]):
                 found.setdefault(record["row"], []).append(float(record["value"]))
     worst = {}
     for name, values in found.items():

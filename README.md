@@ -26,7 +26,7 @@ drives a CML buffer, and after reset a successive-approximation search sets the 
 | IREF | analog input | 20 uA reference current, sunk by the bias block |
 | OUTP, OUTN | analog output | CML into 100 ohm differential, 50 ohm back-terminated |
 | CLK | digital input | 25 MHz calibration clock |
-| RST_N | digital input | asynchronous reset, active low. Its release starts calibration. After power-up it must stay low for at least 1 us after VDD is valid, so that the bias, the TIA and the reference have settled (707 ns at the slowest corner) before the first decision |
+| RST_N | digital input | asynchronous reset, active low. Its release starts calibration. After power-up it must stay low for at least 1 us after VDD is valid, so that the bias, the TIA and the reference have settled (819 ns at the slowest corner, ss_hot) before the first decision |
 | AGC_EN | digital input | high enables the AGC; low holds Mf off for offset, bandwidth and noise measurements |
 | TRIM_OVERRIDE, TRIM_IN[5:0] | digital inputs | when high, the DAC takes TRIM_IN and no search runs |
 | CAL_DONE | digital output | high once the trim code is final, 0.68 us after the release of RST_N |
@@ -36,10 +36,10 @@ Calibration runs in the dark. A later reset, with VDD already valid, may be as s
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of fdc82c9 with an empty HOME, on 2026-12-23
-(`signoff run signoff/tia_core.toml`, SIGNOFF PASS, and `signoff run signoff/hubward_rx.toml`, SIGNOFF PASS).
+Every figure below is from one run of `.ci/run` on a clean clone of @COMMIT@ with an empty HOME, on 2026-12-23
+(`signoff run signoff/tia_core.toml`, @VERDICT_CORE@, and `signoff run signoff/hubward_rx.toml`, @VERDICT_RX@).
 tt is the typical corner (1.2 V, 27 C), with the worst of its samples for a row taken over mismatch, and Worst is
-the worst of tt, ss_hot, ss_cold and ff_cold over every sample. The Source column tags the netlist: "extracted core"
+the worst of tt, ss_hot, ss_cold, ff_cold and ff_hot over every sample. The Source column tags the netlist: "extracted core"
 means that both TIA cores are the extracted layout and every other block is its schematic with estimated wire
 loads, which signoff's own Status words as "on the schematic". doc/datasheet.md explains the other tags. Only the
 verdict SIGNOFF PASS is a sign-off.
@@ -89,13 +89,22 @@ verdict SIGNOFF PASS is a sign-off.
 
 <!-- end of results table -->
 
-Outside CI, `make crossings` ran the short benches at four crossings of the specification's ranges, and
-doc/crossings.md holds its results from a run on fdc82c9. At fast MOS, 85 C, 1.08 V and bcs passives the eye height
-is 110 mV, because the AGC's resting gate opens Mf there, and agc_loop gave no figure because the loop gain peaks
-at 0.64 at 100 uA. Both stand in signoff/pending. `make
-agc-step`, run on ebecc3c before the stage 1 pair and bias change and not run since, showed the AGC's responses to steps of +-5 and +-10 mV of its reference agreeing within 0.7%
-(doc/agc_step.md). `make prbs-long` and `make sweep` ran the model for 10,000 bits of PRBS7 and PRBS15 and over
-inputs of 4 to 300 uA, and doc/prbs_long.md and doc/sweep.md hold their results, misses included.
+The Margin column is the room from the worst value to a one-sided limit, as a share of the limit. Every analog
+row keeps at least 10% at the five corners except three. agc_acquire_time keeps 3% (0.338 us at ff_hot), where
+the swing settles within 10% at 0.34 us and its pattern ripple lies close to that tolerance. agc_gate_margin keeps
+7% (53.6 mV at ss_cold), which Mf's width in the drawn core sets. trim_drift_residual keeps 9% (0.272 uA on one tt
+sample). The sensitivity stretch row is missed at ff_hot (-25.44 dBm against -26 dBm) and met at the other four
+corners.
+
+Outside CI, `make crossings` ran the short benches at four crossings of the specification's ranges that the five
+corners leave out, and doc/crossings.md holds its results from a run on @COMMIT@. Fast MOS at 85 C and 1.32 V,
+where the first AGC rest gave 146 mV of eye, is kept as the row eye_height_ff_hot_high. Two cases miss there and
+stand in signoff/pending: the 4 uA eye at slow MOS, 85 C, 1.08 V and bcs passives (185 mV against 200 mV), and
+the acquisition at fast MOS, 85 C and 1.32 V, whose last measurement window lies 10.5% from the final swing.
+`make agc-step` ran at all five corners on the final AGC and core, and the responses to steps of +-5 and +-10 mV
+of its reference agree within 2.6% (doc/agc_step.md). `make prbs-long` and `make sweep` ran the model with the
+refreshed tt parameters for 10,000 bits of PRBS7 and PRBS15 and over inputs of 4 to 300 uA, and doc/prbs_long.md
+and doc/sweep.md hold their results (297 mV of eye at 4 uA, and 0.73 UI of eye width with PRBS15).
 
 ![Eye at tt and at ss_cold](doc/eye.png)
 
@@ -135,7 +144,7 @@ from Magic's device generators. Its own configuration, signoff/tia_core.toml, ho
 match and the core_noise row at every corner on signoff's own extraction, and plants a layout fault (a via left off
 at Rf's feedback end) that LVS must catch.
 
-Both TIA instances of the receiver simulate the extracted core. Magic extracts one device a finger, 121 in each
+Both TIA instances of the receiver simulate the extracted core. Magic extracts one device a finger, 113 in each
 core, which doubled the time of every whole-receiver run, so `make extract` writes each group of equal fingers as
 one finger times m with the mean junction geometry (tools/merge_fingers.py), and signoff/hubward_rx.toml names
 that netlist as the core's extraction. signoff matches it against the schematic. The ac, noise and tia_loop
@@ -148,7 +157,7 @@ ng, and it gave 4% more bandwidth.
 ## The model
 
 rtl/model/ holds a real-number SystemVerilog model of the receiver in Icarus. Its blocks are a two-pole
-transimpedance, the AGC law (transimpedance against peak-to-peak photocurrent, engaging near 85 uA) with one time
+transimpedance, the AGC law (transimpedance against peak-to-peak photocurrent, engaging near 88 uA) with one time
 constant, the reference RC, three limiter stages and the buffer as a gain with tanh clipping and one pole each, the
 input offset and the DAC step with its half step, and a white input noise from a fixed seed. It takes TRIM, HALF,
 the comparator clock and CAL_DONE from the same rtl/cal_sar.sv that the transistors run through d_cosim.
@@ -162,7 +171,7 @@ off, because ngspice's devices are silent in transient. A second run with noise 
 
 The model leaves out the change of the TIA's poles as Mf opens, the peak detector's droop and the 1.4% of vtia
 that reaches vref at high frequency. Its AGC time constant comes from the assisted acquisition at 300 uA, so the
-model acquires faster than the transistors at 100 uA. Its PWD at 300 uA is 0.001 UI against the transistors' 0.027
+model acquires faster than the transistors at 100 uA. Its PWD at 300 uA is 0.001 UI against the transistors' 0.025
 UI at tt, because the model has no compression asymmetry. rtl/model/params_tt.txt is the tt parameter set, written
 by `make model-params`.
 
@@ -172,7 +181,7 @@ rtl/tb/cal_sar_tb.sv drives the model with 33 cases: 17 offsets across the DAC r
 one with the AGC off, 4 with comparator offsets of +-6 and +-20 mV, 4 with noise on and 3 with TRIM_OVERRIDE. For
 each it checks the final code, the residual after calibration, CAL_DONE on the 18th clock edge after release, 6
 comparator strobes and none after CAL_DONE, and, with the override, TRIM equal to TRIM_IN and no strobe. The
-residual bound is the larger side of the model's half step (0.134 uA at tt) plus the comparator offset taken back
+residual bound is the larger side of the model's half step (0.137 uA at tt) plus the comparator offset taken back
 to the input through each stage's tanh, plus 4 sigma of the model's noise where it is on. rtl/tb/cal_sar_reset_tb.sv
 releases reset at 10 phases of the clock, on and 1 ps either side of both edges among them, with legal inputs,
 with TRIM_IN and the comparator unknown, and with the override, and counts every output bit that is unknown at any

@@ -20,8 +20,9 @@ Each figure below is tagged with the netlist that made it:
 | model | the real-number SystemVerilog model in Icarus, with parameters that the model bench took from block runs at the same corner |
 | logic | the calibration logic's RTL, or its routed netlist for the flow's figures |
 
-The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with
-the resistors and capacitors at their worst-case corner for ss and their best-case corner for ff. Offsets are
+The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C) and
+ff_hot (1.08 V, 85 C), with the resistors and capacitors at their worst-case corner for ss and their best-case
+corner for ff. Offsets are
 taken over 10 fixed mismatch seeds at each corner.
 
 ## Ports
@@ -55,13 +56,15 @@ taken over 10 fixed mismatch seeds at each corner.
 ## Power-up and calibration
 
 Hold RST_N low while VDD ramps, and for at least 1 us after VDD is valid, so that the bias, the TIA and the
-reference have settled before the first decision (710 ns at the slowest corner, extracted core, from the startup
+reference have settled before the first decision (819 ns at the slowest corner, ss_hot, extracted core, from the startup
 row). A later reset with VDD already valid can be as short as 100 ns.
 
 Calibration must run in the dark, with AGC_EN high and TRIM_OVERRIDE low. After the release of RST_N the logic
 waits four clocks, then takes six decisions of two clocks each, MSB first, with a half-step cell on so that the
 final residual is centred within half a step. CAL_DONE rises 0.68 us after the release (extracted core, link bench,
-every corner), the half-step cell turns off and the comparator clock stops. The DAC step is 0.25 uA at the input and its range is
+every corner), the half-step cell turns off and the comparator clock stops. While RST_N is low the AGC holds
+its device off with the gate at VDD. After the release the gate comes down to its rest, a fixed distance above
+the point where the AGC device starts to conduct, within 0.4 to 0.7 us, so start the light after CAL_DONE. The DAC step is 0.25 uA at the input and its range is
 +-8 uA. You can then send data.
 
 To load a code of your own, for instance one stored from an earlier calibration, set TRIM_IN and raise
@@ -126,9 +129,12 @@ other than the TIA core are schematics there.
 
 <!-- end of results table -->
 
-The tables come from `.ci/run` on a clean clone of fdc82c9 with an empty HOME on 2026-12-23, whose two sign-off
-runs ended SIGNOFF PASS (tia_core) and SIGNOFF PASS (hubward_rx). The sensitivity row is a stretch goal, printed
-and missed at -25.7 dBm against -26 dBm.
+The tables come from `.ci/run` on a clean clone of @COMMIT@ with an empty HOME on 2026-12-23, whose two sign-off
+runs ended @VERDICT_CORE@ (tia_core) and @VERDICT_RX@ (hubward_rx). The Margin column is the room from the worst
+value to a one-sided limit, as a share of the limit. The sensitivity row is a stretch goal, printed, and met at
+four corners but missed at ff_hot (-25.44 dBm against -26 dBm). The eye_height_4ua row holds the eye at the low end
+of the input range, and eye_height_ff_hot_high the crossing of fast MOS, 85 C and 1.32 V. agc_dark_zt is the
+dark transimpedance lost with the AGC enabled, with its device's gate on its rest.
 
 Rows with no process corner (the logic and flow rows) show tt. The model_agreement row compares the model's eye
 width with the transistors' at 20 uA on the same 2.5 us timeline, at every corner, with parameters that the model

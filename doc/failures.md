@@ -217,3 +217,52 @@ that window but took 0.385 us at ff_hot, and 4.3 pF with a 1.3 uA droop gave 0.4
 loop drifted past its setting while the held level recovered. A 0.4 uA sink on the held level, a detector floor
 200 mV below vrep and an 8 uA attack limit each made acquisition worse. The AGC keeps 3.7 pF with a 1.15 uA step
 and droop current (the step resistor scaled to keep the step), which gave 0.17 to 0.34 us at the five corners.
+
+## TIA load: bandwidth at ss_hot
+Scaling M1 and the load together (1.25 and 2 times the current, same dark level) gave 103.0 and 100.5 MHz at
+ss_hot, because the overdamped TIA's bandwidth follows M1's gm over the output conductance, which scaling keeps,
+while M1's gate-drain capacitance across Rf grows. A longer M1 (0.15 to 0.5 um at the same dark level) gave 80 to
+99 MHz, since the kit's threshold falls with length and W/L had to drop. A 400u/0.7u load gained only 3%. The load
+was at the edge of triode at ss_hot (0.435 V across it against 0.37 V needed), and an 800u/1.5u load brought the
+bandwidth to 113 MHz there, but its 9.6 pF of gate behind 31 kOhm took the start-up to 1066 ns against 1000 ns.
+The load is now 640u/1.2u, its bias diode runs at 40 uA instead of 20 uA and Rb is 10 kOhm, which gave 111 MHz and
+820 ns at ss_hot on the extracted core.
+
+## TIA layout: wide straps and the load diode
+The first draw of the wider load failed the rules M3.f and M4.f, which want 0.6 um beside lines over 5 um wide;
+the strap gap in layout/tia_core.tcl now doubles there. With 20 um fingers a 6.5 um diode gave 12% less load
+current than the schematic's ratio, from narrow-width effects, so the diode was resized. Removing Cb and relying
+on the load's gate alone lost 2% of bandwidth, because the gate then follows the output through the load's Cgd.
+
+## Sensitivity at the fifth corner
+Halving the load's bias noise cut the bias path from 35 to 12 nA at tt, but that path was only about 2% of the
+output noise power, so the sensitivity moved by 0.1 dB. A 2.3 pF output capacitor reached -26.09 dBm at tt but
+slowed acquisition to 0.34 us at ff_cold and 0.36 us at ff_hot. Two replica cores in parallel (doubled current
+and input network) gave -26.29 dBm at tt and -26.36 at ff_cold, but -25.51 dBm at ff_hot and 39 uA/V of supply
+sensitivity against 38 before, for 3 mW, so the replica stays single. ff_hot's noise is the hot, fast device's.
+
+## Limiter gain for 4 uA
+The first chain gave a small-signal gain of 36 at tt but 18 at ff_hot, where stages 2 and 3 each sag about 20%
+on constant-current tails, so the 4 uA eye there was 78 mV with the AGC off. A three times wider output pair
+alone reached only 28 at ff_hot and cost chain bandwidth, a 500 um output pair or a 3 mA predriver pulled the
+stage 3 pole to 0.8 to 1.3 GHz, stage 1 at twice the current with its old loads dropped 0.49 V at ff_hot, and at
+three times the current its input capacitance on vtia cost receiver bandwidth. Stronger cross-coupled pairs traded
+bandwidth one for one, and cascodes without a temperature-rising tail current stopped at a gain of 64 at ff_hot.
+The stages now carry cascodes and a Widlar tail current that rises with temperature and falls with rppd.
+
+## Limiter: stage 1 cascode gate on VDD
+With the stage 1 cascode's gate tied to VDD, the supply sensitivity rose to 46 to 67 uA/V over the five corners
+against 50, because the pair's drains followed VDD and coupled through its output conductance and Cgs onto vref.
+The gate now takes VDD through a 0.4 us RC low-pass with a PMOS diode that charges it at power-up. Without the
+diode the gate was still 120 mV low at the release of RST_N and one reset_offset sample at ss_hot read 0.293 uA.
+A DAC reference sized from the AC gm gave a step 3.5% low, which benches/blocks/gm_temperature.sp showed.
+
+## AGC loop bench: operating points by the transient fallback
+With the redrawn core, two of agc_loop's operating points at ss_cold converged only by ngspice's transient
+fallback after gmin and source stepping failed. The deck raises the iteration limit (itl1 = 1000), after which
+every point converges by gmin stepping and the figures are unchanged.
+
+## Model bench: AGC light right after release
+The model bench started its 300 uA light 0.1 us after the run's release. With the new rest clamp the gate needs
+0.3 to 0.7 us to come down from VDD, so the swing had not settled in the bench's short run at ss_hot and ss_cold.
+The light now starts 0.9 us after release, as on the link timeline.

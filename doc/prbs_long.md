@@ -6,9 +6,9 @@ Each run releases RST_N at 0.1 us, calibrates in the dark with the AGC on and no
 
 | Pattern | Input (uA p-p) | Bits decided | Bit errors | Eye width (UI) | Eye height (mV) | vref wander (mV p-p) | vref wander, input (uA p-p) | Run time (s) | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| PRBS7 | 20 | 10002 | 0 | 0.899 | 313 | 9.87 | 5.523 | 139 | met |
-| PRBS7 | 300 | 10002 | 0 | 0.899 | 318 | 42.14 | 81.944 | 146 | met |
-| PRBS15 | 20 | 10002 | 0 | 0.722 | 302 | 19.10 | 10.694 | 144 | met |
-| PRBS15 | 300 | 10002 | 0 | 0.727 | 317 | 80.97 | 157.357 | 150 | met |
+| PRBS7 | 20 | 10002 | 0 | 0.902 | 324 | 9.80 | 5.452 | 196 | met |
+| PRBS7 | 300 | 10002 | 0 | 0.903 | 325 | 41.75 | 80.790 | 206 | met |
+| PRBS15 | 20 | 10002 | 0 | 0.729 | 324 | 19.14 | 10.647 | 213 | met |
+| PRBS15 | 300 | 10002 | 0 | 0.739 | 325 | 80.43 | 155.638 | 204 | met |
 
 A row is met when it has no bit error and an eye of at least 0.5 UI and 200 mV, the specification's eye limits at 20 uA, which are held here at 300 uA as well. Run time is the wall-clock time of one Icarus run on one core, with the four runs side by side. You can rerun them with `make prbs-long`, and the tables of every run stay in build/model_long.

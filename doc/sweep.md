@@ -6,13 +6,13 @@ The receiver model runs the sign-off timeline at each peak-to-peak input from 4 
 
 | Input (uA p-p) | Eye width (UI) | Eye height (mV) | PWD (UI) | Bit errors | Result |
 |---|---|---|---|---|---|
-| 4 | 0.902 | 182 | 0.001 | 0 | miss: height under 200 mV |
-| 8 | 0.902 | 269 | 0.001 | 0 | met |
-| 20 | 0.902 | 313 | 0.002 | 0 | met |
-| 50 | 0.902 | 317 | 0.002 | 0 | met |
-| 100 | 0.902 | 318 | 0.002 | 0 | met |
-| 200 | 0.901 | 318 | 0.002 | 0 | met |
-| 300 | 0.901 | 318 | 0.001 | 0 | met |
+| 4 | 0.904 | 297 | 0.001 | 0 | met |
+| 8 | 0.904 | 322 | 0.001 | 0 | met |
+| 20 | 0.904 | 324 | 0.002 | 0 | met |
+| 50 | 0.905 | 325 | 0.002 | 0 | met |
+| 100 | 0.905 | 325 | 0.002 | 0 | met |
+| 200 | 0.905 | 325 | 0.001 | 0 | met |
+| 300 | 0.904 | 325 | 0.001 | 0 | met |
 
 ## Noise on
 
@@ -20,16 +20,16 @@ The model's input noise is on, with seed 1.
 
 | Input (uA p-p) | Eye width (UI) | Eye height (mV) | PWD (UI) | Bit errors | Result |
 |---|---|---|---|---|---|
-| 4 | 0.902 | 176 | 0.002 | 0 | miss: height under 200 mV |
-| 8 | 0.903 | 266 | 0.000 | 0 | met |
-| 20 | 0.903 | 313 | 0.001 | 0 | met |
-| 50 | 0.902 | 317 | 0.002 | 0 | met |
-| 100 | 0.902 | 318 | 0.002 | 0 | met |
-| 200 | 0.901 | 318 | 0.002 | 0 | met |
-| 300 | 0.901 | 318 | 0.001 | 0 | met |
+| 4 | 0.904 | 294 | 0.002 | 0 | met |
+| 8 | 0.906 | 321 | 0.001 | 0 | met |
+| 20 | 0.905 | 324 | 0.001 | 0 | met |
+| 50 | 0.905 | 325 | 0.002 | 0 | met |
+| 100 | 0.905 | 325 | 0.002 | 0 | met |
+| 200 | 0.905 | 325 | 0.001 | 0 | met |
+| 300 | 0.904 | 325 | 0.001 | 0 | met |
 
 A row is met when it has no bit error, an eye of at least 0.5 UI and 200 mV and a PWD of at most 0.2 UI. The specification sets the eye limits at 20 uA and the PWD limit at 300 uA only, and they are held at every input here.
 
 ![Eye width, eye height and PWD against input](sweep.png)
 
-You can rerun the sweep with `make sweep`. Each run took 5 to 8 s of one core, with 7 runs side by side.
+You can rerun the sweep with `make sweep`. Each run took 9 to 14 s of one core, with 7 runs side by side.
