@@ -17,107 +17,13 @@ print v(xdut.xcore.xlim1.dn) v(xdut.xcore.xlim2.dn) v(xdut.xcore.xlim1.tail) v(x
 print v(xdut.xcore.xbuf.prep) v(xdut.xcore.xbuf.tailpre) v(xdut.xcore.xbuf.tailout) v(outp) v(outn)
 
 * current, gm, gds, Vds and saturation voltage of the chain devices
-echo xlim1.xm1
-print @n.xdut.xcore.xlim1.xm1.nsg13_lv_nmos[ids]
-print @n.xdut.xcore.xlim1.xm1.nsg13_lv_nmos[gm]
-print @n.xdut.xcore.xlim1.xm1.nsg13_lv_nmos[gds]
-print @n.xdut.xcore.xlim1.xm1.nsg13_lv_nmos[vds]
-print @n.xdut.xcore.xlim1.xm1.nsg13_lv_nmos[vdss]
-echo xlim1.xm3
-print @n.xdut.xcore.xlim1.xm3.nsg13_lv_nmos[ids]
-print @n.xdut.xcore.xlim1.xm3.nsg13_lv_nmos[gm]
-print @n.xdut.xcore.xlim1.xm3.nsg13_lv_nmos[gds]
-print @n.xdut.xcore.xlim1.xm3.nsg13_lv_nmos[vds]
-print @n.xdut.xcore.xlim1.xm3.nsg13_lv_nmos[vdss]
-echo xlim1.xmt
-print @n.xdut.xcore.xlim1.xmt.nsg13_lv_nmos[ids]
-print @n.xdut.xcore.xlim1.xmt.nsg13_lv_nmos[gm]
-print @n.xdut.xcore.xlim1.xmt.nsg13_lv_nmos[gds]
-print @n.xdut.xcore.xlim1.xmt.nsg13_lv_nmos[vds]
-print @n.xdut.xcore.xlim1.xmt.nsg13_lv_nmos[vdss]
-echo xlim2.xm1
-print @n.xdut.xcore.xlim2.xm1.nsg13_lv_nmos[ids]
-print @n.xdut.xcore.xlim2.xm1.nsg13_lv_nmos[gm]
-print @n.xdut.xcore.xlim2.xm1.nsg13_lv_nmos[gds]
-print @n.xdut.xcore.xlim2.xm1.nsg13_lv_nmos[vds]
-print @n.xdut.xcore.xlim2.xm1.nsg13_lv_nmos[vdss]
-echo xlim2.xm5
-print @n.xdut.xcore.xlim2.xm5.nsg13_lv_nmos[ids]
-print @n.xdut.xcore.xlim2.xm5.nsg13_lv_nmos[gm]
-print @n.xdut.xcore.xlim2.xm5.nsg13_lv_nmos[gds]
-print @n.xdut.xcore.xlim2.xm5.nsg13_lv_nmos[vds]
-print @n.xdut.xcore.xlim2.xm5.nsg13_lv_nmos[vdss]
-echo xlim2.xm3
-print @n.xdut.xcore.xlim2.xm3.nsg13_lv_nmos[ids]
-print @n.xdut.xcore.xlim2.xm3.nsg13_lv_nmos[gm]
-print @n.xdut.xcore.xlim2.xm3.nsg13_lv_nmos[gds]
-print @n.xdut.xcore.xlim2.xm3.nsg13_lv_nmos[vds]
-print @n.xdut.xcore.xlim2.xm3.nsg13_lv_nmos[vdss]
-echo xlim2.xmt
-print @n.xdut.xcore.xlim2.xmt.nsg13_lv_nmos[ids]
-print @n.xdut.xcore.xlim2.xmt.nsg13_lv_nmos[gm]
-print @n.xdut.xcore.xlim2.xmt.nsg13_lv_nmos[gds]
-print @n.xdut.xcore.xlim2.xmt.nsg13_lv_nmos[vds]
-print @n.xdut.xcore.xlim2.xmt.nsg13_lv_nmos[vdss]
-echo xlim2.xmtc
-print @n.xdut.xcore.xlim2.xmtc.nsg13_lv_nmos[ids]
-print @n.xdut.xcore.xlim2.xmtc.nsg13_lv_nmos[gm]
-print @n.xdut.xcore.xlim2.xmtc.nsg13_lv_nmos[gds]
-print @n.xdut.xcore.xlim2.xmtc.nsg13_lv_nmos[vds]
-print @n.xdut.xcore.xlim2.xmtc.nsg13_lv_nmos[vdss]
-echo xlim2.xwb
-print @n.xdut.xcore.xlim2.xwb.nsg13_lv_nmos[ids]
-print @n.xdut.xcore.xlim2.xwb.nsg13_lv_nmos[gm]
-print @n.xdut.xcore.xlim2.xwb.nsg13_lv_nmos[gds]
-print @n.xdut.xcore.xlim2.xwb.nsg13_lv_nmos[vds]
-print @n.xdut.xcore.xlim2.xwb.nsg13_lv_nmos[vdss]
+foreach device xlim1.xm1 xlim1.xm3 xlim1.xmt xlim2.xm1 xlim2.xm5 xlim2.xm3 xlim2.xmt xlim2.xmtc xlim2.xwb xlim3.xm1 xlim3.xm5 xlim3.xm3 xbuf.xm1 xbuf.xm3 xbuf.xmtpre xbuf.xmtout
+  echo $device
+  print @n.xdut.xcore.{$device}.nsg13_lv_nmos[ids] @n.xdut.xcore.{$device}.nsg13_lv_nmos[gm] @n.xdut.xcore.{$device}.nsg13_lv_nmos[gds]
+  print @n.xdut.xcore.{$device}.nsg13_lv_nmos[vds] @n.xdut.xcore.{$device}.nsg13_lv_nmos[vdss]
+end
 echo xlim2.xpb
-print @n.xdut.xcore.xlim2.xpb.nsg13_lv_pmos[ids]
-print @n.xdut.xcore.xlim2.xpb.nsg13_lv_pmos[gm]
-print @n.xdut.xcore.xlim2.xpb.nsg13_lv_pmos[gds]
-print @n.xdut.xcore.xlim2.xpb.nsg13_lv_pmos[vds]
-print @n.xdut.xcore.xlim2.xpb.nsg13_lv_pmos[vdss]
-echo xlim3.xm1
-print @n.xdut.xcore.xlim3.xm1.nsg13_lv_nmos[ids]
-print @n.xdut.xcore.xlim3.xm1.nsg13_lv_nmos[gm]
-print @n.xdut.xcore.xlim3.xm1.nsg13_lv_nmos[gds]
-print @n.xdut.xcore.xlim3.xm1.nsg13_lv_nmos[vds]
-print @n.xdut.xcore.xlim3.xm1.nsg13_lv_nmos[vdss]
-echo xlim3.xm5
-print @n.xdut.xcore.xlim3.xm5.nsg13_lv_nmos[ids]
-print @n.xdut.xcore.xlim3.xm5.nsg13_lv_nmos[gm]
-print @n.xdut.xcore.xlim3.xm5.nsg13_lv_nmos[gds]
-print @n.xdut.xcore.xlim3.xm5.nsg13_lv_nmos[vds]
-print @n.xdut.xcore.xlim3.xm5.nsg13_lv_nmos[vdss]
-echo xlim3.xm3
-print @n.xdut.xcore.xlim3.xm3.nsg13_lv_nmos[ids]
-print @n.xdut.xcore.xlim3.xm3.nsg13_lv_nmos[gm]
-print @n.xdut.xcore.xlim3.xm3.nsg13_lv_nmos[gds]
-print @n.xdut.xcore.xlim3.xm3.nsg13_lv_nmos[vds]
-print @n.xdut.xcore.xlim3.xm3.nsg13_lv_nmos[vdss]
-echo xbuf.xm1
-print @n.xdut.xcore.xbuf.xm1.nsg13_lv_nmos[ids]
-print @n.xdut.xcore.xbuf.xm1.nsg13_lv_nmos[gm]
-print @n.xdut.xcore.xbuf.xm1.nsg13_lv_nmos[gds]
-print @n.xdut.xcore.xbuf.xm1.nsg13_lv_nmos[vds]
-print @n.xdut.xcore.xbuf.xm1.nsg13_lv_nmos[vdss]
-echo xbuf.xm3
-print @n.xdut.xcore.xbuf.xm3.nsg13_lv_nmos[ids]
-print @n.xdut.xcore.xbuf.xm3.nsg13_lv_nmos[gm]
-print @n.xdut.xcore.xbuf.xm3.nsg13_lv_nmos[gds]
-print @n.xdut.xcore.xbuf.xm3.nsg13_lv_nmos[vds]
-print @n.xdut.xcore.xbuf.xm3.nsg13_lv_nmos[vdss]
-echo xbuf.xmtpre
-print @n.xdut.xcore.xbuf.xmtpre.nsg13_lv_nmos[ids]
-print @n.xdut.xcore.xbuf.xmtpre.nsg13_lv_nmos[gm]
-print @n.xdut.xcore.xbuf.xmtpre.nsg13_lv_nmos[gds]
-print @n.xdut.xcore.xbuf.xmtpre.nsg13_lv_nmos[vds]
-print @n.xdut.xcore.xbuf.xmtpre.nsg13_lv_nmos[vdss]
-echo xbuf.xmtout
-print @n.xdut.xcore.xbuf.xmtout.nsg13_lv_nmos[ids]
-print @n.xdut.xcore.xbuf.xmtout.nsg13_lv_nmos[gm]
-print @n.xdut.xcore.xbuf.xmtout.nsg13_lv_nmos[gds]
-print @n.xdut.xcore.xbuf.xmtout.nsg13_lv_nmos[vds]
-print @n.xdut.xcore.xbuf.xmtout.nsg13_lv_nmos[vdss]
+print @n.xdut.xcore.xlim2.xpb.nsg13_lv_pmos[ids] @n.xdut.xcore.xlim2.xpb.nsg13_lv_pmos[gm] @n.xdut.xcore.xlim2.xpb.nsg13_lv_pmos[gds]
+print @n.xdut.xcore.xlim2.xpb.nsg13_lv_pmos[vds] @n.xdut.xcore.xlim2.xpb.nsg13_lv_pmos[vdss]
 .endc
 .end
