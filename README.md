@@ -36,10 +36,8 @@ Calibration runs in the dark. A later reset, with VDD already valid, may be as s
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/tia_core.toml` (SIGNOFF PASS) and `signoff run signoff/hubward_rx.toml` (SIGNOFF PASS) in the
-working tree on 2026-12-23, on the design committed as b3c9703 except its psr deck's iteration option, which was
-added after that run. A `.ci/run` on a clean clone of b3c9703 was started but did not finish within the session,
-so no clean-clone figure stands behind this table.
+Every figure below is from one run of `.ci/run` on a clean clone of 5ebee7d with an empty HOME, on 2026-12-23
+(`signoff run signoff/tia_core.toml`, SIGNOFF PASS, and `signoff run signoff/hubward_rx.toml`, SIGNOFF PASS).
 tt is the typical corner (1.2 V, 27 C), with the worst of its samples for a row taken over mismatch, and Worst is
 the worst of tt, ss_hot, ss_cold, ff_cold and ff_hot over every sample. The Source column tags the netlist: "extracted core"
 means that both TIA cores are the extracted layout and every other block is its schematic with estimated wire
@@ -249,12 +247,14 @@ which on the 40 CI samples read both offsets within 0.021 uA of three.
 |---|---|---|
 | link at tt, one core, the machine otherwise idle | 1.7 core-minutes | 2 core-minutes |
 | one offset seed at tt, one core, the machine otherwise idle | 0.9 core-minutes (1.35 us) | 1 core-minute |
-| `signoff run signoff/hubward_rx.toml` in the working tree of b3c9703, five corners | 22.1 minutes on 8 cores (162 core-minutes) | 30 minutes on 8 cores for the whole of `.ci/run` |
+| `.ci/run` on a clean clone of 5ebee7d with an empty HOME | 22.5 minutes on 8 cores (165 core-minutes) | 30 minutes on 8 cores |
 
 Both runs take the extracted core with its fingers merged. With Magic's finger-by-finger netlist the same link run
 took 3.1 core-minutes and an offset seed 1.75. The model bench adds a link run and about 20 s of block runs at each
-corner, the flow about 1.5 minutes on 2 cores, and the logic bench about a minute of one core. On a 2-core machine
-CI would take an estimated 45 to 60 minutes, which was not run.
+corner, the flow about 1.5 minutes on 2 cores, and the logic bench about a minute of one core. The link and offset
+seed times above were measured on fdc82c9 and not again since. With the fifth corner, the 4 uA row and the
+crossing row the clean-clone run took 165 core-minutes, so on a 2-core machine CI would take an estimated 85 to 95
+minutes against CI's 120, which was not run.
 
 ## Review cases at other corners
 

@@ -132,9 +132,8 @@ other than the TIA core are schematics there.
 
 <!-- end of results table -->
 
-The tables come from `signoff run` of both configurations in the working tree on 2026-12-23, on the design
-committed as b3c9703 except its psr deck's iteration option, and both ended SIGNOFF PASS. A clean-clone `.ci/run`
-of b3c9703 did not finish within the session. The Margin column is the room from the worst
+The tables come from `.ci/run` on a clean clone of 5ebee7d with an empty HOME on 2026-12-23, whose two sign-off
+runs ended SIGNOFF PASS (tia_core) and SIGNOFF PASS (hubward_rx). The Margin column is the room from the worst
 value to a one-sided limit, as a share of the limit. The sensitivity row is a stretch goal, printed, and met at
 four corners but missed at ff_hot (-25.44 dBm against -26 dBm). The eye_height_4ua row holds the eye at the low end
 of the input range, and eye_height_ff_hot_high the crossing of fast MOS, 85 C and 1.32 V. agc_dark_zt is the
