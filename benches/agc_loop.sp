@@ -15,7 +15,7 @@ vprobe mf_gate agc_out dc 0 ac 0
 iprobe 0 mf_gate dc 0 ac 0
 
 xdut pda pda agc_out mf_gate outp outn iref rst_n agc_en trim0 trim1 trim2 trim3 trim4 trim5 half cclk_logic
-+ comp vdd 0 hubward_rx_open
++ comp rate_reg vdd 0 hubward_rx_open
 
 .control
 set num_threads=1

@@ -2,13 +2,17 @@ hubward-rx AGC step response with data running, a cross-check outside CI
 .param vdd=1.2 vpd=2.5
 .include photodiode.spice
 .include ../build/light/prbs7.spice
-.param ipp=300u step_mv=0
+.param ipp=300u step_mv=0 rate=0
 
 * supply and bench bias
 vsupply vdd 0 {vdd}
 vpd_src vpd_node 0 {vpd}
 rpd_src vpd_node cathode 10
 iref 0 iref 20u
+
+* range: 0 for 150 Mb/s, 1 for the 250 Mb/s range (fastb low closes the second feedback branch)
+vfast fast 0 {rate*vdd}
+vfastb fastb 0 {(1-rate)*vdd}
 
 * PRBS7 light from 1.0 us
 elight light 0 prbs 0 {ipp/0.25m}
@@ -21,9 +25,9 @@ vrunb runb_src 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 rrunb runb_src runb 50
 
 * bias, signal and replica cores, reference and AGC
-xbias iref ibp_tia ibp_rep ib_agc ib_lim1 ib_lim2 ib_lim3 ib_dac ib_cml vdd 0 bias
-xtia pda pda vtia mf_gate ibp_tia vdd 0 tia_core
-xrep rep_in rep_in vrep mf_gate ibp_rep vdd 0 tia_core
+xbias iref ibp_tia ibp_rep ib_agc ib_lim1 ib_lim2 ib_lim3 ib_dac ib_cml fast vdd 0 bias
+xtia pda pda vtia mf_gate ibp_tia fast fastb vdd 0 tia_core
+xrep rep_in rep_in vrep mf_gate ibp_rep fast fastb vdd 0 tia_core
 xrrep rep_in rep_pd 0 rppd w=10u l=1.65u b=0
 xcrep rep_pd 0 cap_cmim w=54.2u l=54.2u
 xref vtia vref vrep runb run vdd 0 ref_filter

@@ -16,12 +16,12 @@ vtrim_in1 trim_in1 0 {trim_in_bit1*vdd}
 vtrim_in0 trim_in0 0 {trim_in_bit0*vdd}
 
 * bridges and the logic; the first node of each list is the vector's MSB
-acal_in [trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 trim_override comp rst_n clk]
-+ [dtrim_in5 dtrim_in4 dtrim_in3 dtrim_in2 dtrim_in1 dtrim_in0 doverride dcomp drst_n dclk] cal_adc
-acal [dtrim_in5 dtrim_in4 dtrim_in3 dtrim_in2 dtrim_in1 dtrim_in0 doverride dcomp drst_n dclk]
-+ [dcal_done dcclk dhalf dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] cal_logic
-acal_out [dcal_done dcclk dhalf dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0]
-+ [cal_done cclk_logic half trim5 trim4 trim3 trim2 trim1 trim0] cal_dac
+acal_in [rate trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 trim_override comp rst_n clk]
++ [drate dtrim_in5 dtrim_in4 dtrim_in3 dtrim_in2 dtrim_in1 dtrim_in0 doverride dcomp drst_n dclk] cal_adc
+acal [drate dtrim_in5 dtrim_in4 dtrim_in3 dtrim_in2 dtrim_in1 dtrim_in0 doverride dcomp drst_n dclk]
++ [drate_reg dcal_done dcclk dhalf dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] cal_logic
+acal_out [drate_reg dcal_done dcclk dhalf dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0]
++ [rate_reg cal_done cclk_logic half trim5 trim4 trim3 trim2 trim1 trim0] cal_dac
 * Switch the bridges at one threshold. Between two thresholds they output an unknown state, and Icarus takes
 * 0 to x and x to 1 each as a rising edge, which clocks the logic twice on every edge.
 .model cal_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p

@@ -2,18 +2,23 @@ TIA core input noise, core alone, Mf off
 .param vdd=1.2 vpd=2.5
 .include photodiode.spice
 
-* supply, detector bias and the bias block's 20 uA into ibp
+* supply, detector bias and the bias block's 40 uA into ibp
 vsupply vdd 0 {vdd}
 vpd_src vpd_node 0 {vpd}
 rpd_src vpd_node cathode 10
-ibias ibp 0 20u
+ibias ibp 0 40u
+.param rate=0
+
+* range: fast high and fastb low select the fast range
+vfast fast 0 {rate*vdd}
+vfastb fastb 0 {(1-rate)*vdd}
 
 * 4 mW of light per volt of ac is 1 mA of photocurrent
 vlight light 0 dc 0 ac 4
 xpd pda cathode light photodiode
 
 * core with its loop closed at the input and Mf held off
-xcore pda pda vtia vdd ibp vdd 0 tia_core
+xcore pda pda vtia vdd ibp fast fastb vdd 0 tia_core
 
 .control
 set num_threads=1

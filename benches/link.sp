@@ -3,6 +3,7 @@ hubward-rx link at 20 uA peak-to-peak
 .include rx_board.spice
 .include cal_logic.spice
 .include ../build/light/prbs7.spice
+.csparam rate={rate}
 .param ipp=20u
 
 * PRBS7 light
@@ -13,6 +14,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(vdd) v(rst_n) v(cal_done) i(vsupply)
+* tell the measurement the bit rate
+if rate > 0.5
+  echo 250e6 > bitrate.txt
+else
+  echo 150e6 > bitrate.txt
+end
+
 * The print step caps the time step. 200 ps moved no figure of the tt link run by more than 0.0003 UI or
 * 0.05% from 100 ps, and 100 ps none by more than 0.0012 UI from 20 ps.
 tran 200p 2.5u

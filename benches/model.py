@@ -123,6 +123,7 @@ iref 0 iref 20u
 vrst_n rst_n 0 {{vdd}}
 vagc_en agc_en 0 0
 vcclk cclk_logic 0 0
+vrate_reg rate_reg 0 0
 vhalf half_src 0 0
 rhalf half_src half 50
 vtrim5 trim5_src 0 {{vdd}}
@@ -144,15 +145,15 @@ vtia vtia_src 0 {{dark}}
 rref vref_src vref 1k
 rtia_out vtia_src vtia 1k
 
-xbias iref ibp_tia ibp_rep ib_agc ib_lim1 ib_lim2 ib_lim3 ib_dac ib_cml vdd 0 bias
+xbias iref ibp_tia ibp_rep ib_agc ib_lim1 ib_lim2 ib_lim3 ib_dac ib_cml fast vdd 0 bias
 xlim1 vref vtia lim1p lim1n ib_lim1 vdd 0 limiter_first
 xdac lim1p lim1n d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b d5 d5b hs hsb ib_dac vdd 0 offset_dac
 xlim2 lim1p lim1n lim2p lim2n ib_lim2 vdd 0 limiter_stage
 xlim3 lim2p lim2n lim3p lim3n ib_lim3 vdd 0 limiter_stage
 xbuf lim3p lim3n outp outn ib_cml vdd 0 cml_buffer
 xcmp outp outn cclk compq compqb vdd 0 strongarm
-xio rst_n agc_en trim0 trim1 trim2 trim3 trim4 trim5 half cclk_logic compq d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b
-+ d5 d5b hs hsb cclk rst rstb run runb comp vdd 0 logic_io
+xio rst_n agc_en trim0 trim1 trim2 trim3 trim4 trim5 half cclk_logic compq rate_reg d0 d0b d1 d1b d2 d2b d3 d3b
++ d4 d4b d5 d5b hs hsb cclk rst rstb run runb comp fast fastb vdd 0 logic_io
 
 * loads on the bias outputs of the blocks left out, and the output load
 rtia ibp_tia vdd 10k
@@ -209,11 +210,13 @@ vsupply vdd 0 {{vdd}}
 vpd_src vpd_node 0 {{vpd}}
 rpd_src vpd_node cathode 10
 iref 0 iref 20u
+vfast fast 0 0
+vfastb fastb 0 {{vdd}}
 xpd pda cathode light photodiode
 {run}
-xbias iref ibp_tia ibp_rep ib_agc ib_lim1 ib_lim2 ib_lim3 ib_dac ib_cml vdd 0 bias
-xtia pda pda vtia mf_gate ibp_tia vdd 0 tia_core
-xrep rep_in rep_in vrep mf_gate ibp_rep vdd 0 tia_core
+xbias iref ibp_tia ibp_rep ib_agc ib_lim1 ib_lim2 ib_lim3 ib_dac ib_cml fast vdd 0 bias
+xtia pda pda vtia mf_gate ibp_tia fast fastb vdd 0 tia_core
+xrep rep_in rep_in vrep mf_gate ibp_rep fast fastb vdd 0 tia_core
 xrrep rep_in rep_pd 0 rppd w=10u l=1.65u b=0
 xcrep rep_pd 0 cap_cmim w=54.2u l=54.2u
 xref vtia vref vrep runb run vdd 0 ref_filter

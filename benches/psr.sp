@@ -5,6 +5,8 @@ hubward-rx supply sensitivity over the AGC range
 .param reset_pulse=0 agc_level=0 supply_ac=1
 * Iterate longer on each operating point: at slow MOS, -40 C and 1.32 V the default limit failed one gate setting.
 .options itl1=1000
+* the band ends at 150 MHz, or at 250 MHz in the fast range
+.csparam rate={rate}
 
 vlight light 0 dc 0 ac 0
 
@@ -13,12 +15,17 @@ vmf mf_src 0 {vdd}
 rmf mf_src mf_gate 1k
 
 xdut pda pda agc_out mf_gate outp outn iref rst_n agc_en trim0 trim1 trim2 trim3 trim4 trim5 half cclk_logic
-+ comp vdd 0 hubward_rx_open
++ comp rate_reg vdd 0 hubward_rx_open
 
 .control
 set num_threads=1
 op
 let supply = v(vdd)
+if rate > 0.5
+  set top = 250meg
+else
+  set top = 150meg
+end
 set worst = 0
 set worst_gate = none
 
@@ -34,20 +41,20 @@ foreach gate $&supply 1.0 0.8 0.7 0.6 0.55 0.5 0.48 0.46 0.44 0.42 0.4 0.38 0.36
   * output per volt of supply ripple
   alter vsupply acmag = 1
   alter vlight acmag = 0
-  ac dec 20 1meg 150meg
+  ac dec 20 1meg $top
   let supply_gain = mag(v(outp,outn))
   set supply_plot = $curplot
 
   * output per ampere of photocurrent, 4 mW of light being 1 mA
   alter vsupply acmag = 0
   alter vlight acmag = 4
-  ac dec 20 1meg 150meg
+  ac dec 20 1meg $top
   let signal_gain = mag(v(outp,outn)) / 1m
   meas ac transimpedance find vm(xdut.vtia) at=1meg
 
-  * referred to the input, worst over 1 to 150 MHz
+  * referred to the input, worst over the band
   let referred = 1e6 * {$supply_plot}.supply_gain / signal_gain
-  meas ac setting_ua_per_v max referred from=1meg to=150meg
+  meas ac setting_ua_per_v max referred from=1meg to=$top
   echo gate $gate V: Zt $&transimpedance kOhm, $&setting_ua_per_v uA/V
   if setting_ua_per_v > $worst
     set worst = "$&setting_ua_per_v"

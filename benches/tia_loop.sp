@@ -15,7 +15,7 @@ vmf mf_src 0 {vdd}
 rmf mf_src mf_gate 1k
 
 xdut pda tia_fb agc_out mf_gate outp outn iref rst_n agc_en trim0 trim1 trim2 trim3 trim4 trim5 half cclk_logic
-+ comp vdd 0 hubward_rx_open
++ comp rate_reg vdd 0 hubward_rx_open
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * Bias generator
-.subckt bias iref ibp_tia ibp_rep ib_agc ib_lim1 ib_lim2 ib_lim3 ib_dac ib_cml vdd vss
+.subckt bias iref ibp_tia ibp_rep ib_agc ib_lim1 ib_lim2 ib_lim3 ib_dac ib_cml fast vdd vss
 
 * NMOS input, self-biased cascode
 * The iref pin is the cascode gate and sits one rppd drop above the bottom
@@ -30,8 +30,13 @@ xmp_lim2c ib_lim2 pcas sp_lim2 vdd sg13_lv_pmos w=40u l=1u ng=8         $ same a
 xmp_lim2 sp_lim2 pgate vdd vdd sg13_lv_pmos w=20u l=2u ng=4             $ 1:1 with reference
 xmp_lim3c ib_lim3 pcas sp_lim3 vdd sg13_lv_pmos w=40u l=1u ng=8         $ same as reference cascode
 xmp_lim3 sp_lim3 pgate vdd vdd sg13_lv_pmos w=20u l=2u ng=4             $ 1:1 with reference
-xmp_dacc ib_dac pcas sp_dac vdd sg13_lv_pmos w=40u l=1u ng=8            $ same as reference cascode
-xmp_dac sp_dac pgate vdd vdd sg13_lv_pmos w=20u l=2u ng=4               $ 1:1 with reference
+* The DAC reference is two halves. In the fast range, whose transimpedance is about half, fast turns one half
+* off, so that the DAC's step referred to the input stays near 0.25 uA and the DAC cells stay as they are.
+xmp_dacc ib_dac pcas sp_dac vdd sg13_lv_pmos w=20u l=1u ng=4            $ half of the reference cascode
+xmp_dac sp_dac pgate vdd vdd sg13_lv_pmos w=10u l=2u ng=2               $ 1:2 with reference, always on
+xmp_dachc dac_sw pcas sp_dach vdd sg13_lv_pmos w=20u l=1u ng=4          $ half of the reference cascode
+xmp_dach sp_dach pgate vdd vdd sg13_lv_pmos w=10u l=2u ng=2             $ 1:2 with reference, the switched half
+xmp_dacs ib_dac fast dac_sw vdd sg13_lv_pmos w=4u l=0.13u               $ on with fast low; 0.1 V leaves the DAC diode room
 xmp_cmlc ib_cml pcas sp_cml vdd sg13_lv_pmos w=40u l=1u ng=8            $ same as reference cascode
 xmp_cml sp_cml pgate vdd vdd sg13_lv_pmos w=20u l=2u ng=4               $ 1:1 with reference
 
@@ -80,6 +85,8 @@ cw_sp_agc sp_agc vss 1f                                                 $ wire
 cw_sp_lim2 sp_lim2 vss 1f                                               $ wire
 cw_sp_lim3 sp_lim3 vss 1f                                               $ wire
 cw_sp_dac sp_dac vss 1f                                                 $ wire
+cw_sp_dach sp_dach vss 1f                                               $ wire
+cw_dac_sw dac_sw vss 1f                                                 $ wire
 cw_sp_cml sp_cml vss 1f                                                 $ wire
 cw_nb nb vss 3f                                                         $ wire
 cw_m2d m2d vss 1f                                                       $ wire

@@ -1,7 +1,7 @@
 * Logic interface
 
-.subckt logic_io rst_n agc_en trim0 trim1 trim2 trim3 trim4 trim5 half cclk_in comp_in
-+ d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b d5 d5b hs hsb cclk rst rstb run runb comp vdd vss
+.subckt logic_io rst_n agc_en trim0 trim1 trim2 trim3 trim4 trim5 half cclk_in comp_in rate_in
++ d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b d5 d5b hs hsb cclk rst rstb run runb comp fast fastb vdd vss
 
 * DAC switch drivers
 * Each bit is inverted once for dKb and again for dK, so dK lags dKb by one
@@ -64,6 +64,14 @@ xn_comp_mid comp_mid comp_in vss vss sg13_lv_nmos w=0.3u l=0.13u       $ unit in
 xp_comp_mid comp_mid comp_in vdd vdd sg13_lv_pmos w=0.6u l=0.13u       $ twice NMOS for equal edges
 xn_comp comp comp_mid vss vss sg13_lv_nmos w=0.3u l=0.13u              $ unit inverter
 xp_comp comp comp_mid vdd vdd sg13_lv_pmos w=0.6u l=0.13u              $ twice NMOS for equal edges
+
+* Range drivers
+* fastb holds the gates of the two feedback-range switches, about 0.3 pF, and changes only during reset, so a
+* small inverter does; fast turns the bias block's half DAC reference off
+xn_fastb fastb rate_in vss vss sg13_lv_nmos w=1u l=0.13u                  $ 0.3 pF within a few ns
+xp_fastb fastb rate_in vdd vdd sg13_lv_pmos w=2u l=0.13u                  $ twice NMOS for equal edges
+xn_fast fast fastb vss vss sg13_lv_nmos w=0.3u l=0.13u                    $ unit inverter
+xp_fast fast fastb vdd vdd sg13_lv_pmos w=0.6u l=0.13u                    $ twice NMOS for equal edges
 
 * Wire loads
 cw_cclk_mid cclk_mid vss 2f                                            $ wire

@@ -1,6 +1,6 @@
 * TIA core
 
-.subckt tia_core in fb out mfg ibp vdd vss
+.subckt tia_core in fb out mfg ibp fast fastb vdd vss
 
 * amplifier
 * w 80u: Vov near 0.2 V at 2.5 mA, gm about 22 mS
@@ -8,6 +8,19 @@ xm1 out in vss vss sg13_lv_nmos w=80u l=0.13u ng=16
 * 640u/1.2u: Vov near 0.3 V keeps the load saturated at ss_hot, where 200u/0.5u sat at the edge of triode
 * with 0.7 mS of gds. 800u/1.5u gave 2% more bandwidth, but its 9.6 pF of gate took the start-up to 955 ns
 xm2 out pg vdd vdd sg13_lv_pmos w=640u l=1.2u ng=32
+
+* fast-range segments: half of M1 and half of the load more, at the same Vov, so the dark level stays put
+* M1's current and gm rise by half in the fast range, which cuts the input-capacitance noise over 250 MHz by
+* a tenth and lifts the bandwidth; raising the diode current instead pushed the load into triode at ss_hot
+* M1b's drain switch acts as its cascode when on, so it adds no noise, and leaves M1b dark when fast is low
+xm1b d1b in vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+xm1s out fast d1b vss sg13_lv_nmos w=80u l=0.13u ng=16                 $ Vgs near 0.45 V leaves M1b 0.6 V of Vds
+* The load segment shares M2's gate through a transmission gate. Its 8u/2u devices are tens of kOhm, so the
+* switch's noise at the 3 pF gate stays under a few MHz and adds under 1 nA; a gate switch on M1b would not
+xm2b out pgf vdd vdd sg13_lv_pmos w=320u l=1.2u ng=16
+xm2p pg fastb pgf vdd sg13_lv_pmos w=8u l=2u                            $ pass, on with fastb low
+xm2n pg fast pgf vss sg13_lv_nmos w=8u l=2u                             $ pass, on with fast high
+xm2u pgf fast vdd vdd sg13_lv_pmos w=1u l=0.13u                         $ holds the segment off in the slow range
 
 * load bias
 * w 9.1u: 1/70 of the load at 40 uA. Its gate area, 11 times the first 1.49u/0.5u diode's, and the halved
@@ -24,6 +37,14 @@ xrf out fb vss rppd w=2u l=15u b=0
 * w 320u: Rf||Mf reaches 0.5 kOhm at ss_cold with the gate 50 mV above the AGC's floor, and the bandwidth
 * still holds at ss_hot, which at 1200u fell to 84 MHz
 xmf out mfg fb fb sg13_lv_pmos w=320u l=0.13u ng=64
+
+* second feedback range, switched in by fastb low for 250 Mb/s
+* 7 squares and the switch: 2.0 kOhm in parallel with Rf gives about 0.86 kOhm at tt. 5.85 squares gave 9%
+* more bandwidth and 3% more noise; 8 squares left 6% of the bandwidth's margin at ss_hot
+xrf2 out fsw vss rppd w=2u l=14u b=0
+* PMOS with its n-well on the input side, as Mf: the dark level, 0.55 to 0.8 V, leaves an NMOS from VDD too
+* little overdrive at ss_cold. 100u keeps it near 0.1 kOhm at ss_cold, a twentieth of the branch
+xms fsw fastb fb fb sg13_lv_pmos w=100u l=0.13u ng=20
 
 * Add 1.5 pF at the output to raise the loop Q towards 0.6. The photodiode
 * pole alone gives 20% less bandwidth.

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .prbs import FIRST_BIT, UNIT_INTERVAL, prbs7
+from .prbs import FIRST_BIT, UNIT_INTERVAL, prbs7, unit_interval_beside
 from .table import MeasureError, read, report, run
 
 # columns: time, v(vtia), v(mf_gate), v(tail)
@@ -13,16 +13,16 @@ SAMPLE_DELAY = 1.5e-9
 # and because it trails it can only report the settling later than it happened.
 WINDOW = 16
 TOLERANCE = 0.1
-# Settled figures are taken over the last 80 bits (0.53 us)
+# Settled figures are taken over the last 80 bits (0.53 us at 150 Mb/s, 0.32 us at 250 Mb/s)
 FINAL_BITS = 80
 
 
-def bit_samples(time, vtia):
+def bit_samples(time, vtia, unit=UNIT_INTERVAL):
     """Bit-centre samples of vtia and the transmitted bits, for every bit that ends inside the table."""
-    count = int(np.floor((time[-1] - FIRST_BIT - SAMPLE_DELAY) / UNIT_INTERVAL - 0.5))
+    count = int(np.floor((time[-1] - FIRST_BIT - SAMPLE_DELAY) / unit - 0.5))
     if count < FINAL_BITS + 2 * WINDOW:
         raise MeasureError(f"the table covers {count} bits after the first light, fewer than {FINAL_BITS + 2 * WINDOW}")
-    centres = FIRST_BIT + (np.arange(count) + 0.5) * UNIT_INTERVAL + SAMPLE_DELAY
+    centres = FIRST_BIT + (np.arange(count) + 0.5) * unit + SAMPLE_DELAY
     return centres, np.interp(centres, time, vtia), prbs7(count)
 
 
@@ -64,11 +64,12 @@ def acquisition(centres, swing):
 def main(arguments):
     if len(arguments) != 1:
         raise MeasureError("usage: python3 -m measure.agc TABLE")
+    unit = unit_interval_beside(arguments[0])
     time, vtia, gate, tail = read(arguments[0], COLUMNS)
     print(f"{len(time)} points, {time[-1] * 1e6:.3g} us")
 
     # Swing envelope and acquisition
-    centres, samples, bits = bit_samples(time, vtia)
+    centres, samples, bits = bit_samples(time, vtia, unit)
     final, settle = acquisition(centres, swing_envelope(samples, bits))
     print(f"final swing {final * 1e3:.1f} mV, within {TOLERANCE:.0%} from {settle * 1e6:.3f} us after the first light")
 

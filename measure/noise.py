@@ -7,6 +7,7 @@ import numpy as np
 from .table import MeasureError, read, report, run
 
 BAND = (1e3, 150e6)
+FAST_BAND = (1e3, 250e6)
 MID_FREQUENCY = 10e6
 Q = 6
 RESPONSIVITY = 0.25
@@ -29,12 +30,28 @@ def sensitivity_dbm(output_rms, mid_transimpedance):
     return 10 * np.log10(Q * output_rms / (mid_transimpedance * RESPONSIVITY) / 1e-3)
 
 
+def band(folder):
+    """The band that the deck names in band.txt: 150 MHz, or 250 MHz in the fast range."""
+    path = folder / "band.txt"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file; the noise deck writes the top of its band there")
+    text = path.read_text().strip()
+    try:
+        high = float(text)
+    except ValueError:
+        raise MeasureError(f"{path}: not a frequency: {text!r}") from None
+    for known in (BAND, FAST_BAND):
+        if abs(high - known[1]) <= 1e-6 * known[1]:
+            return known
+    raise MeasureError(f"{path}: {high:.6g} Hz is neither band's top")
+
+
 def main(arguments):
     if len(arguments) != 1:
         raise MeasureError("usage: python3 -m measure.noise RUN_FOLDER")
     folder = Path(arguments[0])
     frequency, input_density = read(folder / "noise_in.dat", 2)
-    input_rms = integrate(frequency, input_density, *BAND)
+    input_rms = integrate(frequency, input_density, *band(folder))
     frequency, output_density = read(folder / "noise_out.dat", 2)
     output_rms = integrate(frequency, output_density)
     frequency, transimpedance = read(folder / "zt.dat", 2)

@@ -1,8 +1,11 @@
 """PRBS7 of the link benches."""
 
+from pathlib import Path
+
 import numpy as np
 
 BIT_RATE = 150e6
+FAST_BIT_RATE = 250e6
 UNIT_INTERVAL = 1 / BIT_RATE
 FIRST_BIT = 1.0e-6
 END = 2.5e-6
@@ -19,6 +22,24 @@ def prbs7(count):
     return np.array(bits, dtype=int)
 
 
-def bit_count():
+def bit_count(unit_interval=UNIT_INTERVAL):
     """The bits that start before the end of the run."""
-    return int(np.ceil((END - FIRST_BIT) / UNIT_INTERVAL - 1e-9))
+    return int(np.ceil((END - FIRST_BIT) / unit_interval - 1e-9))
+
+
+def unit_interval_beside(path):
+    """The unit interval of the run whose table is path, from the bitrate.txt that its deck writes beside it."""
+    from .table import MeasureError
+
+    rate_file = Path(path).parent / "bitrate.txt"
+    if not rate_file.is_file():
+        raise MeasureError(f"{rate_file}: no such file; the deck writes its bit rate there")
+    text = rate_file.read_text().strip()
+    try:
+        rate = float(text)
+    except ValueError:
+        raise MeasureError(f"{rate_file}: not a bit rate: {text!r}") from None
+    for known in (BIT_RATE, FAST_BIT_RATE):
+        if abs(rate - known) <= 1e-6 * known:
+            return 1 / known
+    raise MeasureError(f"{rate_file}: {rate:.6g} b/s is neither mode's rate")

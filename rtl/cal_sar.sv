@@ -7,10 +7,12 @@ module cal_sar (
     input  logic       comp,
     input  logic       trim_override,
     input  logic [5:0] trim_in,
+    input  logic       rate,
     output logic [5:0] trim,
     output logic       half,
     output logic       cclk,
-    output logic       cal_done
+    output logic       cal_done,
+    output logic       rate_q
 );
 
   localparam logic [5:0] MID_CODE = 6'd32;
@@ -29,6 +31,7 @@ module cal_sar (
   logic [1:0]  reset_sync;
   logic        run_n;
   logic        strobe_enable;
+  logic        rate_held;
 
   // Synchronise reset release
   // The pad reset asserts at once and releases two clocks later, so no flop
@@ -39,6 +42,19 @@ module cal_sar (
   end
 
   assign run_n = reset_sync[1];
+
+  // Register the rate at reset release
+  // The register follows RATE on every clock while the synchronised reset is
+  // low and holds from the clock that releases it, so a change of RATE while
+  // data runs waits for the next reset, and every change of range is followed
+  // by a calibration. During reset the analog takes the pin itself, so the
+  // range is in place before the reference filter is let go, and the output is
+  // known as soon as the pad reset falls.
+  always_ff @(posedge clk) begin
+    if (!run_n) rate_held <= rate;
+  end
+
+  assign rate_q = run_n ? rate_held : rate;
 
   // Sequence settle, trials and decisions
   always_ff @(posedge clk or negedge run_n) begin

@@ -12,24 +12,25 @@ END = 2.0e-6
 STEP_AT = 0.2e-6
 
 
-def light(time):
+def light(time, unit=UNIT_INTERVAL):
     """PRBS7 light from the first bit, 0 to 1 with 1 ns edges."""
-    bits = prbs7(int((END - FIRST_BIT) / UNIT_INTERVAL) + 1)
+    bits = prbs7(int((END - FIRST_BIT) / unit) + 1)
     level = np.zeros(time.shape)
     previous = 0
     for index, bit in enumerate(bits):
         if bit != previous:
-            start = FIRST_BIT + index * UNIT_INTERVAL
+            start = FIRST_BIT + index * unit
             level += (bit - previous) * np.clip((time - start) / 1e-9, 0, 1)
             previous = bit
     return level
 
 
-def write_table(path, first=0.45, final=0.15, sign=1, tail_level=0.17):
+def write_table(path, first=0.45, final=0.15, sign=1, tail_level=0.17, unit=UNIT_INTERVAL):
     """vtia falls from 0.6 V with light by a swing of first, then final from STEP_AT after the first light."""
     time = np.arange(0, END + 1e-12, 0.2e-9)
     swing = np.where(time < FIRST_BIT + STEP_AT, first, final)
-    vtia = 0.6 - sign * swing * light(time)
+    vtia = 0.6 - sign * swing * light(time, unit)
+    (Path(path).parent / "bitrate.txt").write_text(f"{1 / unit:.6g}\n")
     tail = np.full(time.shape, tail_level)
     tail[time > END - 0.1e-6] -= 0.02
     gate = np.full(time.shape, 0.25)
@@ -97,3 +98,17 @@ def test_missing_table_fails(tmp_path):
 def test_garbled_table_fails():
     with pytest.raises(MeasureError):
         agc.main([str(CASES / "garbled_agc.dat")])
+
+
+def test_fast_step_gives_its_known_time(tmp_path, capsys):
+    agc.main([str(write_table(tmp_path / "agc_acquire.dat", unit=4e-9))])
+    found = figures(capsys)
+    assert STEP_AT * 1e6 <= found["acquire_us"] <= (STEP_AT + (agc.WINDOW + 1) * 4e-9) * 1e6
+    assert found["swing_mv"] == pytest.approx(150, abs=1)
+
+
+def test_missing_bit_rate_fails(tmp_path):
+    path = write_table(tmp_path / "agc_acquire.dat")
+    (tmp_path / "bitrate.txt").unlink()
+    with pytest.raises(MeasureError):
+        agc.main([str(path)])

@@ -84,6 +84,48 @@ def test_command_line_fails_without_file(tmp_path):
 
 
 def test_window_is_the_last_period():
-    assert eye.END - eye.START == pytest.approx(127 / 150e6)
-    assert eye.START == pytest.approx(1.65333e-6, abs=1e-11)
+    assert eye.END - eye.window_start() == pytest.approx(127 / 150e6)
+    assert eye.window_start() == pytest.approx(1.65333e-6, abs=1e-11)
     assert np.isclose(eye.UNIT_INTERVAL, 6.6667e-9, rtol=1e-4)
+
+
+def test_fast_window_is_its_last_period():
+    assert eye.window_start(1 / 250e6) == pytest.approx(1.992e-6, abs=1e-12)
+
+
+def test_fast_eye_is_open_at_its_own_rate(tmp_path):
+    path = link_table(tmp_path / "link.dat", latency=2.1e-9, unit=4e-9)
+    time, positive, negative = read(path, 3, least_rows=1000)
+    found = eye.measure(time, positive - negative, 4e-9)
+    assert found["bit_errors"] == 0
+    assert found["eye_width_ui"] > 0.9
+    assert found["latency_ns"] == pytest.approx(2.1, abs=0.1)
+
+
+def test_fast_run_read_at_the_slow_rate_fails(tmp_path):
+    path = link_table(tmp_path / "link.dat", unit=4e-9)
+    time, positive, negative = read(path, 3, least_rows=1000)
+    found = eye.measure(time, positive - negative)
+    assert found["bit_errors"] > 10 or found["eye_width_ui"] < 0.5
+
+
+def test_command_line_reads_the_bit_rate(tmp_path):
+    path = link_table(tmp_path / "link.dat", unit=4e-9)
+    done = subprocess.run([sys.executable, "-m", "measure.eye", str(path)],
+                          capture_output=True, text=True, cwd=Path(__file__).parent.parent)
+    assert done.returncode == 0 and "bit_errors = 0" in done.stdout
+
+
+def test_command_line_fails_without_the_bit_rate(tmp_path):
+    path = link_table(tmp_path / "link.dat")
+    (tmp_path / "bitrate.txt").unlink()
+    done = subprocess.run([sys.executable, "-m", "measure.eye", str(path)],
+                          capture_output=True, text=True, cwd=Path(__file__).parent.parent)
+    assert done.returncode == 1 and "bitrate.txt" in done.stderr
+
+
+def test_unknown_bit_rate_fails(tmp_path):
+    path = link_table(tmp_path / "link.dat")
+    (tmp_path / "bitrate.txt").write_text("200e6\n")
+    with pytest.raises(MeasureError):
+        eye.unit_interval_beside(path)

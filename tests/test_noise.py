@@ -37,3 +37,19 @@ def test_sensitivity_formula():
 def test_short_table_fails():
     with pytest.raises(MeasureError):
         read(CASES / "short_noise.dat", 2)
+
+
+def test_band_file_names_the_fast_band(tmp_path):
+    (tmp_path / "band.txt").write_text("2.5E+08\n")
+    assert noise.band(tmp_path) == noise.FAST_BAND
+
+
+def test_missing_band_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        noise.band(tmp_path)
+
+
+def test_unknown_band_fails(tmp_path):
+    (tmp_path / "band.txt").write_text("2.0E+08\n")
+    with pytest.raises(MeasureError):
+        noise.band(tmp_path)

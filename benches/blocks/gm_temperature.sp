@@ -21,7 +21,10 @@ iref 0 iref 20u
 rref_shunt iref 0 10meg
 cref_cable iref 0 2p
 
-xbias iref ibp_tia ibp_rep ib_agc ib_lim1 ib_lim2 ib_lim3 ib_dac ib_cml vdd 0 bias
+* slow range: the whole DAC reference on
+vfast fast 0 0
+
+xbias iref ibp_tia ibp_rep ib_agc ib_lim1 ib_lim2 ib_lim3 ib_dac ib_cml fast vdd 0 bias
 
 * Outputs that feed other blocks
 vhold_tia hold_sink 0 {vdd-0.5}

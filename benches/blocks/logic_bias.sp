@@ -14,7 +14,10 @@
 * Each output is held by a voltage source, with sinks and sources swept apart.
 vsupply vdd 0 {vdd}
 iref vdd iref 20u
-xsweep iref tia rep agc lim1 lim2 lim3 dac cml vdd 0 bias
+* slow range: the whole DAC reference on
+vfast fast 0 0
+vfast_ramp fast_ramp 0 0
+xsweep iref tia rep agc lim1 lim2 lim3 dac cml fast vdd 0 bias
 vsink sink 0 0.5
 vsource source 0 0.5
 vo_tia tia sink 0
@@ -31,7 +34,7 @@ vo_cml source cml 0
 * output feeds a diode load like the one inside its block.
 vramp vdd_ramp 0 dc 0 pwl(0 0 1u {vdd})
 iramp vdd_ramp iref_ramp dc 0 pwl(0 0 1u 20u)
-xstart iref_ramp ramp_tia ramp_rep ramp_agc ramp_lim1 ramp_lim2 ramp_lim3 ramp_dac ramp_cml vdd_ramp 0 bias
+xstart iref_ramp ramp_tia ramp_rep ramp_agc ramp_lim1 ramp_lim2 ramp_lim3 ramp_dac ramp_cml fast_ramp vdd_ramp 0 bias
 va_tia vdd_ramp load_tia 0
 xl_tia ramp_tia ramp_tia load_tia load_tia sg13_lv_pmos w=20u l=2u ng=4
 va_rep vdd_ramp load_rep 0
