@@ -8,10 +8,12 @@ module hubward_rx_model (
     input  logic       agc_en,
     input  logic       trim_override,
     input  logic [5:0] trim_in,
+    input  logic       rate,
     output real        v_out,
     output logic [5:0] trim,
     output logic       cal_done,
-    output logic       cclk
+    output logic       cclk,
+    output logic       rate_q
 );
 
   localparam realtime STEP = 10ps;
@@ -183,7 +185,9 @@ module hubward_rx_model (
       .trim         (trim),
       .half         (half),
       .cclk         (cclk),
-      .cal_done     (cal_done)
+      .cal_done     (cal_done),
+      .rate         (rate),
+      .rate_q       (rate_q)
   );
 
 endmodule

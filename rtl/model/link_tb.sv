@@ -22,9 +22,12 @@ module link_tb;
   int table_file;
   int noise_on, seed;
 
+  logic rate = 1'b0;
+  logic rate_q;
+
   hubward_rx_model dut (
       .i_pd(i_pd), .clk(clk), .rst_n(rst_n), .agc_en(1'b1), .trim_override(1'b0), .trim_in(6'd32),
-      .v_out(v_out), .trim(trim), .cal_done(cal_done), .cclk(cclk)
+      .rate(rate), .v_out(v_out), .trim(trim), .cal_done(cal_done), .cclk(cclk), .rate_q(rate_q)
   );
 
   // Generate PRBS7 as measure/prbs.py does, from a register of all ones

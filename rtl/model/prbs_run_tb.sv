@@ -24,9 +24,12 @@ module prbs_run_tb;
   int table_file;
   bit sent[];
 
+  logic rate = 1'b0;
+  logic rate_q;
+
   hubward_rx_model dut (
       .i_pd(i_pd), .clk(clk), .rst_n(rst_n), .agc_en(1'b1), .trim_override(1'b0), .trim_in(6'd32),
-      .v_out(v_out), .trim(trim), .cal_done(cal_done), .cclk(cclk)
+      .rate(rate), .v_out(v_out), .trim(trim), .cal_done(cal_done), .cclk(cclk), .rate_q(rate_q)
   );
 
   // Generate PRBS7 or PRBS15 from a register of all ones, shifting the new bit in at the bottom

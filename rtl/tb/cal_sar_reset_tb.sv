@@ -39,7 +39,10 @@ module reset_case #(
   bit         asserted = 1'b0;
   int         first_strobes = 0;
 
-  cal_sar dut (.clk, .rst_n, .comp, .trim_override, .trim_in, .trim, .half, .cclk, .cal_done);
+  logic       rate = 1'b0;
+  logic       rate_q;
+
+  cal_sar dut (.clk, .rst_n, .comp, .trim_override, .trim_in, .rate, .trim, .half, .cclk, .cal_done, .rate_q);
 
   // Latch the trial against the planted code on each strobe
   // The answer comes 1 ns after the strobe, while the latch of the real

@@ -23,6 +23,8 @@ module cal_sar_tb;
   logic [5:0] trim;
   logic       cal_done;
   logic       cclk;
+  logic       rate = 1'b0;
+  logic       rate_q;
 
   hubward_rx_model dut (
       .i_pd         (i_pd),
@@ -31,10 +33,12 @@ module cal_sar_tb;
       .agc_en       (agc_en),
       .trim_override(trim_override),
       .trim_in      (trim_in),
+      .rate         (rate),
       .v_out        (v_out),
       .trim         (trim),
       .cal_done     (cal_done),
-      .cclk         (cclk)
+      .cclk         (cclk),
+      .rate_q       (rate_q)
   );
 
   // Case list, one entry per queue
