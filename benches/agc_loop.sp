@@ -6,6 +6,7 @@ hubward-rx AGC loop gain at steady photocurrents
 * Iterate longer on each operating point: at ss_cold the default limit left two of them to the transient
 * fallback, which linearises the loop around a point that may not have settled.
 .options itl1=1000
+.csparam rate={rate}
 
 * 4 mW of light per mA of photocurrent; the deck steps the dc level
 vlight light 0 0
@@ -22,8 +23,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* the peaks of 40, 100, 150 and 300 uA inputs, in mW of light
-foreach light 0.16 0.4 0.6 1.2
+* the peaks of 40, 100, 150 and 300 uA inputs in mW of light, or of 50, 220, 260 and 300 uA in the fast range
+* The fast range engages near 170 uA, so its lights lie below 0.6 or above 1.25 times that at every corner
+if rate > 0.5
+  set lights = ( 0.2 0.88 1.04 1.2 )
+else
+  set lights = ( 0.16 0.4 0.6 1.2 )
+end
+foreach light $lights
   alter vlight dc = $light
   op
   print v(xdut.vtia) v(xdut.vrep) v(mf_gate) v(xdut.xagc.hold) v(xdut.xagc.threshold) v(xdut.xagc.tail)
