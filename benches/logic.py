@@ -15,6 +15,7 @@ PARAMETERS = MODEL / "params_tt.txt"
 COUNT = re.compile(r"^(\w+) = (\d+)$")
 FIGURE_LIKE = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=")
 TALLY = re.compile(r"(\d+) of (\d+) cases run")
+RATE_STATES = re.compile(r"(\d+) (\w+) with RATE low and (\d+) with RATE high")
 
 # The calibration cases run in this many processes side by side; the split does not change a result
 PARTS = 4
@@ -50,10 +51,10 @@ def compile_bench(folder, top, sources):
 
 
 def run_image(folder, label, image, name, arguments, results, lock):
-    """Run one image, pass its progress through, and store its count and case tally in results."""
+    """Run one image, pass its progress through, and store its count, case tally and RATE coverage in results."""
     command = ["vvp", "-n", str(image), *arguments]
     log = folder / f"{label}.log"
-    counts, tallies, finished = [], [], False
+    counts, tallies, coverage, finished = [], [], [], False
     with open(log, "w") as record, subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE,
                                                     stderr=subprocess.STDOUT, text=True) as process:
         record.write(" ".join(command) + "\n")
@@ -69,6 +70,9 @@ def run_image(folder, label, image, name, arguments, results, lock):
             tally = TALLY.search(line)
             if tally:
                 tallies.append((int(tally.group(1)), int(tally.group(2))))
+            states = RATE_STATES.search(line)
+            if states:
+                coverage.append((states.group(2), int(states.group(1)), int(states.group(3))))
 
             # Keep the testbench's own lines from reading as figures
             with lock:
@@ -80,12 +84,14 @@ def run_image(folder, label, image, name, arguments, results, lock):
         results[label] = BenchError(f"{label} stopped without reaching $finish; see {log}")
     elif len(counts) != 1:
         results[label] = BenchError(f"{label} printed {len(counts)} lines '{name} = N', not one; see {log}")
+    elif len(coverage) != 1:
+        results[label] = BenchError(f"{label} printed {len(coverage)} lines on the RATE states, not one; see {log}")
     else:
-        results[label] = (counts[0], tallies)
+        results[label] = (counts[0], tallies, coverage[0])
 
 
 def run_bench(folder, top, image, name, arguments=(), parts=1):
-    """Run an image in parts side by side and return the sum of their counts."""
+    """Run an image in parts side by side, print the RATE states it covered, and return the sum of the counts."""
     print(f"logic: running {top}" + (f" in {parts} parts" if parts > 1 else ""), flush=True)
     results, lock, threads = {}, threading.Lock(), []
     for part in range(parts):
@@ -102,12 +108,22 @@ def run_bench(folder, top, image, name, arguments=(), parts=1):
     problems = [result for result in results.values() if isinstance(result, BenchError)]
     if problems or len(results) != parts:
         raise BenchError("; ".join(str(problem) for problem in problems) or f"{top}: a part did not report")
-    total = sum(count for count, _ in results.values())
+    total = sum(count for count, _, _ in results.values())
     if parts > 1:
-        tallies = [tally for _, part_tallies in results.values() for tally in part_tallies]
+        tallies = [tally for _, part_tallies, _ in results.values() for tally in part_tallies]
         if len(tallies) != parts or len({whole for _, whole in tallies}) != 1 \
                 or sum(run for run, _ in tallies) != tallies[0][1]:
             raise BenchError(f"{top}: the parts did not run every case once ({tallies})")
+
+    # Check that both RATE states were covered
+    units = {unit for _, _, (unit, _, _) in results.values()}
+    if len(units) != 1:
+        raise BenchError(f"{top}: the parts counted RATE states in {sorted(units)}")
+    low = sum(low for _, _, (_, low, _) in results.values())
+    high = sum(high for _, _, (_, _, high) in results.values())
+    print(f"logic: {top} covered RATE low in {low} {units.pop()} and RATE high in {high}", flush=True)
+    if low == 0 or high == 0:
+        raise BenchError(f"{top}: RATE low in {low} and high in {high}, so a state went unchecked")
     return total
 
 

@@ -4,14 +4,15 @@
 // One sequencer with its own reset pin, comparator and inputs
 //
 // The reset reaches trim, half, cal_done and the strobe enable asynchronously
-// through the synchroniser's clear, so every output must be known a fixed
-// time after the pin falls, not only once the release has passed the two
-// synchroniser flops. Checking starts CHECK_DELAY after the first assertion
+// through the synchroniser's clear, and rate_q takes the RATE pin while the
+// clear holds, so every output must be known a fixed time after the pin falls,
+// not only once the release has passed the two synchroniser flops. Checking starts CHECK_DELAY after the first assertion
 // and runs to a few clocks past the second CAL_DONE.
 module reset_case #(
     parameter real PHASE = 0.0,
     parameter int  MODE = 0,
-    parameter int  PLANTED = 45
+    parameter int  PLANTED = 45,
+    parameter bit  RATE = 1'b0
 ) (
     input  logic clk,
     output int   unknown_outputs,
@@ -39,7 +40,7 @@ module reset_case #(
   bit         asserted = 1'b0;
   int         first_strobes = 0;
 
-  logic       rate = 1'b0;
+  logic       rate = RATE;
   logic       rate_q;
 
   cal_sar dut (.clk, .rst_n, .comp, .trim_override, .trim_in, .rate, .trim, .half, .cclk, .cal_done, .rate_q);
@@ -56,9 +57,9 @@ module reset_case #(
   task automatic sample();
     if (checking) begin
       samples++;
-      unknown_outputs += $countbits({trim, half, cclk, cal_done}, 1'bx, 1'bz);
+      unknown_outputs += $countbits({trim, half, cclk, cal_done, rate_q}, 1'bx, 1'bz);
     end else if (!asserted) begin
-      unknown_before_reset += $countbits({trim, half, cclk, cal_done}, 1'bx, 1'bz);
+      unknown_before_reset += $countbits({trim, half, cclk, cal_done, rate_q}, 1'bx, 1'bz);
     end
   endtask
 
@@ -134,6 +135,8 @@ module cal_sar_reset_tb;
   localparam real CLOCK_PERIOD = 40.0;
   localparam int PHASE_COUNT = 10;
   localparam int MODE_COUNT = 3;
+  localparam int RATE_COUNT = 2;
+  localparam int OUTPUT_BITS = 10;
   localparam int WATCHDOG_CLOCKS = 200;
 
   // Phases of the reset edges after a rising clock edge, in ns
@@ -154,12 +157,12 @@ module cal_sar_reset_tb;
   endfunction
 
   logic clk;
-  int   unknown_outputs[PHASE_COUNT][MODE_COUNT];
-  int   unknown_before_reset[PHASE_COUNT][MODE_COUNT];
-  int   samples[PHASE_COUNT][MODE_COUNT];
-  bit   ended[PHASE_COUNT][MODE_COUNT];
-  bit   finished[PHASE_COUNT][MODE_COUNT];
-  bit   code_found[PHASE_COUNT][MODE_COUNT];
+  int   unknown_outputs[PHASE_COUNT][MODE_COUNT][RATE_COUNT];
+  int   unknown_before_reset[PHASE_COUNT][MODE_COUNT][RATE_COUNT];
+  int   samples[PHASE_COUNT][MODE_COUNT][RATE_COUNT];
+  bit   ended[PHASE_COUNT][MODE_COUNT][RATE_COUNT];
+  bit   finished[PHASE_COUNT][MODE_COUNT][RATE_COUNT];
+  bit   code_found[PHASE_COUNT][MODE_COUNT][RATE_COUNT];
 
   // Run the 25 MHz clock from an unknown start
   initial begin
@@ -170,30 +173,34 @@ module cal_sar_reset_tb;
 
   for (genvar phase = 0; phase < PHASE_COUNT; phase++) begin : phases
     for (genvar mode = 0; mode < MODE_COUNT; mode++) begin : modes
-      reset_case #(
-          .PHASE(phase_of(phase)),
-          .MODE (mode)
-      ) run (
-          .clk                 (clk),
-          .unknown_outputs     (unknown_outputs[phase][mode]),
-          .unknown_before_reset(unknown_before_reset[phase][mode]),
-          .samples             (samples[phase][mode]),
-          .ended               (ended[phase][mode]),
-          .finished            (finished[phase][mode]),
-          .code_found          (code_found[phase][mode])
-      );
+      for (genvar rate = 0; rate < RATE_COUNT; rate++) begin : rates
+        reset_case #(
+            .PHASE(phase_of(phase)),
+            .MODE (mode),
+            .RATE (1'(rate))
+        ) run (
+            .clk                 (clk),
+            .unknown_outputs     (unknown_outputs[phase][mode][rate]),
+            .unknown_before_reset(unknown_before_reset[phase][mode][rate]),
+            .samples             (samples[phase][mode][rate]),
+            .ended               (ended[phase][mode][rate]),
+            .finished            (finished[phase][mode][rate]),
+            .code_found          (code_found[phase][mode][rate])
+        );
+      end
     end
   end
 
   initial begin
-    int total, total_before, total_samples;
+    int total, total_before;
+    int rate_samples[RATE_COUNT];
     bit incomplete;
     total = 0;
     total_before = 0;
-    total_samples = 0;
+    rate_samples = '{0, 0};
     incomplete = 1'b0;
 
-    $display("cal_sar_reset_tb: %0d reset phases, %0d input modes", PHASE_COUNT, MODE_COUNT);
+    $display("cal_sar_reset_tb: %0d reset phases, %0d input modes, RATE low and high", PHASE_COUNT, MODE_COUNT);
 
     // Wait for every case to end, with a watchdog in clocks
     for (int count = 0; count < WATCHDOG_CLOCKS; count++) begin
@@ -201,30 +208,31 @@ module cal_sar_reset_tb;
       @(posedge clk);
       all_ended = 1'b1;
       for (int phase = 0; phase < PHASE_COUNT; phase++)
-        for (int mode = 0; mode < MODE_COUNT; mode++) all_ended &= ended[phase][mode];
+        for (int mode = 0; mode < MODE_COUNT; mode++)
+          for (int rate = 0; rate < RATE_COUNT; rate++) all_ended &= ended[phase][mode][rate];
       if (all_ended) break;
     end
 
-    for (int phase = 0; phase < PHASE_COUNT; phase++) begin
-      for (int mode = 0; mode < MODE_COUNT; mode++) begin
-        total += unknown_outputs[phase][mode];
-        total_before += unknown_before_reset[phase][mode];
-        total_samples += samples[phase][mode];
-        if (!finished[phase][mode]) begin
-          incomplete = 1'b1;
-          $display("MISS phase %.3f ns mode %0d: CAL_DONE did not rise", phase_of(phase), mode);
-        end else if (!code_found[phase][mode]) begin
-          $display("NOTE phase %.3f ns mode %0d: final code differs from the planted code", phase_of(phase), mode);
-        end
-        if (unknown_outputs[phase][mode] != 0)
-          $display("FAIL phase %.3f ns mode %0d: %0d unknown output bits", phase_of(phase), mode,
-                   unknown_outputs[phase][mode]);
+    foreach (unknown_outputs[phase, mode, rate]) begin
+      total += unknown_outputs[phase][mode][rate];
+      total_before += unknown_before_reset[phase][mode][rate];
+      rate_samples[rate] += samples[phase][mode][rate];
+      if (!finished[phase][mode][rate]) begin
+        incomplete = 1'b1;
+        $display("MISS phase %.3f ns mode %0d rate %0d: CAL_DONE did not rise", phase_of(phase), mode, rate);
+      end else if (!code_found[phase][mode][rate]) begin
+        $display("NOTE phase %.3f ns mode %0d rate %0d: final code differs from the planted code", phase_of(phase),
+                 mode, rate);
       end
+      if (unknown_outputs[phase][mode][rate] != 0)
+        $display("FAIL phase %.3f ns mode %0d rate %0d: %0d unknown output bits", phase_of(phase), mode, rate,
+                 unknown_outputs[phase][mode][rate]);
     end
 
     // A case that never finished checked too little, so no count is printed
-    $display("cal_sar_reset_tb: %0d samples of 9 output bits after reset, %0d unknown bits before the first reset",
-             total_samples, total_before);
+    $display("cal_sar_reset_tb: %0d samples of %0d output bits after reset, %0d unknown bits before the first reset",
+             rate_samples[0] + rate_samples[1], OUTPUT_BITS, total_before);
+    $display("cal_sar_reset_tb: %0d samples with RATE low and %0d with RATE high", rate_samples[0], rate_samples[1]);
     if (incomplete) $fatal(1, "cal_sar_reset_tb: a calibration did not finish");
     $display("unknown_outputs = %0d", total);
     $finish;

@@ -12,6 +12,7 @@ module cal_sar_tb;
   localparam int SEARCH_STROBES = 6;
   localparam int MID_CODE = 32;
   localparam real NOISE_SIGMAS = 4.0;
+  localparam int RUN_CLOCKS = 4;
 
   real        i_pd;
   logic       clk;
@@ -57,6 +58,12 @@ module cal_sar_tb;
   int      strobes = 0;
   realtime done_at = 0;
   real     worst_residual_steps = 0.0;
+  int      releases[2] = '{0, 0};
+
+  // RATE_Q must not move while it is held
+  bit rate_held_watch = 1'b0;
+  int rate_slips = 0;
+  always @(rate_q) if (rate_held_watch) rate_slips++;
 
   // Run the 25 MHz clock
   initial clk = 1'b0;
@@ -137,6 +144,10 @@ module cal_sar_tb;
     add_case(1'b1, "override", offset_steps, 0.0, 1'b0, 1, 1'b1, code);
   endfunction
 
+  function automatic void add_rate(input real offset_steps);
+    add_case(1'b0, "rate", offset_steps, 0.0, 1'b0, 1, 1'b1, 6'd0);
+  endfunction
+
   task automatic record(input string label, input string problems);
     cases_run++;
     if (problems.len() > 0) begin
@@ -146,10 +157,26 @@ module cal_sar_tb;
     $fflush;
   endtask
 
+  // Check RATE_Q, and that it has not moved since the release
+  task automatic check_rate(input logic expected, input string where, inout string problems);
+    if (rate_q !== expected) problems = {problems, $sformatf(" RATE_Q %b %s, not %b;", rate_q, where, expected)};
+    if (rate_held_watch && rate_slips != 0)
+      problems = {problems, $sformatf(" RATE_Q moved %0d times %s;", rate_slips, where)};
+    rate_slips = 0;
+  endtask
+
   // Assert reset 5 ns after a rising edge and hold it one clock
-  task automatic enter_reset(input int index);
+  // Every case moves RATE to the other state 1 ns after the edge, while data
+  // still runs, so RATE_Q must keep the previous case's value until the pad
+  // reset falls, and the release must take the new one.
+  task automatic enter_reset(input int index, input bit rate_value, inout string problems);
     @(posedge clk);
-    #5 rst_n = 1'b0;
+    #1 rate = rate_value;
+    #4;
+    if (rate_held_watch && rate_slips != 0)
+      problems = {problems, $sformatf(" RATE_Q moved %0d times before reset;", rate_slips)};
+    rate_held_watch = 1'b0;
+    rst_n = 1'b0;
     trim_override = case_override[index];
     trim_in = case_code[index];
     agc_en = case_agc[index];
@@ -157,6 +184,7 @@ module cal_sar_tb;
     dut.comparator_offset_v = case_comparator_v[index];
     dut.noise_on = case_noise[index];
     dut.seed = case_seed[index];
+    #1 check_rate(rate, "with reset asserted", problems);
     @(posedge clk);
   endtask
 
@@ -170,6 +198,9 @@ module cal_sar_tb;
     code_moved = 1'b0;
     #(RELEASE_PHASE) rst_n = 1'b1;
     release_at = $realtime;
+    releases[rate]++;
+    rate_slips = 0;
+    rate_held_watch = 1'b1;
     strobes = 0;
     done_at = 0;
     for (int edge_count = 1; edge_count <= WATCHDOG_CLOCKS; edge_count++) begin
@@ -196,10 +227,12 @@ module cal_sar_tb;
     bit code_moved;
     string problems, label;
     real step_a, half_steps, clean_steps, remaining_steps, bound_steps, expected_delay;
+    bit rate_value;
 
-    enter_reset(index);
-    step_a = dut.dac_step_a;
     problems = "";
+    rate_value = !rate;
+    enter_reset(index, rate_value, problems);
+    step_a = dut.dac_step_a;
     if (trim !== 6'(MID_CODE)) problems = {problems, $sformatf(" code %0d in reset, not %0d;", trim, MID_CODE)};
 
     release_and_watch(done_edge, release_at, search_strobes, late_strobes, code_at_done, code_moved);
@@ -219,6 +252,7 @@ module cal_sar_tb;
       problems = {problems, $sformatf(" %0d strobes, not %0d;", search_strobes, SEARCH_STROBES)};
     if (late_strobes != 0) problems = {problems, $sformatf(" %0d strobes after CAL_DONE;", late_strobes)};
     if (code_moved) problems = {problems, " code moved after CAL_DONE;"};
+    check_rate(rate_value, "after the search", problems);
 
     // Check the code and the residual, in steps
     // A code above mid-code corrects a negative offset, and the half step is off after CAL_DONE. The search
@@ -250,9 +284,9 @@ module cal_sar_tb;
       end
     end
 
-    label = $sformatf("%s offset %+.3f uA comparator %+.1f mV noise %0d seed %0d agc %0d", case_group[index],
-                      case_offset_steps[index] * step_a * 1e6, case_comparator_v[index] * 1e3, case_noise[index],
-                      case_seed[index], case_agc[index]);
+    label = $sformatf("%s offset %+.3f uA comparator %+.1f mV noise %0d seed %0d agc %0d rate %0d",
+                      case_group[index], case_offset_steps[index] * step_a * 1e6, case_comparator_v[index] * 1e3,
+                      case_noise[index], case_seed[index], case_agc[index], rate_value);
     $display("cal_sar_tb: %s, code %0d", label, code_at_done);
     record(label, problems);
   endtask
@@ -262,11 +296,12 @@ module cal_sar_tb;
     int done_edge, search_strobes, late_strobes;
     realtime release_at;
     logic [5:0] code_at_done, next_code;
-    bit code_moved;
+    bit code_moved, rate_value;
     string problems, label;
 
-    enter_reset(index);
     problems = "";
+    rate_value = !rate;
+    enter_reset(index, rate_value, problems);
 
     release_and_watch(done_edge, release_at, search_strobes, late_strobes, code_at_done, code_moved);
     if (done_edge != OVERRIDE_CLOCKS)
@@ -286,10 +321,59 @@ module cal_sar_tb;
     repeat (CAL_CLOCKS - OVERRIDE_CLOCKS - HOLD_CLOCKS) @(posedge clk);
     #1;
     if (strobes != 0) problems = {problems, $sformatf(" %0d strobes under override;", strobes)};
+    check_rate(rate_value, "under override", problems);
 
-    label = $sformatf("override TRIM_IN %0d offset %+.3f uA", case_code[index],
-                      case_offset_steps[index] * dut.dac_step_a * 1e6);
+    label = $sformatf("override TRIM_IN %0d offset %+.3f uA rate %0d", case_code[index],
+                      case_offset_steps[index] * dut.dac_step_a * 1e6, rate_value);
     $display("cal_sar_tb: %s, TRIM %0d then %0d", label, code_at_done, trim);
+    record(label, problems);
+  endtask
+
+  // Calibrate, then move RATE with data running, and take the new value at the next reset
+  task automatic rate_sequence(input int index);
+    int done_edge, search_strobes, late_strobes;
+    realtime release_at;
+    logic [5:0] code_at_done;
+    bit code_moved, first_rate;
+    string problems, label;
+
+    problems = "";
+    first_rate = !rate;
+    enter_reset(index, first_rate, problems);
+
+    // Toggle RATE with reset held, across a clock edge
+    // An even count of toggles leaves RATE at its first value for the release.
+    for (int toggle = 0; toggle < 6; toggle++) begin
+      #7 rate = ~rate;
+      #1 check_rate(rate, $sformatf("after toggle %0d with reset held", toggle + 1), problems);
+    end
+    @(posedge clk);
+
+    release_and_watch(done_edge, release_at, search_strobes, late_strobes, code_at_done, code_moved);
+    if (done_edge != CAL_CLOCKS)
+      problems = {problems, $sformatf(" CAL_DONE on clock %0d, not %0d;", done_edge, CAL_CLOCKS)};
+    if (search_strobes != SEARCH_STROBES)
+      problems = {problems, $sformatf(" %0d strobes, not %0d;", search_strobes, SEARCH_STROBES)};
+    check_rate(first_rate, "after the first search", problems);
+
+    // Move RATE both ways with data running, on each clock phase
+    for (int change = 0; change < 4; change++) begin
+      if (change % 2 == 0) @(negedge clk);
+      else @(posedge clk);
+      #1 rate = ~rate;
+      repeat (RUN_CLOCKS) @(posedge clk);
+      #1 check_rate(first_rate, $sformatf("after RATE moved to %b with data running", rate), problems);
+    end
+
+    // Take the other value at the next reset
+    enter_reset(index, !first_rate, problems);
+    release_and_watch(done_edge, release_at, search_strobes, late_strobes, code_at_done, code_moved);
+    if (done_edge != CAL_CLOCKS)
+      problems = {problems, $sformatf(" CAL_DONE on clock %0d, not %0d;", done_edge, CAL_CLOCKS)};
+    check_rate(!first_rate, "after the second search", problems);
+
+    label = $sformatf("rate %0d then %0d", first_rate, !first_rate);
+    $display("cal_sar_tb: %s, RATE_Q %b", label, rate_q);
     record(label, problems);
   endtask
 
@@ -349,6 +433,10 @@ module cal_sar_tb;
     add_override(6'd45, -3.0);
     add_override(6'd63, 40.0);
 
+    // Take RATE at reset release only
+    add_rate(5.3);
+    add_rate(-8.2);
+
     // Run every case of this part, once the model has read its parameters
     #1;
     $display("cal_sar_tb: part %0d of %0d, step %.4f uA, half step %.4f uA, systematic offset %.4f uA", part + 1,
@@ -357,12 +445,14 @@ module cal_sar_tb;
              dut.noise_a * 1e9);
     foreach (case_group[index]) begin
       if (index % parts != part) continue;
-      if (case_override[index]) overridden(index);
+      if (case_group[index] == "rate") rate_sequence(index);
+      else if (case_override[index]) overridden(index);
       else calibrate(index);
     end
 
     $display("cal_sar_tb: %0d of %0d cases run, worst residual without comparator offset or noise %.4f uA", cases_run,
              case_group.size(), worst_residual_steps * dut.dac_step_a * 1e6);
+    $display("cal_sar_tb: %0d releases with RATE low and %0d with RATE high", releases[0], releases[1]);
     $display("failures = %0d", failures);
     $finish;
   end

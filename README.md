@@ -180,15 +180,23 @@ by `make model-params`.
 
 ## The calibration logic
 
-rtl/tb/cal_sar_tb.sv drives the model with 33 cases: 17 offsets across the DAC range in both signs, 4 beyond it,
-one with the AGC off, 4 with comparator offsets of +-6 and +-20 mV, 4 with noise on and 3 with TRIM_OVERRIDE. For
-each it checks the final code, the residual after calibration, CAL_DONE on the 18th clock edge after release, 6
-comparator strobes and none after CAL_DONE, and, with the override, TRIM equal to TRIM_IN and no strobe. The
-residual bound is the larger side of the model's half step (0.137 uA at tt) plus the comparator offset taken back
-to the input through each stage's tanh, plus 4 sigma of the model's noise where it is on. rtl/tb/cal_sar_reset_tb.sv
-releases reset at 10 phases of the clock, on and 1 ps either side of both edges among them, with legal inputs,
-with TRIM_IN and the comparator unknown, and with the override, and counts every output bit that is unknown at any
-clock edge from the assertion of reset. benches/logic.py runs both and prints failures and unknown_outputs.
+rtl/tb/cal_sar_tb.sv drives the model with 35 cases: 17 offsets across the DAC range in both signs, 4 beyond it,
+one with the AGC off, 4 with comparator offsets of +-6 and +-20 mV, 4 with noise on, 3 with TRIM_OVERRIDE and 2
+RATE sequences. For each it checks the final code, the residual after calibration, CAL_DONE on the 18th clock edge
+after release, 6 comparator strobes and none after CAL_DONE, and, with the override, TRIM equal to TRIM_IN and no
+strobe. The residual bound is the larger side of the model's half step (0.137 uA at tt) plus the comparator offset
+taken back to the input through each stage's tanh, plus 4 sigma of the model's noise where it is on.
+
+RATE is moved to the other state 1 ns after a clock edge at the start of every case, while data still runs, and
+the case checks that RATE_Q holds until reset, follows the pin while reset is held, and keeps the new value from
+the release on. A RATE sequence also toggles RATE six times with reset held, calibrates, moves RATE both ways with
+data running on each clock phase, and checks that the next reset takes the other state.
+
+rtl/tb/cal_sar_reset_tb.sv releases reset at 10 phases of the clock, on and 1 ps either side of both edges among
+them, with legal inputs, with TRIM_IN and the comparator unknown, and with the override, each with RATE low and
+with RATE high. It counts every one of the 10 output bits, RATE_Q included, that is unknown at any clock edge from
+the assertion of reset. benches/logic.py runs both, prints the reset releases and samples that it ran in each RATE
+state, and fails if either state went unchecked. Its figures are failures and unknown_outputs.
 
 flow/run.sh takes cal_sar.sv through the kit's stock OpenROAD flow on ihp-sg13g2 with CORNERS = slow fast, a 5%
 derate and OR_SEED = 1, and benches/flow.py prints the worst setup and hold slack of both corners and the routing,
