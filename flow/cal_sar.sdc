@@ -21,7 +21,7 @@ set_timing_derate -late 1.05
 # Drivers and loads
 # The analog neighbours drive and load the ports through unit inverters and short wires.
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
-set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports {rst_n comp trim_override trim_in[*]}]
+set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports {rst_n comp trim_override trim_in[*] rate}]
 set_load 0.01 [all_outputs]
 
 # Comparator decision
@@ -31,11 +31,11 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -max 20 [get_ports comp]
 set_input_delay -clock clk -min 0 [get_ports comp]
 
-# Static trim controls
-# The override and the forced code come from on-die configuration registers
-# clocked by clk, a fifth of the period away.
-set_input_delay -clock clk -max 8 [get_ports {trim_override trim_in[*]}]
-set_input_delay -clock clk -min 0 [get_ports {trim_override trim_in[*]}]
+# Static controls
+# The override, the forced code and RATE come from on-die configuration
+# registers clocked by clk, a fifth of the period away.
+set_input_delay -clock clk -max 8 [get_ports {trim_override trim_in[*] rate}]
+set_input_delay -clock clk -min 0 [get_ports {trim_override trim_in[*] rate}]
 
 # Reset pin
 # rst_n asserts asynchronously and its release is synchronised by two flops, so
@@ -53,3 +53,11 @@ set_output_delay -clock clk -min 0 [get_ports {trim[*] half}]
 # CAL_DONE is read by the receiver's control logic on clk, half a period away.
 set_output_delay -clock clk -max 20 [get_ports cal_done]
 set_output_delay -clock clk -min 0 [get_ports cal_done]
+
+# Range select
+# RATE_Q drives the range switches of the TIA and the bias block, which move
+# only while reset is held and settle within a few ns, so it is given half a
+# period like CAL_DONE. The same bound covers RATE passing straight through to
+# RATE_Q during reset.
+set_output_delay -clock clk -max 20 [get_ports rate_q]
+set_output_delay -clock clk -min 0 [get_ports rate_q]
