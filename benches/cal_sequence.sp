@@ -12,8 +12,9 @@ vreset reset_source 0 pwl(0 0 100n 0 100.1n {vdd})
 rreset reset_source rst_n 1k
 cw_rst_n rst_n 0 20f
 
-* Override off, trim_in at 17
+* Override off, trim_in at 17, RATE low
 vlow low 0 0
+rrate low rate 1k
 rtrim_override low trim_override 1k
 rtrim_in5 low trim_in5 1k
 rtrim_in4 vdd trim_in4 1k
@@ -23,18 +24,19 @@ rtrim_in1 low trim_in1 1k
 rtrim_in0 vdd trim_in0 1k
 
 * Logic through d_cosim
-aenter [trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 trim_override comp rst_n clk]
-+ [d_trim_in5 d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0 d_trim_override d_comp d_rst_n d_clk]
+aenter [rate trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 trim_override comp rst_n clk]
++ [d_rate d_trim_in5 d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0 d_trim_override d_comp d_rst_n d_clk]
 + to_digital
-alogic [d_trim_in5 d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0 d_trim_override d_comp d_rst_n d_clk]
-+ [d_cal_done d_cclk d_half d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] cal_logic
-aleave [d_cal_done d_cclk d_half d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
-+ [cal_done cclk half trim5 trim4 trim3 trim2 trim1 trim0] to_analog
+alogic [d_rate d_trim_in5 d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0 d_trim_override d_comp d_rst_n
++ d_clk] [d_rate_q d_cal_done d_cclk d_half d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] cal_logic
+aleave [d_rate_q d_cal_done d_cclk d_half d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
++ [rate_q cal_done cclk half trim5 trim4 trim3 trim2 trim1 trim0] to_analog
 
 .model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar_cosim.vvp"] delay=200p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
 
+cw_rate_q rate_q 0 10f
 cw_cal_done cal_done 0 10f
 cw_cclk cclk 0 50f
 cw_half half 0 10f
