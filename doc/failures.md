@@ -266,3 +266,20 @@ every point converges by gmin stepping and the figures are unchanged.
 The model bench started its 300 uA light 0.1 us after the run's release. With the new rest clamp the gate needs
 0.3 to 0.7 us to come down from VDD, so the swing had not settled in the bench's short run at ss_hot and ss_cold.
 The light now starts 0.9 us after release, as on the link timeline.
+
+## Calibration sequence bench: vectors after RATE
+After RATE was added, cal_sequence gave no value at all. Its deck still wired 10 inputs and 9 outputs to d_cosim,
+and ngspice reported "mismatched XSPICE/co-simulator input counts: 10/11". The deck now ties RATE low through 1 kOhm
+and brings RATE_Q out to a 10 fF wire load, in the order of benches/cal_logic.spice.
+
+## Flow: RATE passing straight through to RATE_Q
+With RATE_Q given the DAC code's output delay of 30 ns, the worst setup slack fell from 8.8 to 0.72 ns. The
+path was RATE to RATE_Q through the reset multiplexer, which leaves only 2 ns after the 8 ns input delay, and the
+hold repair had put a 0.61 ns delay cell on RATE for the register's hold check. RATE_Q moves the range switches
+only while reset is held, so it now has half a period like CAL_DONE, and the worst setup slack is 8.81 ns.
+
+## Logic bench: RATE alternated by case index
+The first cut gave every odd case RATE high. The four parts take every fourth case, so each part ran in one
+state only and RATE never moved between two of its cases. A scratch copy with RATE_Q tied to the pin failed only
+the two RATE sequences. Every case now takes the other state from the case before it, and the same copy fails
+31 cases.
