@@ -50,6 +50,18 @@ def inlined(path):
     return "\n".join(lines)
 
 
+def rate():
+    """The mode, 0 or 1, from the parameter rate of the row; absent is the 150 Mb/s mode."""
+    text = os.environ.get("SIGNOFF_RATE", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_RATE is not a number: {text!r}") from None
+    if value not in (0.0, 1.0):
+        raise MeasureError(f"SIGNOFF_RATE must be 0 or 1, not {text}")
+    return int(value)
+
+
 def deck(title, temperature, parameters, start_ns, stop_us):
     corners = [0, 25, 75, 125, 175, 225, 275, 300]
     triangle = TRIANGLE.format(**{f"t{k}": start_ns + value for k, value in enumerate(corners)})
@@ -61,7 +73,7 @@ def deck(title, temperature, parameters, start_ns, stop_us):
         f".param vdd={os.environ['SIGNOFF_VDD']} vpd={os.environ['SIGNOFF_VPD']}",
         inlined(BENCHES / "rx_board.spice"),
         inlined(BENCHES / "cal_logic.spice"),
-        f".param agc_level=0 {parameters}",
+        f".param agc_level=0 rate={rate()} {parameters}",
         BENCH.format(triangle=triangle, stop=stop_us),
     ])
 

@@ -66,12 +66,12 @@ xn_comp comp comp_mid vss vss sg13_lv_nmos w=0.3u l=0.13u              $ unit in
 xp_comp comp comp_mid vdd vdd sg13_lv_pmos w=0.6u l=0.13u              $ twice NMOS for equal edges
 
 * Range drivers
-* fastb holds the gates of the two feedback-range switches, about 0.3 pF, and changes only during reset, so a
-* small inverter does; fast turns the bias block's half DAC reference off
-xn_fastb fastb rate_in vss vss sg13_lv_nmos w=1u l=0.13u                  $ 0.3 pF within a few ns
+* Both lines change only during reset, so small inverters do. fastb carries about 0.6 pF of switch gates in
+* the two cores, fast about 0.4 pF of M1b drain switches and passes and the bias block's DAC half switch
+xn_fastb fastb rate_in vss vss sg13_lv_nmos w=1u l=0.13u                  $ 0.6 pF within about 10 ns
 xp_fastb fastb rate_in vdd vdd sg13_lv_pmos w=2u l=0.13u                  $ twice NMOS for equal edges
-xn_fast fast fastb vss vss sg13_lv_nmos w=0.3u l=0.13u                    $ unit inverter
-xp_fast fast fastb vdd vdd sg13_lv_pmos w=0.6u l=0.13u                    $ twice NMOS for equal edges
+xn_fast fast fastb vss vss sg13_lv_nmos w=1u l=0.13u                      $ 0.4 pF within about 10 ns
+xp_fast fast fastb vdd vdd sg13_lv_pmos w=2u l=0.13u                      $ twice NMOS for equal edges
 
 * Wire loads
 cw_cclk_mid cclk_mid vss 2f                                            $ wire
