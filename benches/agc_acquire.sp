@@ -32,7 +32,7 @@ xrep rep_in rep_in vrep mf_gate ibp_rep fast fastb vdd 0 tia_core
 xrrep rep_in rep_pd 0 rppd w=10u l=1.65u b=0
 xcrep rep_pd 0 cap_cmim w=54.2u l=54.2u
 xref vtia vref vrep runb run vdd 0 ref_filter
-xagc vtia vrep mf_gate run runb ib_agc vdd 0 agc
+xagc vtia vrep mf_gate run runb ib_agc fast vdd 0 agc
 
 * loads on the bias outputs of the blocks left out
 rlim1 ib_lim1 0 10k

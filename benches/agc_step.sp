@@ -35,7 +35,7 @@ xref vtia vref vrep runb run vdd 0 ref_filter
 * A step of the reference is a step of the threshold of the opposite sign.
 rsense vrep agc_reference 1k
 istep 0 agc_reference pwl(0 0 1.6u 0 1.601u {step_mv*1u})
-xagc vtia agc_reference mf_gate run runb ib_agc vdd 0 agc
+xagc vtia agc_reference mf_gate run runb ib_agc fast vdd 0 agc
 
 * loads on the bias outputs of the blocks left out
 rlim1 ib_lim1 0 10k

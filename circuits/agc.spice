@@ -1,11 +1,15 @@
 * AGC loop
 
-.subckt agc vtia vrep vagc run runb ib vdd vss
+.subckt agc vtia vrep vagc run runb ib fast vdd vss
 
 * bias
 * Every mirror is built from 1 um fingers at l=2u, so each finger carries 1 uA.
 xmb0 ib ib vss vss sg13_lv_nmos w=20u l=2u ng=20                        $ 20 uA from the bias block
 xmte tail ib vss vss sg13_lv_nmos w=2u l=2u ng=2                        $ 2 uA, with xcc sets the loop crossover
+* The fast range's Mf opens less for the same swing, so the loop gain falls. A second 2 uA tail doubles the
+* amplifier's gm and slew there, which brought the acquisition at ff_hot from 0.352 to 0.276 us on the schematic
+xmtes tail fast tail_fast vss sg13_lv_nmos w=2u l=0.13u ng=1             $ switch, on with fast high
+xmtef tail_fast ib vss vss sg13_lv_nmos w=2u l=2u ng=2                  $ 2 uA more in the fast range
 xmtd detector_tail ib vss vss sg13_lv_nmos w=10u l=2u ng=10             $ 10 uA, detector fast against a bit
 xmpd detector_out ib vss vss sg13_lv_nmos w=2u l=2u ng=2                $ 2 uA, turns the discharge off
 xmlim attack ib vss vss sg13_lv_nmos w=20u l=2u ng=20                   $ caps the attack at 20 uA
@@ -77,6 +81,7 @@ xmpp vtia run hold vdd sg13_lv_pmos w=2u l=0.13u ng=1                        $ P
 
 * wire
 cw_tail tail vss 3f
+cw_tail_fast tail_fast vss 1f
 cw_detector_tail detector_tail vss 3f
 cw_step_bias step_bias vss 3f
 cw_detector_mirror detector_mirror vss 2f

@@ -22,7 +22,7 @@ xrep rep_in rep_in vrep mf_gate ibp_rep fast fastb vdd vss tia_core
 * the replica input carries the photodiode's 4.4 pF and 50 ohm, so both cores see the same input impedance
 xrrep rep_in rep_pd vss rppd w=10u l=1.65u b=0                    $ 50 ohm, the photodiode's series resistance
 xcrep rep_pd vss cap_cmim w=54.2u l=54.2u                          $ 4.4 pF, the photodiode's capacitance
-xagc vtia vrep agc_out run runb ib_agc vdd vss agc
+xagc vtia vrep agc_out run runb ib_agc fast vdd vss agc
 
 * reference
 xref vtia vref vrep rst rstb vdd vss ref_filter

@@ -31,8 +31,10 @@ drives a CML buffer, and after reset a successive-approximation search sets the 
 | TRIM_OVERRIDE, TRIM_IN[5:0] | digital inputs | when high, the DAC takes TRIM_IN and no search runs |
 | CAL_DONE | digital output | high once the trim code is final, 0.68 us after the release of RST_N |
 | TRIM[5:0] | digital output | the trim code in use |
+| RATE | digital input | low selects 150 Mb/s, high the 250 Mb/s mode with the second feedback range. The logic registers it at the release of RST_N, so a change takes effect at the next reset |
 
-Calibration runs in the dark. A later reset, with VDD already valid, may be as short as the 100 ns that the offset bench uses.
+Calibration runs in the dark. To change the mode, set RATE, then pulse RST_N low with the fibre dark, so that the
+new range is calibrated. A later reset, with VDD already valid, may be as short as the 100 ns that the offset bench uses.
 
 ## Results
 

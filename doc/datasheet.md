@@ -40,6 +40,7 @@ taken over 10 fixed mismatch seeds at each corner.
 | TRIM_IN[5:0] | digital input | trim code used while TRIM_OVERRIDE is high |
 | CAL_DONE | digital output | high once the trim code is final |
 | TRIM[5:0] | digital output | the trim code in use |
+| RATE | digital input | low selects 150 Mb/s, high 250 Mb/s. Registered at the release of RST_N |
 
 ## Operating conditions
 
@@ -48,7 +49,7 @@ taken over 10 fixed mismatch seeds at each corner.
 | Supply VDD | 1.08 to 1.32 V |
 | Temperature | -40 to 85 C |
 | Photocurrent | 4 to 300 uA peak-to-peak, infinite extinction assumed |
-| Data rate | 150 Mb/s NRZ |
+| Data rate | 150 Mb/s NRZ with RATE low, 250 Mb/s NRZ with RATE high |
 | Reference current IREF | 20 uA |
 | Calibration clock | 25 MHz |
 | Output load | 100 ohm differential, 0.3 pF on each pad |
@@ -70,6 +71,23 @@ the point where the AGC device starts to conduct, within 0.4 to 0.7 us, so start
 To load a code of your own, for instance one stored from an earlier calibration, set TRIM_IN and raise
 TRIM_OVERRIDE before the release of RST_N. TRIM then follows TRIM_IN, no decision is taken, and CAL_DONE rises
 within three clocks of the release. To calibrate again, pulse RST_N low with the fibre dark.
+
+## The 250 Mb/s mode
+
+With RATE high the TIA switches a second feedback resistor in parallel with Rf in both cores, which halves the
+transimpedance and raises the bandwidth. M1 and its load each gain a segment of half their width, switched in at
+the same overdrive, so the TIA's current rises by half and the dark level stays where it was. The DAC's reference current halves, so that its
+step referred to the input stays near 0.25 uA. The limiter, the buffer, the reference and the AGC are shared with
+the 150 Mb/s mode. The AGC engages at 130 to 170 uA of photocurrent in the fast range instead of 75 to 100 uA.
+
+The logic samples RATE while RST_N is low and for the two clocks of its reset synchroniser, and holds it from
+there on. A change of RATE while data runs has no effect. To change the mode:
+
+1. Darken the fibre.
+2. Set RATE.
+3. Pulse RST_N low for at least 100 ns. The range switches while RST_N is low, and calibration runs in the new
+   range after the release.
+4. Send data once CAL_DONE is high and the AGC has come to its rest.
 
 The trim does not follow temperature. The limiter's untrimmed offset changes with temperature while the DAC
 step stays flat, so a code found cold leaves a larger residual when the die is hot. The trim_drift row in the

@@ -283,3 +283,29 @@ The first cut gave every odd case RATE high. The four parts take every fourth ca
 state only and RATE never moved between two of its cases. A scratch copy with RATE_Q tied to the pin failed only
 the two RATE sequences. Every case now takes the other state from the case before it, and the same copy fails
 31 cases.
+
+## Fast range: Rf halved alone
+A second branch in parallel with Rf and nothing else changed gave the fast range 178 MHz at ss_hot on the
+schematic, with the extraction still to take about 5%, and 153 nA of noise at ff_hot over 1 kHz to 250 MHz
+against 150. The noise above 50 MHz is the channel noise of M1 and the load seen through the input capacitance,
+and the thermal noise of the parallel resistance. A longer gate filter on the load (Rb at 20, 40 and 80 kOhm)
+moved the noise by under 0.5 nA, because the load's bias path had been quieted already. Raising the load diode's
+current by half lifted M1's current but pushed the load into triode at ss_hot, where the core's bandwidth fell
+from 214 to 174 MHz. A wider M1 in both ranges cut the noise by 6 to 10% but lowered the dark level by 50 to 80 mV,
+which the AGC's gate margin at ss_cold cannot give. The fast range now switches in half of M1 and half of the load
+more at the same overdrive, which keeps the dark level within 2 mV, and the branch has 7 squares (ac and noise
+benches on the schematic, five corners: 195 MHz at ss_hot and 134 nA at ff_hot).
+
+## Light selection: brace expressions in a B source
+The first light file selected the pattern with `v = {1 - rate} * v(prbs_slow) + {rate} * v(prbs_fast)`, and the
+node prbs sat at 1 V for the whole run in both modes, so the 150 Mb/s link saw no edges and the 250 Mb/s link 33
+errors. ngspice read the braced parameter products wrongly in the B source, and the same source without braces,
+`(1-rate)*v(prbs_slow)+rate*v(prbs_fast)`, follows the pattern. tools/prbs_pwl.py writes that form.
+
+## AGC acquisition in the fast range
+With the AGC as in the 150 Mb/s mode, acquisition at 300 uA in the fast range took 0.352 us at ff_hot against
+0.35 (agc_acquire bench with rate=1, schematic). The fast range's transimpedance is only about 45% above the
+regulated swing there, so Mf opens little, the loop gain is low and the gate's last 25 mV took 0.15 us, with a
+phase margin of 78 to 82 deg. A second 2 uA tail in the error amplifier, switched in by fast, doubles its gm and
+slew in the fast range only. Acquisition is now 0.236 to 0.276 us over the five corners and the phase margin 72
+to 78 deg, and the 150 Mb/s figures do not move.
