@@ -89,13 +89,20 @@ def margin(spec, worst):
     return ""
 
 
-def build(config, folder):
+def fast(spec):
+    """A row of the 250 Mb/s mode, which its bench runs with the parameter rate at 1."""
+    return float(spec.get("at", {}).get("rate", 0)) == 1
+
+
+def build(config, folder, mode_is_fast=False):
     folder = Path(folder)
     specs = rows(config)
     judged = table_rows(folder / "table.md")
     at_tt = typical(folder / "values.csv", {spec["name"]: spec for spec in specs})
     lines = ["| Row | Limit | tt | Worst | Margin | Where | Source | Status |", "|---|---|---|---|---|---|---|---|"]
     for spec in specs:
+        if fast(spec) != mode_is_fast:
+            continue
         entry = judged.get(spec["about"])
         if entry is None:
             sys.exit(f"results_table: row {spec['name']} is not in {folder / 'table.md'}")
@@ -117,6 +124,9 @@ def main(arguments):
     for config, folder in zip(arguments[1::2], arguments[2::2]):
         print(f"results_table: reading {folder}")
         lines += [""] + build(config, folder) + [""]
+        fast_rows = build(config, folder, mode_is_fast=True)
+        if len(fast_rows) > 2:
+            lines += ["Rows of the 250 Mb/s mode, with RATE high:", ""] + fast_rows + [""]
     lines.append(END)
     text = target.read_text()
     if BEGIN not in text or END not in text:
