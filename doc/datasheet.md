@@ -78,7 +78,7 @@ With RATE high the TIA switches a second feedback resistor in parallel with Rf i
 transimpedance and raises the bandwidth. M1 and its load each gain a segment of half their width, switched in at
 the same overdrive, so the TIA's current rises by half and the dark level stays where it was. The DAC's reference current halves, so that its
 step referred to the input stays near 0.25 uA. The limiter, the buffer, the reference and the AGC are shared with
-the 150 Mb/s mode. The AGC engages at 125 to 170 uA of photocurrent in the fast range instead of 75 to 100 uA.
+the 150 Mb/s mode. The AGC engages at 135 to 170 uA of photocurrent in the fast range instead of 60 to 85 uA.
 
 The logic samples RATE while RST_N is low and for the two clocks of its reset synchroniser, and holds it from
 there on. A change of RATE while data runs has no effect. To change the mode:
