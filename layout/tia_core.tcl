@@ -59,20 +59,45 @@ proc place {name device x y parameters {turn 0}} {
 # Place a MOS device and strap it on Metal3
 # The gates are joined on the side given (-1 below, +1 above), the drains over
 # the half next to the gates and the sources over the far half, where they
-# meet the guard ring. Every device here has its body on its source. Returns
-# the Metal3 rectangles of the gate, drain and source straps.
-proc mos {name device x y w l fingers side {split 0}} {
+# meet the guard ring. With body set, the source strap stops short of the ring
+# and the ring gets a strap of its own. Returns the Metal3 rectangles of the
+# gate, drain, source and body straps.
+proc mos {name device x y w l fingers side {split 0} {body 0}} {
     set ring [expr {$side < 0 ? "viagt" : "viagb"}]
-    set vias [expr {$split ? 0 : 90}]
+    set half [expr {$w / 2.0}]
+    set vias [expr {$split ? 0 : ($half < 1 ? 60 : 90)}]
     set contacts [expr {$split ? 40 : 100}]
     place $name $device $x $y [list w $w l $l nf $fingers guard 1 topc 1 botc 1 \
         conn_gates 1 viagate 0 $ring 100 viasrc $vias viadrn $vias diffcov $contacts]
     set pitch [expr {$l + 0.38}]
     set span [expr {$fingers * $pitch / 2.0}]
-    set half [expr {$w / 2.0}]
     # Drain and source Metal2 cover 90% of the finger, so that the gate vias
     # keep the Metal2 spacing at the 0.51 um finger pitch.
     set strip [expr {floor(0.9 * ($half - 0.02) * 200) / 200.0}]
+    set gap [expr {$strip > 5 ? 0.3 : 0.15}]
+    set cut_near [expr {$gap + 0.05}]
+    set cut_far [expr {$strip - 0.08}]
+
+    # Keep a narrow finger's straps clear of the gate vias
+    # At 1 um the 90% strips come within 0.19 um of the gate strap, under the
+    # Metal2 and Metal3 spacing. The strips shrink to 80% and get Metal2 of
+    # their own for its minimum area, and the lone poly contact on the far
+    # side is widened to Metal1's minimum area.
+    if {$half < 1} {
+        set strip [expr {$half * 0.8}]
+        set gap 0.12
+        set cut_near 0.12
+        set cut_far 0.32
+        for {set index 0} {$index <= $fingers} {incr index} {
+            set sx [expr {$x - $span + $index * $pitch}]
+            rect m2 [expr {$sx - 0.1}] [expr {$y - $strip}] [expr {$sx + 0.1}] [expr {$y + $strip}]
+        }
+        set pad_y [expr {$y - $side * ($half + 0.22)}]
+        for {set finger 0} {$finger < $fingers} {incr finger} {
+            set gx [expr {$x - $span + ($finger + 0.5) * $pitch}]
+            rect m1 [expr {$gx - 0.29}] [expr {$pad_y - 0.08}] [expr {$gx + 0.29}] [expr {$pad_y + 0.08}]
+        }
+    }
 
     # Split the drain and source where they must not couple
     # Contacts and Metal1 then cover the middle 40% of each strip, and its
@@ -110,29 +135,35 @@ proc mos {name device x y w l fingers side {split 0}} {
     # Drains, on the even strips
     # Straps wider than 5 um need 0.6 um between them (M3.f, and M4.f for the
     # buses above), so the gap between drain and source doubles there.
-    set gap [expr {$strip > 5 ? 0.3 : 0.15}]
     set edges [lsort -real [list [expr {$y + $side * $gap}] [expr {$y + $side * $strip}]]]
     set drain [list [expr {$x - $span - 0.15}] [lindex $edges 0] [expr {$x + $span + 0.15}] [lindex $edges 1]]
     rect m3 {*}$drain
-    set cuts [lsort -real [list [expr {$y + $side * ($gap + 0.05)}] [expr {$y + $side * ($strip - 0.08)}]]]
+    set cuts [lsort -real [list [expr {$y + $side * $cut_near}] [expr {$y + $side * $cut_far}]]]
     for {set index 0} {$index <= $fingers} {incr index 2} {
         set sx [expr {$x - $span + $index * $pitch}]
         rect v2 [expr {$sx - 0.1}] [lindex $cuts 0] [expr {$sx + 0.1}] [lindex $cuts 1]
     }
 
     # Sources, on the odd strips, and the guard ring
-    set edges [lsort -real [list [expr {$y - $side * $gap}] [expr {$y - $side * ($half + 0.735)}]]]
+    set outer [expr {$body ? $strip : $half + 0.735}]
+    set edges [lsort -real [list [expr {$y - $side * $gap}] [expr {$y - $side * $outer}]]]
     set source [list [expr {$x - $span - 0.41}] [lindex $edges 0] [expr {$x + $span + 0.41}] [lindex $edges 1]]
     rect m3 {*}$source
-    set cuts [lsort -real [list [expr {$y - $side * ($gap + 0.05)}] [expr {$y - $side * ($strip - 0.08)}]]]
+    set cuts [lsort -real [list [expr {$y - $side * $cut_near}] [expr {$y - $side * $cut_far}]]]
     for {set index 1} {$index <= $fingers} {incr index 2} {
         set sx [expr {$x - $span + $index * $pitch}]
         rect v2 [expr {$sx - 0.1}] [lindex $cuts 0] [expr {$sx + 0.1}] [lindex $cuts 1]
     }
+    set ring_strap $source
+    if {$body} {
+        set edges [lsort -real [list [expr {$y - $side * ($half + 0.445)}] [expr {$y - $side * ($half + 0.735)}]]]
+        set ring_strap [list [expr {$x - $span - 0.41}] [lindex $edges 0] [expr {$x + $span + 0.41}] [lindex $edges 1]]
+        rect m3 {*}$ring_strap
+    }
     set cuts [lsort -real [list [expr {$y - $side * ($half + 0.49)}] [expr {$y - $side * ($half + 0.69)}]]]
     rect v2 [expr {$x - $span - 0.25}] [lindex $cuts 0] [expr {$x + $span + 0.25}] [lindex $cuts 1]
 
-    return [dict create gate $gate drain $drain source $source]
+    return [dict create gate $gate drain $drain source $source body $ring_strap]
 }
 
 # Place an rppd resistor and return the Metal2 pads at its ends, low or left one first
@@ -170,6 +201,11 @@ proc plate_up {x} {
 # The capacitors sit in the bottom row with Rb between them. Above them, the
 # load M2 is split in two halves around its bias diode M3, then M1. Rf and Mf
 # come next, Mf aligned right and stacked in rows that share one n-well.
+# The fast range adds the load segment M2b (m2c here, as m2a and m2b are M2's
+# halves) left of the load, with its gate switches below it, M1b under M1 and
+# its switch M1s above. Rf2 lies over Rf, and the switch Ms sits between Rf
+# and Mf, on the input side. fast, fastb and a vss feed run in a Metal4
+# channel between the load row and the feedback row.
 set cap_top 36.2
 set plate_via 38.5
 set ibp_y 37.4
@@ -181,6 +217,9 @@ set m3_x 42.45
 set m2b_x 71.29
 set m1_x 91.17
 set out_x 78
+set m2c_x -14.61
+set switch_y 33
+set channel_y 63.1
 
 # Place the capacitors
 # The generator stops at 30 um unless told otherwise. The kit's rule MIM.g
@@ -204,6 +243,18 @@ set m3 [mos m3 sg13_lv_pmos $m3_x $row_b 9.1 1.2 1 -1]
 set m2b [mos m2b sg13_lv_pmos $m2b_x $row_b 20 1.2 16 -1]
 set m1 [mos m1 sg13_lv_nmos $m1_x $row_b 5 0.13 16 -1]
 
+# Place the fast-range segments
+# M1b faces M1 gate to gate, and M1s sits on M1's sources, whose ring it shares
+# as its body.
+set m2c [mos m2c sg13_lv_pmos $m2c_x $row_b 20 1.2 16 -1]
+set m1b [mos m1b sg13_lv_nmos [expr {$m1_x - 2.04}] [expr {$row_b - 7.14}] 5 0.13 8 1]
+set m1s [mos m1s sg13_lv_nmos $m1_x [expr {$row_b + 7.14}] 5 0.13 16 1 0 1]
+
+# Place the load segment's gate switches
+set m2u [mos m2u sg13_lv_pmos -25.5 [expr {$switch_y + 2.9}] 1 0.13 1 1]
+set m2n [mos m2n sg13_lv_nmos -20 $switch_y 8 2 1 1 0 1]
+set m2p [mos m2p sg13_lv_pmos -13 $switch_y 8 2 1 1 0 1]
+
 # Place Mf in rows of up to 80 fingers, and Rf beside the first row
 set mf_rows [expr {($mf_fingers + 79) / 80}]
 set mf_rows_list {}
@@ -217,7 +268,15 @@ for {set row 0} {$row < $mf_rows} {incr row} {
     }
 }
 set mf [lindex $mf_rows_list 0]
-lassign [rppd rf [expr {$mf_left - 10.17}] [expr {$row_c - 1.6}] 2 15 1] rf_left rf_right
+
+# Place the switch Ms left of Mf, then Rf, with Rf2 above it
+# Rf2 is 1 um shorter than Rf, and their out ends are aligned.
+set ms_x [expr {$mf_left - 1.0 - (20 * 0.51 / 2.0 + 0.97)}]
+set ms [mos ms sg13_lv_pmos $ms_x $row_c 5 0.13 20 1 1]
+set ms_left [expr {$ms_x - (20 * 0.51 / 2.0 + 0.97)}]
+set rf_x [expr {$ms_left - 10.17}]
+lassign [rppd rf $rf_x [expr {$row_c - 1.6}] 2 15 1] rf_left rf_right
+lassign [rppd rf2 [expr {$rf_x - 0.5}] [expr {$row_c + 1.8}] 2 14 1] rf2_left rf2_right
 
 # Wire ibp from Rb to the diode
 lassign $rb1_high x1 y1 x2 y2
@@ -230,7 +289,8 @@ port_label ibp m3 [expr {$m3_x + 5}] [expr {$ibp_y + 0.2}]
 
 # Wire pg from Rb and Cb to the load gates
 set pg_top [lindex [dict get $m2a gate] 3]
-rect m4 [lindex [dict get $m2a gate] 0] [expr {$ibp_y - 0.3}] [lindex [dict get $m2b gate] 2] $pg_top
+set pg_left [lindex [dict get $m2a gate] 0]
+rect m4 $pg_left [expr {$ibp_y - 0.3}] [lindex [dict get $m2b gate] 2] $pg_top
 foreach device [list $m2a $m2b] {
     rect v3 {*}[shrink [dict get $device gate] 0.06]
 }
@@ -244,18 +304,34 @@ rect v4 28.3 37.35 29.7 37.85
 # Wire out from the drains, Rf and Co
 # The bus narrows to M1's drain strap there, so that it does not cover M1's
 # gate strap.
-set out_bus [list [lindex [dict get $m2a drain] 0] [lindex [dict get $m2a drain] 1] [lindex [dict get $m2b drain] 2] [lindex [dict get $m2a drain] 3]]
+set out_bus [list [lindex [dict get $m2c drain] 0] [lindex [dict get $m2a drain] 1] [lindex [dict get $m2b drain] 2] [lindex [dict get $m2a drain] 3]]
 rect m4 {*}$out_bus
 set m1_drain [dict get $m1 drain]
 rect m4 [lindex $out_bus 2] [lindex $m1_drain 1] [lindex $m1_drain 2] [lindex $m1_drain 3]
-foreach device [list $m2a $m2b $m1] {
+foreach device [list $m2c $m2a $m2b $m1] {
     rect v3 {*}[shrink [dict get $device drain] 0.05]
 }
-set mf_drain [dict get $mf drain]
+
+# Join the out ends of Rf and Rf2 and drop them to the bus on Metal5
 pad_up $rf_left
 lassign $rf_left x1 y1 x2 y2
-rect m4 $x1 $y1 $x2 [lindex $mf_drain 3]
-rect m4 $x1 [lindex $mf_drain 1] [lindex $mf_drain 2] [lindex $mf_drain 3]
+set rf_out_x [expr {($x1 + $x2) / 2.0}]
+set rf_out_y [expr {($y1 + $y2) / 2.0}]
+lassign $rf2_left x1 y1 x2 y2
+via v2 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+rect m3 $x1 $rf_out_y $x2 $y2
+rect m4 [expr {$rf_out_x - 0.5}] [expr {$rf_out_y - 0.5}] [expr {$rf_out_x + 0.5}] [expr {$rf_out_y + 0.5}]
+rect m5 [expr {$rf_out_x - 0.5}] [expr {[lindex $out_bus 1] + 1}] [expr {$rf_out_x + 0.5}] [expr {$rf_out_y + 0.5}]
+rect v4 [expr {$rf_out_x - 0.3}] [expr {$rf_out_y - 0.3}] [expr {$rf_out_x + 0.3}] [expr {$rf_out_y + 0.3}]
+rect v4 [expr {$rf_out_x - 0.3}] [expr {[lindex $out_bus 1] + 1.2}] [expr {$rf_out_x + 0.3}] [expr {[lindex $out_bus 1] + 2.2}]
+
+# Wire the M1s drain to the Metal5 out strap
+set m1s_drain [dict get $m1s drain]
+rect m4 {*}$m1s_drain
+rect v3 {*}[shrink $m1s_drain 0.05]
+lassign $m1s_drain x1 y1 x2 y2
+rect m5 [expr {$out_x - 1}] [expr {$y1 + 0.2}] [expr {$x1 + 1.6}] [expr {$y2 - 0.2}]
+rect v4 [expr {$x1 + 0.3}] [expr {$y1 + 0.4}] [expr {$x1 + 1.3}] [expr {$y2 - 0.4}]
 plate_up $out_x
 rect m5 [expr {$out_x - 1}] 37.6 [expr {$out_x + 1}] [lindex [dict get [lindex $mf_rows_list end] drain] 3]
 rect v4 [expr {$out_x - 0.7}] [expr {[lindex $out_bus 1] + 0.3}] [expr {$out_x + 0.7}] [expr {[lindex $out_bus 3] - 0.3}]
@@ -268,16 +344,24 @@ foreach device $mf_rows_list {
 port_label out m4 $m3_x [expr {([lindex $out_bus 1] + [lindex $out_bus 3]) / 2.0}]
 
 # Wire fb from Rf to the Mf source and well
+# The strap runs through the source strap of Ms.
 set mf_source [dict get $mf source]
 lassign $rf_right x1 y1 x2 y2
 via v2 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
 rect m3 $x1 $y1 [lindex $mf_source 0] $y2
 port_label fb m3 [expr {$x2 + 0.5}] [expr {($y1 + $y2) / 2.0}]
 
+# Wire fsw from Rf2 to the Ms drain
+set ms_drain [dict get $ms drain]
+lassign $rf2_right x1 y1 x2 y2
+via v2 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+rect m3 $x1 [lindex $ms_drain 1] $x2 $y2
+rect m3 $x1 [lindex $ms_drain 1] [expr {[lindex $ms_drain 0] + 0.5}] [lindex $ms_drain 3]
+
 # Wire vdd from the load and diode sources to Cb
-set vdd_bus [list [lindex [dict get $m2a source] 0] [lindex [dict get $m2a source] 1] [lindex [dict get $m2b source] 2] [lindex [dict get $m2a source] 3]]
+set vdd_bus [list [lindex [dict get $m2c source] 0] [lindex [dict get $m2a source] 1] [lindex [dict get $m2b source] 2] [lindex [dict get $m2a source] 3]]
 rect m4 {*}$vdd_bus
-foreach device [list $m2a $m3 $m2b] {
+foreach device [list $m2c $m2a $m3 $m2b] {
     rect v3 {*}[shrink [dict get $device source] 0.1]
 }
 rect m5 3 35 5 [lindex $vdd_bus 3]
@@ -292,6 +376,115 @@ rect v3 {*}[shrink $m1_source 0.1]
 rect m5 [expr {$m1_x - 2}] 35 $m1_x [lindex $m1_source 3]
 rect v4 [expr {$m1_x - 1.7}] [expr {[lindex $m1_source 1] + 0.4}] [expr {$m1_x - 0.3}] [expr {[lindex $m1_source 3] - 0.4}]
 port_label vss m4 [expr {[lindex $m1_source 0] + 0.05}] [expr {([lindex $m1_source 1] + [lindex $m1_source 3]) / 2.0}]
+
+# Wire the M1b source to the vss strap, and the M1s ring to the M1 source
+set m1b_source [dict get $m1b source]
+rect m4 [expr {$m1_x - 2}] [lindex $m1b_source 1] $m1_x [lindex $m1b_source 3]
+rect v3 [expr {$m1_x - 1.9}] [expr {[lindex $m1b_source 1] + 0.1}] [expr {$m1_x - 0.1}] [expr {[lindex $m1b_source 3] - 0.1}]
+rect v4 [expr {$m1_x - 1.7}] [expr {[lindex $m1b_source 1] + 0.4}] [expr {$m1_x - 0.3}] [expr {[lindex $m1b_source 3] - 0.4}]
+lassign [dict get $m1s body] x1 y1 x2 y2
+rect m3 $x1 [expr {[lindex $m1_source 3] - 0.1}] $x2 $y2
+
+# Join M1 and M1b gate to gate
+lassign [dict get $m1b gate] x1 y1 x2 y2
+rect m3 $x1 $y1 $x2 [lindex [dict get $m1 gate] 3]
+
+# Wire d1b from the M1b drain to the M1s source on Metal5
+set d1b_x [expr {[lindex [dict get $m1b drain] 0] + 0.1}]
+foreach strap [list [dict get $m1b drain] [dict get $m1s source]] {
+    lassign $strap x1 y1 x2 y2
+    rect m4 $d1b_x $y1 [expr {$d1b_x + 1.5}] $y2
+    rect v3 [expr {$d1b_x + 0.05}] [expr {$y1 + 0.05}] [expr {$d1b_x + 1.45}] [expr {$y2 - 0.05}]
+    rect v4 [expr {$d1b_x + 0.3}] [expr {$y1 + 0.3}] [expr {$d1b_x + 1.2}] [expr {$y2 - 0.3}]
+}
+rect m5 $d1b_x [lindex [dict get $m1b drain] 1] [expr {$d1b_x + 1.5}] [lindex [dict get $m1s source] 3]
+
+# Wire the load segment's gate switches
+# pgf runs on Metal4 over the switch drains and up to the segment's gates. pg
+# leaves on Metal3 round the right of M2p and enters the pg bus under m2a.
+set pgf_y1 [lindex [dict get $m2u drain] 1]
+set pgf_y2 [lindex [dict get $m2u drain] 3]
+rect m4 [lindex [dict get $m2u drain] 0] $pgf_y1 [lindex [dict get $m2p drain] 2] $pgf_y2
+foreach device [list $m2u $m2n $m2p] {
+    lassign [dict get $device drain] x1 y1 x2 y2
+    rect v3 [expr {$x1 + 0.05}] $pgf_y1 [expr {$x2 - 0.05}] $pgf_y2
+}
+set pgf_x -16.5
+rect m4 [expr {$pgf_x - 0.3}] $pgf_y1 [expr {$pgf_x + 0.3}] [lindex [dict get $m2c gate] 3]
+rect v3 [expr {$pgf_x - 0.25}] [expr {[lindex [dict get $m2c gate] 1] + 0.06}] [expr {$pgf_x + 0.25}] [expr {[lindex [dict get $m2c gate] 3] - 0.06}]
+
+set pg_y [expr {$switch_y - 2}]
+set pg_x [expr {[lindex [dict get $m2p source] 2] + 0.8}]
+rect m3 [lindex [dict get $m2n source] 0] [expr {$pg_y - 0.5}] $pg_x [expr {$pg_y + 0.5}]
+rect m3 [expr {$pg_x - 0.4}] [expr {$pg_y - 0.5}] $pg_x [expr {$ibp_y + 0.4}]
+rect m3 [expr {$pg_x - 0.4}] $ibp_y [expr {$pg_left + 0.6}] [expr {$ibp_y + 0.4}]
+rect v3 [expr {$pg_left + 0.1}] [expr {$ibp_y + 0.05}] [expr {$pg_left + 0.5}] [expr {$ibp_y + 0.35}]
+
+# Join the fast gates of M2u and M2n
+lassign [dict get $m2u gate] x1 y1 x2 y2
+lassign [dict get $m2n gate] nx1 ny1 nx2 ny2
+rect m3 $x1 $y1 [expr {$x2 + 0.8}] $y2
+rect m3 [expr {$x2 + 0.4}] $y1 [expr {$x2 + 0.8}] $ny2
+rect m3 [expr {$x2 + 0.4}] $ny1 $nx2 $ny2
+
+# Feed vdd to M2u and the M2p ring from the segment's source strap
+set feed_x [expr {$m2c_x - 11}]
+set feed [list [expr {$feed_x - 0.5}] [lindex [dict get $m2u body] 1] [expr {$feed_x + 0.5}] [lindex $vdd_bus 3]]
+rect m5 {*}$feed
+rect v4 [expr {$feed_x - 0.3}] [expr {[lindex $vdd_bus 1] + 0.4}] [expr {$feed_x + 0.3}] [expr {[lindex $vdd_bus 3] - 0.4}]
+lassign [dict get $m2u source] x1 y1 x2 y2
+rect m4 [expr {$feed_x - 0.5}] $y1 $x2 $y2
+rect v4 [expr {$feed_x - 0.3}] [expr {$y1 + 0.1}] [expr {$feed_x + 0.3}] [expr {$y2 - 0.1}]
+rect v3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+# The feed passes under the M2n ring, which is on vss.
+lassign [dict get $m2p body] x1 y1 x2 y2
+set feed_y [expr {$y1 - 0.8}]
+set m2u_left [lindex [dict get $m2u source] 0]
+rect m3 $m2u_left $feed_y $x2 [expr {$feed_y + 0.4}]
+rect m3 [expr {$x2 - 0.4}] $feed_y $x2 $y2
+rect m3 $m2u_left $feed_y [expr {$m2u_left + 0.4}] [lindex [dict get $m2u source] 3]
+
+# Run fast, fastb and vss in the channel
+# Each is a Metal4 line. vss enters from the M1 source on Metal5, and fastb
+# leaves on Metal4 to the gates of Ms. fast comes down the left edge.
+set vss_line [list -20.4 $channel_y [expr {$m1_x + 2.3}] [expr {$channel_y + 0.4}]]
+set fast_line [list -29.6 [expr {$channel_y + 0.8}] [expr {$m1_x + 4.0}] [expr {$channel_y + 1.2}]]
+set fastb_line [list -13.4 [expr {$channel_y + 1.6}] [expr {$ms_left + 1.5}] [expr {$channel_y + 2.0}]]
+foreach line [list $vss_line $fast_line $fastb_line] {
+    rect m4 {*}$line
+}
+
+# Drop vss to the M1 source and to the M2n ring
+set vss_x [expr {$m1_x + 1.8}]
+rect m5 [expr {$vss_x - 0.5}] [lindex $m1_source 1] [expr {$vss_x + 0.5}] [expr {$channel_y + 0.4}]
+rect v4 [expr {$vss_x - 0.3}] [expr {[lindex $m1_source 1] + 0.4}] [expr {$vss_x + 0.3}] [expr {[lindex $m1_source 3] - 0.4}]
+rect v4 [expr {$vss_x - 0.3}] [expr {$channel_y + 0.05}] [expr {$vss_x + 0.3}] [expr {$channel_y + 0.35}]
+lassign [dict get $m2n body] x1 y1 x2 y2
+rect m5 -20.4 [expr {$y1 - 0.2}] -19.6 [expr {$channel_y + 0.4}]
+rect v4 -20.3 [expr {$channel_y + 0.05}] -19.7 [expr {$channel_y + 0.35}]
+rect m4 -20.4 [expr {$y1 - 0.2}] -19.6 [expr {$y2 + 0.2}]
+rect v4 -20.3 [expr {$y1 - 0.1}] -19.7 [expr {$y2 + 0.1}]
+rect v3 -20.3 [expr {$y1 + 0.05}] -19.7 [expr {$y2 - 0.05}]
+
+# Take fast down the left edge to M2u, and down to M1s
+lassign [dict get $m2u gate] x1 y1 x2 y2
+rect m4 -29.6 $y1 -29.2 [expr {$channel_y + 1.2}]
+rect m3 -29.6 $y1 $x1 $y2
+rect v3 -29.55 [expr {$y1 + 0.05}] -29.25 [expr {$y2 - 0.05}]
+lassign [dict get $m1s gate] x1 y1 x2 y2
+rect m4 [expr {$x2 - 0.4}] $y1 $x2 [expr {$channel_y + 1.2}]
+rect v3 [expr {$x2 - 0.35}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+
+# Take fastb up from M2p on Metal5, and to the gates of Ms
+lassign [dict get $m2p gate] x1 y1 x2 y2
+rect m4 [expr {$x1 - 0.2}] $y1 [expr {$x2 + 0.2}] $y2
+rect v3 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+rect m5 [expr {$x1 - 0.2}] $y1 [expr {$x2 + 0.2}] [expr {$channel_y + 2.0}]
+rect v4 [expr {$x1 - 0.1}] [expr {$y1 + 0.05}] [expr {$x2 + 0.1}] [expr {$y2 - 0.05}]
+rect v4 [expr {$x1 - 0.1}] [expr {$channel_y + 1.65}] [expr {$x2 + 0.1}] [expr {$channel_y + 1.95}]
+lassign [dict get $ms gate] x1 y1 x2 y2
+rect m4 [expr {$ms_left + 1.1}] [expr {$channel_y + 1.6}] [expr {$ms_left + 1.5}] $y2
+rect v3 [expr {$ms_left + 1.15}] [expr {$y1 + 0.05}] [expr {$ms_left + 1.45}] [expr {$y2 - 0.05}]
 
 # Join the sources and gates of the Mf rows on Metal5
 if {$mf_rows > 1} {
@@ -313,6 +506,10 @@ lassign [dict get $m1 gate] x1 y1 x2 y2
 port_label in m3 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
 lassign [dict get $mf gate] x1 y1 x2 y2
 port_label mfg m3 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+lassign [dict get $m1s gate] x1 y1 x2 y2
+port_label fast m3 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+lassign [dict get $ms gate] x1 y1 x2 y2
+port_label fastb m3 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
 
 # Write the GDS
 select top cell
