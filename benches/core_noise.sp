@@ -12,6 +12,8 @@ ibias ibp 0 40u
 * range: fast high and fastb low select the fast range
 vfast fast 0 {rate*vdd}
 vfastb fastb 0 {(1-rate)*vdd}
+* the band ends at 150 MHz, or at 250 MHz in the fast range
+.csparam rate={rate}
 
 * 4 mW of light per volt of ac is 1 mA of photocurrent
 vlight light 0 dc 0 ac 4
@@ -34,7 +36,11 @@ let zt_kohm = vtia_ac / 1m / 1k
 print zt_kohm
 
 * noise at vtia referred to the photocurrent, 0.25 mA per volt of light
-noise v(vtia) vlight dec 40 1k 150meg
+if rate > 0.5
+  noise v(vtia) vlight dec 40 1k 250meg
+else
+  noise v(vtia) vlight dec 40 1k 150meg
+end
 let input_noise_na = inoise_total * 0.25m * 1e9
 print input_noise_na
 .endc
