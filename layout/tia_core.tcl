@@ -248,7 +248,7 @@ set m1 [mos m1 sg13_lv_nmos $m1_x $row_b 5 0.13 16 -1]
 # as its body.
 set m2c [mos m2c sg13_lv_pmos $m2c_x $row_b 20 1.2 16 -1]
 set m1b [mos m1b sg13_lv_nmos [expr {$m1_x - 2.04}] [expr {$row_b - 7.14}] 5 0.13 8 1]
-set m1s [mos m1s sg13_lv_nmos $m1_x [expr {$row_b + 7.14}] 5 0.13 16 1 0 1]
+set m1s [mos m1s sg13_lv_nmos $m1_x [expr {$row_b + 7.14}] 5 0.13 16 1 1 1]
 
 # Place the load segment's gate switches
 set m2u [mos m2u sg13_lv_pmos -25.5 [expr {$switch_y + 2.9}] 1 0.13 1 1]
@@ -330,8 +330,9 @@ set m1s_drain [dict get $m1s drain]
 rect m4 {*}$m1s_drain
 rect v3 {*}[shrink $m1s_drain 0.05]
 lassign $m1s_drain x1 y1 x2 y2
-rect m5 [expr {$out_x - 1}] [expr {$y1 + 0.2}] [expr {$x1 + 1.6}] [expr {$y2 - 0.2}]
-rect v4 [expr {$x1 + 0.3}] [expr {$y1 + 0.4}] [expr {$x1 + 1.3}] [expr {$y2 - 0.4}]
+rect m4 $x1 $y1 [expr {$x1 + 1.6}] [expr {$y1 + 1.2}]
+rect m5 [expr {$out_x - 1}] $y1 [expr {$x1 + 1.6}] [expr {$y1 + 1.2}]
+rect v4 [expr {$x1 + 0.3}] [expr {$y1 + 0.2}] [expr {$x1 + 1.3}] [expr {$y1 + 1.0}]
 plate_up $out_x
 rect m5 [expr {$out_x - 1}] 37.6 [expr {$out_x + 1}] [lindex [dict get [lindex $mf_rows_list end] drain] 3]
 rect v4 [expr {$out_x - 0.7}] [expr {[lindex $out_bus 1] + 0.3}] [expr {$out_x + 0.7}] [expr {[lindex $out_bus 3] - 0.3}]
