@@ -48,6 +48,25 @@ module hubward_rx_model (
   real noise_a = 71.0e-9;
   real noise_band_hz = 150.0e6;
 
+  // Fast feedback range at tt, selected by rate_q
+  real tia_zt_ohm_fast = 886.0;
+  real tia_f0_hz_fast = 226.0e6;
+  real tia_q_fast = 0.747;
+  real tia_dark_v_fast = 0.620;
+  real agc_engage_a_fast = 172.0e-6;
+  real agc_slope_ohm_fast = 50.7;
+  real agc_tau_s_fast = 143.0e-9;
+  real dac_step_a_fast = 0.265e-6;
+  real dac_half_a_fast = 0.125e-6;
+  real systematic_offset_a_fast = -0.012e-6;
+  real noise_a_fast = 118.0e-9;
+  real noise_band_hz_fast = 250.0e6;
+
+  // Parameters of the range in use
+  logic fast;
+  real zt_ohm, f0_hz, q, dark_v, engage_a, slope_ohm, agc_tau, dac_step, dac_half, systematic_offset, noise_rms,
+      noise_band;
+
   // Mismatch and noise, set by a testbench before reset release
   real offset_a = 0.0;
   real comparator_offset_v = 0.0;
@@ -116,8 +135,37 @@ module hubward_rx_model (
     else if (name == "noise_a") noise_a = value;
     else if (name == "noise_band_hz") noise_band_hz = value;
     else if (name == "systematic_offset_a") systematic_offset_a = value;
+    else if (name == "tia_zt_ohm_fast") tia_zt_ohm_fast = value;
+    else if (name == "tia_f0_hz_fast") tia_f0_hz_fast = value;
+    else if (name == "tia_q_fast") tia_q_fast = value;
+    else if (name == "tia_dark_v_fast") tia_dark_v_fast = value;
+    else if (name == "agc_engage_a_fast") agc_engage_a_fast = value;
+    else if (name == "agc_slope_ohm_fast") agc_slope_ohm_fast = value;
+    else if (name == "agc_tau_s_fast") agc_tau_s_fast = value;
+    else if (name == "dac_step_a_fast") dac_step_a_fast = value;
+    else if (name == "dac_half_a_fast") dac_half_a_fast = value;
+    else if (name == "systematic_offset_a_fast") systematic_offset_a_fast = value;
+    else if (name == "noise_a_fast") noise_a_fast = value;
+    else if (name == "noise_band_hz_fast") noise_band_hz_fast = value;
     else $fatal(1, "hubward_rx_model: %s:%0d: unknown parameter %s", path, number, name);
   endtask
+
+  // Select the feedback range
+  // rate_q follows RATE while reset is asserted and holds from its release, so the range changes only in reset.
+  // It is unknown before the first clock, when the slow range stands in.
+  assign fast = rate_q === 1'b1;
+  assign zt_ohm = fast ? tia_zt_ohm_fast : tia_zt_ohm;
+  assign f0_hz = fast ? tia_f0_hz_fast : tia_f0_hz;
+  assign q = fast ? tia_q_fast : tia_q;
+  assign dark_v = fast ? tia_dark_v_fast : tia_dark_v;
+  assign engage_a = fast ? agc_engage_a_fast : agc_engage_a;
+  assign slope_ohm = fast ? agc_slope_ohm_fast : agc_slope_ohm;
+  assign agc_tau = fast ? agc_tau_s_fast : agc_tau_s;
+  assign dac_step = fast ? dac_step_a_fast : dac_step_a;
+  assign dac_half = fast ? dac_half_a_fast : dac_half_a;
+  assign systematic_offset = fast ? systematic_offset_a_fast : systematic_offset_a;
+  assign noise_rms = fast ? noise_a_fast : noise_a;
+  assign noise_band = fast ? noise_band_hz_fast : noise_band_hz;
 
   // Step every block on one tick
   always #(STEP / 2) tick = ~tick;
@@ -129,18 +177,18 @@ module hubward_rx_model (
   always @(posedge rst_n) noise_state = seed;
 
   always @(posedge tick)
-    if (noise_on) i_noise <= noise_a / $sqrt(2.0 * step_s * noise_band_hz) * $dist_normal(noise_state, 0, 1000000) * 1.0e-6;
+    if (noise_on) i_noise <= noise_rms / $sqrt(2.0 * step_s * noise_band) * $dist_normal(noise_state, 0, 1000000) * 1.0e-6;
     else i_noise <= 0.0;
 
   // Front end
   model_tia tia (
-      .tick(tick), .step_s(step_s), .i_in(i_pd + i_noise), .gain(agc_gain), .zt_ohm(tia_zt_ohm),
-      .f0_hz(tia_f0_hz), .q(tia_q), .dark_v(tia_dark_v), .i_seen(i_seen), .v_tia(v_tia)
+      .tick(tick), .step_s(step_s), .i_in(i_pd + i_noise), .gain(agc_gain), .zt_ohm(zt_ohm),
+      .f0_hz(f0_hz), .q(q), .dark_v(dark_v), .i_seen(i_seen), .v_tia(v_tia)
   );
 
   model_agc agc (
-      .tick(tick), .step_s(step_s), .run(agc_en && rst_n), .i_seen(i_seen), .engage_a(agc_engage_a),
-      .slope_ohm(agc_slope_ohm), .zt_ohm(tia_zt_ohm), .tau_s(agc_tau_s), .droop_s(agc_droop_s), .gain(agc_gain)
+      .tick(tick), .step_s(step_s), .run(agc_en && rst_n), .i_seen(i_seen), .engage_a(engage_a),
+      .slope_ohm(slope_ohm), .zt_ohm(zt_ohm), .tau_s(agc_tau), .droop_s(agc_droop_s), .gain(agc_gain)
   );
 
   model_reference reference (
@@ -149,8 +197,8 @@ module hubward_rx_model (
 
   // Add the offsets and the DAC at stage 1, referred through the dark transimpedance
   // Light lowers vtia, and a code above mid-code adds to the light, so it corrects a negative offset.
-  assign v_input = v_ref - v_tia + tia_zt_ohm * (systematic_offset_a + offset_a
-      + dac_step_a * (int'(trim) - MID_CODE) - (half ? dac_half_a : 0.0));
+  assign v_input = v_ref - v_tia + zt_ohm * (systematic_offset + offset_a
+      + dac_step * (int'(trim) - MID_CODE) - (half ? dac_half : 0.0));
 
   // Limiter and buffer
   model_stage stage1 (

@@ -4,11 +4,12 @@
 module link_tb;
 
   localparam real BIT_NS = 1.0e3 / 150.0;
+  localparam real FAST_BIT_NS = 1.0e3 / 250.0;
   localparam real FIRST_BIT_NS = 1000.0;
   localparam real EDGE_NS = 1.0;
   localparam real END_NS = 2500.0;
   localparam realtime ROW = 50ps;
-  localparam int BITS = 226;
+  localparam int BITS = 376;
 
   real ipp = 20.0e-6;
   real i_pd = 0.0;
@@ -20,7 +21,8 @@ module link_tb;
   bit [BITS-1:0] sent;
   string path;
   int table_file;
-  int noise_on, seed;
+  int noise_on, seed, rate_arg;
+  real bit_ns = BIT_NS;
 
   logic rate = 1'b0;
   logic rate_q;
@@ -60,9 +62,9 @@ module link_tb;
     int index;
     real into, previous, present;
     if (time_ns < FIRST_BIT_NS) return 0.0;
-    index = int'($floor((time_ns - FIRST_BIT_NS) / BIT_NS));
+    index = int'($floor((time_ns - FIRST_BIT_NS) / bit_ns));
     if (index >= BITS) index = BITS - 1;
-    into = time_ns - FIRST_BIT_NS - index * BIT_NS;
+    into = time_ns - FIRST_BIT_NS - index * bit_ns;
     present = sent[index];
     previous = index > 0 ? sent[index-1] : 0.0;
     return into >= EDGE_NS ? present : previous + (present - previous) * into / EDGE_NS;
@@ -73,9 +75,12 @@ module link_tb;
     if (!$value$plusargs("out=%s", path)) path = "link.dat";
     if ($value$plusargs("noise_on=%d", noise_on)) dut.noise_on = noise_on != 0;
     if ($value$plusargs("seed=%d", seed)) dut.seed = seed;
+    if ($value$plusargs("rate=%d", rate_arg)) rate = rate_arg != 0;
+    if (rate) bit_ns = FAST_BIT_NS;
     table_file = $fopen(path, "w");
     if (table_file == 0) $fatal(1, "link_tb: cannot write %s", path);
-    $display("link_tb: %g A peak-to-peak, noise %0s, table %s", ipp, dut.noise_on ? "on" : "off", path);
+    $display("link_tb: %g A peak-to-peak at %g Mb/s, noise %0s, table %s", ipp, 1.0e3 / bit_ns,
+             dut.noise_on ? "on" : "off", path);
 
     // Release reset at 0.1 us, as the bench's 200 ps edge crosses VDD/2
     #100.1 rst_n = 1'b1;
@@ -97,6 +102,6 @@ module link_tb;
     $finish;
   end
 
-  always @(posedge cal_done) $display("link_tb: CAL_DONE at %.3f us, trim %0d", $realtime / 1000.0, trim);
+  always @(posedge cal_done) $display("link_tb: CAL_DONE at %.3f us, trim %0d, rate_q %b", $realtime / 1000.0, trim, rate_q);
 
 endmodule

@@ -4,6 +4,7 @@
 module prbs_run_tb;
 
   localparam real BIT_NS = 1.0e3 / 150.0;
+  localparam real FAST_BIT_NS = 1.0e3 / 250.0;
   localparam real FIRST_BIT_NS = 1000.0;
   localparam real EDGE_NS = 1.0;
   localparam real EDGE_STEP_NS = 0.01;
@@ -19,7 +20,8 @@ module prbs_run_tb;
   logic [5:0] trim;
   logic cal_done, cclk;
   real v_out;
-  int order, bits, noise_on, seed;
+  int order, bits, noise_on, seed, rate_arg;
+  real bit_ns = BIT_NS;
   string path;
   int table_file;
   bit sent[];
@@ -70,17 +72,19 @@ module prbs_run_tb;
           #(EDGE_STEP_NS);
         end
       previous = level;
-      #(FIRST_BIT_NS + (index + 1) * BIT_NS - $realtime);
+      #(FIRST_BIT_NS + (index + 1) * bit_ns - $realtime);
     end
   endtask
 
   initial begin
     if (!$value$plusargs("ipp=%f", ipp)) ipp = 20.0e-6;
+    if ($value$plusargs("rate=%d", rate_arg)) rate = rate_arg != 0;
+    if (rate) bit_ns = FAST_BIT_NS;
     if (!$value$plusargs("order=%d", order)) order = 7;
-    if (!$value$plusargs("bits=%d", bits)) bits = 226;
+    if (!$value$plusargs("bits=%d", bits)) bits = rate ? 376 : 226;
     if (!$value$plusargs("row_ps=%f", row_ns)) row_ns = 50.0;
     row_ns = row_ns / 1000.0;
-    if (!$value$plusargs("end_ns=%f", end_ns)) end_ns = FIRST_BIT_NS + bits * BIT_NS;
+    if (!$value$plusargs("end_ns=%f", end_ns)) end_ns = FIRST_BIT_NS + bits * bit_ns;
     if (!$value$plusargs("out=%s", path)) path = "prbs_run.dat";
     if ($value$plusargs("noise_on=%d", noise_on)) dut.noise_on = noise_on != 0;
     if ($value$plusargs("seed=%d", seed)) dut.seed = seed;
@@ -89,8 +93,8 @@ module prbs_run_tb;
 
     table_file = $fopen(path, "w");
     if (table_file == 0) $fatal(1, "prbs_run_tb: cannot write %s", path);
-    $display("prbs_run_tb: PRBS%0d, %0d bits, %g A peak-to-peak, noise %0s, table %s", order, bits, ipp,
-             dut.noise_on ? "on" : "off", path);
+    $display("prbs_run_tb: PRBS%0d, %0d bits at %g Mb/s, %g A peak-to-peak, noise %0s, table %s", order, bits,
+             1.0e3 / bit_ns, ipp, dut.noise_on ? "on" : "off", path);
 
     // Release reset as the link bench does, then send the light
     #(RELEASE_NS) rst_n = 1'b1;
@@ -101,13 +105,13 @@ module prbs_run_tb;
   initial begin
     #(RELEASE_NS + CAL_WATCHDOG_NS);
     if (cal_done !== 1'b1) $fatal(1, "prbs_run_tb: no CAL_DONE %0d ns after release", CAL_WATCHDOG_NS);
-    $display("prbs_run_tb: CAL_DONE, trim %0d", trim);
+    $display("prbs_run_tb: CAL_DONE, trim %0d, rate_q %b", trim, rate_q);
   end
 
   // Write the differential output, vref and the AGC's scale of the transimpedance
   initial begin
     #1;
-    $fdisplay(table_file, "# tia_zt_ohm %.6e", dut.tia_zt_ohm);
+    $fdisplay(table_file, "# tia_zt_ohm %.6e", rate ? dut.tia_zt_ohm_fast : dut.tia_zt_ohm);
     $fdisplay(table_file, "time v_out v_ref agc_gain");
     forever begin
       $fdisplay(table_file, "%.6e %.6e %.7e %.6e", $realtime * 1.0e-9, v_out, dut.v_ref, dut.agc_gain);
