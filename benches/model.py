@@ -16,8 +16,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure import eye  # noqa: E402
 from measure.agc import swing_envelope  # noqa: E402
-from measure.noise import BAND, integrate  # noqa: E402
-from measure.prbs import UNIT_INTERVAL, prbs7  # noqa: E402
+from measure.noise import BAND, FAST_BAND, integrate  # noqa: E402
+from measure.prbs import FAST_BIT_RATE, UNIT_INTERVAL, fast_mode, prbs7, unit_interval_beside  # noqa: E402
 from measure.table import MeasureError, read, report  # noqa: E402
 
 MODEL_SOURCES = ["rtl/model/model_blocks.sv", "rtl/model/hubward_rx_model.sv", "rtl/model/link_tb.sv", "rtl/cal_sar.sv"]
@@ -34,6 +34,9 @@ AGC_STOP = 1.55e-6
 LAW_FROM = 0.5
 MID_CODE = 32
 CODE_STEP = 8
+# Parameters that the feedback range sets, written with _fast in the 250 Mb/s mode
+RANGE_PARAMETERS = ["tia_dark_v", "tia_zt_ohm", "tia_f0_hz", "tia_q", "noise_a", "noise_band_hz", "systematic_offset_a",
+                    "dac_step_a", "dac_half_a", "agc_engage_a", "agc_slope_ohm", "agc_tau_s"]
 STARTED = time.monotonic()
 
 
@@ -85,7 +88,7 @@ def simulate(folder, name, text, outputs):
 # Small signal of the whole receiver, AGC off
 SMALL_SIGNAL = """.include rx_board.spice
 .include trim_fixed.spice
-.param reset_pulse=0 agc_level=0
+.param reset_pulse=0 agc_level=0 rate=@RATE@
 .options sparse
 
 * 4 mW of light per volt of ac is 1 mA of photocurrent
@@ -105,7 +108,7 @@ let lim2 = v(xdut.xcore.lim2p) - v(xdut.xcore.lim2n)
 let lim3 = v(xdut.xcore.lim3p) - v(xdut.xcore.lim3n)
 let out = v(outp) - v(outn)
 wrdata ac.dat vtia vref lim1 lim2 lim3 out
-noise v(xdut.xcore.vtia) vlight dec 40 1k 160meg
+noise v(xdut.xcore.vtia) vlight dec 40 1k @NOISE_TOP@
 setplot previous
 let inoise_a = inoise_spectrum * 0.25m
 wrdata noise_in.dat inoise_a
@@ -123,7 +126,7 @@ iref 0 iref 20u
 vrst_n rst_n 0 {{vdd}}
 vagc_en agc_en 0 0
 vcclk cclk_logic 0 0
-vrate_reg rate_reg 0 0
+vrate_reg rate_reg 0 {rate_level}
 vhalf half_src 0 0
 rhalf half_src half 50
 vtrim5 trim5_src 0 {{vdd}}
@@ -210,8 +213,8 @@ vsupply vdd 0 {{vdd}}
 vpd_src vpd_node 0 {{vpd}}
 rpd_src vpd_node cathode 10
 iref 0 iref 20u
-vfast fast 0 0
-vfastb fastb 0 {{vdd}}
+vfast fast 0 @FAST@
+vfastb fastb 0 @FASTB@
 xpd pda cathode light photodiode
 {run}
 xbias iref ibp_tia ibp_rep ib_agc ib_lim1 ib_lim2 ib_lim3 ib_dac ib_cml fast vdd 0 bias
@@ -260,12 +263,12 @@ tran 500p {AGC_STOP:g}
 wrdata agc.dat v(vtia) v(vrep) v(mf_gate)""")
 
 
-def light_source(first_bit, stop):
-    """PRBS7 light from first_bit, 0 to 1, 1 ns edges, as tools/prbs_pwl.py writes it."""
-    count = int(np.ceil((stop - first_bit) / UNIT_INTERVAL))
+def light_source(first_bit, stop, unit):
+    """PRBS7 light from first_bit at one unit interval, 0 to 1, 1 ns edges, as tools/prbs_pwl.py writes it."""
+    count = int(np.ceil((stop - first_bit) / unit))
     points, level = [(0.0, 0)], 0
     for index, bit in enumerate(prbs7(count)):
-        start = first_bit + index * UNIT_INTERVAL
+        start = first_bit + index * unit
         if bit != level:
             points += [(start, level), (start + 1e-9, bit)]
             level = bit
@@ -299,8 +302,8 @@ def fitted(residual, start, what):
     return result.x, float(np.sqrt(np.mean(result.fun ** 2)))
 
 
-def small_signal(work):
-    """TIA, reference and stage responses, and the integrated input noise."""
+def small_signal(work, fast):
+    """TIA, reference and stage responses, and the integrated input noise, in one feedback range."""
     parameters, figures = {}, {}
     op = read(work / "op.dat", 4, least_rows=1)
     parameters["tia_dark_v"] = float(op[1][0])
@@ -308,9 +311,9 @@ def small_signal(work):
     frequency = table[0]
     vtia, vref, stage1, stage2, stage3, out = complex_columns(table, 6)
 
-    # Fit two poles to the transimpedance from 1 to 300 MHz
+    # Fit two poles to the transimpedance from 1 MHz to twice the bit rate
     transimpedance = -vtia / 1e-3
-    keep = (frequency >= 1e6) & (frequency <= 300e6)
+    keep = (frequency >= 1e6) & (frequency <= (500e6 if fast else 300e6))
 
     def tia_error(values):
         zt, f0, q = values
@@ -318,7 +321,8 @@ def small_signal(work):
         error = (zt / (1 + ratio / q + ratio * ratio) - transimpedance[keep]) / np.abs(transimpedance[keep])
         return np.r_[error.real, error.imag]
 
-    (zt, f0, q), error = fitted(tia_error, [1800.0, 150e6, 0.6], "the transimpedance")
+    start = [800.0, 250e6, 0.6] if fast else [1800.0, 150e6, 0.6]
+    (zt, f0, q), error = fitted(tia_error, start, "the transimpedance")
     parameters.update(tia_zt_ohm=zt, tia_f0_hz=f0, tia_q=q)
     figures.update(tia_fit_error_pct=error * 100, tia_bandwidth_mhz=corner_frequency(frequency, transimpedance, 1e6) / 1e6)
 
@@ -342,8 +346,9 @@ def small_signal(work):
 
     # Input noise over the specification's band
     frequency, density = read(work / "noise_in.dat", 2, least_rows=100)
-    parameters["noise_a"] = integrate(frequency, density, *BAND)
-    parameters["noise_band_hz"] = BAND[1] - BAND[0]
+    band = FAST_BAND if fast else BAND
+    parameters["noise_a"] = integrate(frequency, density, *band)
+    parameters["noise_band_hz"] = band[1] - band[0]
     return parameters, figures
 
 
@@ -394,7 +399,7 @@ def limiter(work, zt):
     return parameters, figures
 
 
-def agc(law, acquire, zt):
+def agc(law, acquire, zt, unit):
     """Swing law from steady light, scaled to the swing with data, and the acquisition time constant."""
     light, swing = read(law / "law.dat", 3, least_rows=20)[:2]
     current = light * RESPONSIVITY
@@ -405,8 +410,8 @@ def agc(law, acquire, zt):
 
     # Settled swing with data at the largest peak, from the ones that repeat a one
     moment, vtia = read(acquire / "agc.dat", 4, least_rows=100)[:2]
-    count = int(np.floor((moment[-1] - AGC_FIRST_BIT - 1.5e-9) / UNIT_INTERVAL - 0.5))
-    centres = AGC_FIRST_BIT + (np.arange(count) + 0.5) * UNIT_INTERVAL + 1.5e-9
+    count = int(np.floor((moment[-1] - AGC_FIRST_BIT - 1.5e-9) / unit - 0.5))
+    centres = AGC_FIRST_BIT + (np.arange(count) + 0.5) * unit + 1.5e-9
     bits = prbs7(count)
     ones = np.r_[False, (bits[1:] == 1) & (bits[:-1] == 1)]
     since = centres[ones] - AGC_FIRST_BIT
@@ -425,7 +430,7 @@ def agc(law, acquire, zt):
     if start <= 1.1 * final:
         raise MeasureError("the largest peak does not engage the AGC")
     # PRBS7 from all ones opens with six zeros, so the loop starts at the first one
-    first_one = np.flatnonzero(bits)[0] * UNIT_INTERVAL
+    first_one = np.flatnonzero(bits)[0] * unit
     tau = (within - first_one) / np.log((start - final) / (0.1 * final))
 
     # Scale the steady law to the swing with data
@@ -437,13 +442,17 @@ def agc(law, acquire, zt):
     return parameters, figures
 
 
-def write_parameters(path, parameters, corner):
-    lines = [f"# Generated by benches/model.py at corner {corner}, from ngspice runs of the transistors"]
-    lines += [f"{name} {value:.6g}" for name, value in parameters.items()]
+def write_parameters(path, parameters, corner, fast):
+    mode = "250 Mb/s mode" if fast else "150 Mb/s mode"
+    lines = [f"# Generated by benches/model.py at corner {corner} in the {mode}, from ngspice runs of the transistors"]
+    for name, value in parameters.items():
+        if fast and name in RANGE_PARAMETERS:
+            name += "_fast"
+        lines.append(f"{name} {value:.6g}")
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_model(folder, parameters_path, name, extra):
+def run_model(folder, parameters_path, name, extra, unit):
     """Compile the model with link_tb once, run it, and measure its eye."""
     image = folder / "link_tb.vvp"
     if not image.is_file():
@@ -462,61 +471,79 @@ def run_model(folder, parameters_path, name, extra):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"fatal|error", log, re.IGNORECASE):
         raise MeasureError(f"the model run {name} failed; see {folder / (name + '.log')}")
-    return measured_eye(table)
+    return measured_eye(table, unit)
 
 
-def measured_eye(path):
+def measured_eye(path, unit):
     moment, positive, negative = read(path, 3, least_rows=1000)
-    return eye.measure(moment, positive - negative)
+    return eye.measure(moment, positive - negative, unit)
 
 
-def transistor_link(folder):
-    """benches/link.sp itself on the corner's header and cells."""
+def transistor_link(folder, fast, unit):
+    """benches/link.sp itself on the corner's header and cells, in the mode's range and bit rate."""
     lines = (BENCHES / "link.sp").read_text().splitlines()
-    body = [line for line in lines[1:] if not re.match(r"\.param\s+vdd\s*=", line, re.IGNORECASE)]
+    body = []
+    for line in lines[1:]:
+        if re.match(r"\.param\s+vdd\s*=", line, re.IGNORECASE):
+            continue
+
+        # Set the mode after the board's default of rate=0, since the last .param wins
+        if re.match(r"\.csparam\s+rate\s*=", line, re.IGNORECASE):
+            body.append(f".param rate={int(fast)}")
+        body.append(line)
     text = head("hubward-rx link at 20 uA peak-to-peak") + "\n" + inlined("\n".join(body))
-    work = simulate(folder, "link", text, ["link.dat"])
-    return measured_eye(work / "link.dat")
+    work = simulate(folder, "link", text, ["link.dat", "bitrate.txt"])
+    if abs(unit_interval_beside(work / "link.dat") - unit) > 1e-6 * unit:
+        raise MeasureError(f"the link deck ran at the other mode's bit rate; see {work / 'bitrate.txt'}")
+    return measured_eye(work / "link.dat", unit)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    fast = fast_mode(os.environ.get("SIGNOFF_RATE"))
+    unit = 1 / FAST_BIT_RATE if fast else UNIT_INTERVAL
+    progress(f"{'250' if fast else '150'} Mb/s mode at {corner}")
 
-    # Characterise the blocks
-    work = simulate(folder, "small_signal", head("Receiver small signal, AGC off") + "\n" + inlined(SMALL_SIGNAL),
+    # Characterise the blocks in the mode's feedback range
+    text = SMALL_SIGNAL.replace("@RATE@", str(int(fast))).replace("@NOISE_TOP@", "260meg" if fast else "160meg")
+    work = simulate(folder, "small_signal", head("Receiver small signal, AGC off") + "\n" + inlined(text),
                     ["op.dat", "ac.dat", "noise_in.dat"])
-    parameters, figures = small_signal(work)
+    parameters, figures = small_signal(work, fast)
     zt, dark = parameters["tia_zt_ohm"], parameters["tia_dark_v"]
 
     text = LIMITER.format(dark=dark, vdd=vdd, low=dark - 0.15, high=dark + 0.15, narrow_low=dark - 0.006,
-                          narrow_high=dark + 0.006)
+                          narrow_high=dark + 0.006, rate_level=vdd if fast else 0)
     work = simulate(folder, "limiter", head("Limiter, DAC and buffer at DC") + "\n" + text,
                     ["wide.dat", "mid.dat", "code.dat", "half.dat"])
     found, more = limiter(work, zt)
     parameters.update(found)
     figures.update(more)
 
-    law = simulate(folder, "agc_law", head("AGC under steady light") + "\n" + inlined(AGC_LAW), ["law.dat"])
-    text = inlined(AGC_ACQUIRE.replace("@LIGHT@", light_source(AGC_FIRST_BIT, AGC_STOP)))
+    def in_range(deck):
+        return deck.replace("@FAST@", f"{vdd if fast else 0:g}").replace("@FASTB@", f"{0 if fast else vdd:g}")
+
+    law = simulate(folder, "agc_law", head("AGC under steady light") + "\n" + inlined(in_range(AGC_LAW)), ["law.dat"])
+    text = inlined(in_range(AGC_ACQUIRE).replace("@LIGHT@", light_source(AGC_FIRST_BIT, AGC_STOP, unit)))
     acquire = simulate(folder, "agc_acquire", head("AGC acquisition with data") + "\n" + text, ["agc.dat"])
-    found, more = agc(law, acquire, zt)
+    found, more = agc(law, acquire, zt, unit)
     parameters.update(found)
     figures.update(more)
 
     progress("fit quality: " + ", ".join(f"{name} {value:.4g}" for name, value in figures.items()))
     parameters_path = folder / "params.txt"
-    write_parameters(parameters_path, parameters, corner)
+    write_parameters(parameters_path, parameters, corner, fast)
     progress(f"wrote {parameters_path}")
 
     # Run the model, quiet and then with noise
-    model = run_model(folder, parameters_path, "model", [f"+ipp={IPP:g}"])
-    noisy = run_model(folder, parameters_path, "model_noisy", [f"+ipp={IPP:g}", "+noise_on=1", "+seed=1"])
+    rate = f"+rate={int(fast)}"
+    model = run_model(folder, parameters_path, "model", [f"+ipp={IPP:g}", rate], unit)
+    noisy = run_model(folder, parameters_path, "model_noisy", [f"+ipp={IPP:g}", "+noise_on=1", "+seed=1", rate], unit)
     progress(f"model eye {model['eye_width_ui']:.4f} UI, with noise {noisy['eye_width_ui']:.4f} UI")
 
     # Run the transistors on the same timeline
-    transistors = transistor_link(folder)
+    transistors = transistor_link(folder, fast, unit)
     progress(f"transistor eye {transistors['eye_width_ui']:.4f} UI")
 
     report({"eye_width_error_ui": abs(model["eye_width_ui"] - transistors["eye_width_ui"]),

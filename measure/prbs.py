@@ -43,3 +43,18 @@ def unit_interval_beside(path):
         if abs(rate - known) <= 1e-6 * known:
             return 1 / known
     raise MeasureError(f"{rate_file}: {rate:.6g} b/s is neither mode's rate")
+
+
+def fast_mode(text):
+    """Whether a rate setting (SIGNOFF_RATE, or a +rate argument) selects the 250 Mb/s mode; None means 0."""
+    from .table import MeasureError
+
+    if text is None:
+        return False
+    try:
+        rate = float(text)
+    except ValueError:
+        raise MeasureError(f"rate {text!r} is not a number") from None
+    if rate not in (0.0, 1.0):
+        raise MeasureError(f"rate {text!r} is neither 0 nor 1")
+    return rate == 1.0
