@@ -13,8 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.eye import LATENCY_BITS, PHASES, START, crossings, mean_phase  # noqa: E402
-from measure.prbs import FIRST_BIT, UNIT_INTERVAL  # noqa: E402
+from measure.eye import LATENCY_BITS, PHASES, crossings, mean_phase, window_start  # noqa: E402
+from measure.prbs import BIT_RATE, FAST_BIT_RATE, FIRST_BIT  # noqa: E402
 from measure.table import MeasureError  # noqa: E402
 
 MODEL = ROOT / "rtl" / "model"
@@ -22,17 +22,26 @@ PARAMETERS = MODEL / "params_tt.txt"
 BENCH = MODEL / "prbs_run_tb.sv"
 LOGIC = ROOT / "rtl" / "cal_sar.sv"
 
-# Settle as long as the sign-off eye does, from the first bit to its window
-SETTLE = START - FIRST_BIT
 BITS = 10100
 ROW_PS = 100
+RATES = [0, 1]
 RUNS = [(7, 20e-6), (7, 300e-6), (15, 20e-6), (15, 300e-6)]
+JOBS = 3
 
 # Eye limits of the specification, held on every row
 WIDTH_UI = 0.5
 HEIGHT_MV = 200
 STARTED = time.monotonic()
 PRINTING = threading.Lock()
+
+
+def unit_interval(rate):
+    return 1 / (FAST_BIT_RATE if rate else BIT_RATE)
+
+
+def settle(rate):
+    """Light before the sign-off eye window of the mode, which the long runs allow as well."""
+    return window_start(unit_interval(rate)) - FIRST_BIT
 
 
 def progress(text):
@@ -50,6 +59,14 @@ def prbs(order, count):
         bits[index] = new
         register = ((register << 1) | new) & mask
     return bits
+
+
+def parameter_origin():
+    """The header line of the parameter file, which names the run that made it."""
+    first = PARAMETERS.read_text().splitlines()[0] if PARAMETERS.is_file() else ""
+    if not first.startswith("#"):
+        raise MeasureError(f"{PARAMETERS}: no header line naming its run")
+    return first.lstrip("#").strip()
 
 
 def model_sources():
@@ -104,9 +121,10 @@ def read_run(table):
     return *data.T, float(header[2])
 
 
-def measure_long(time_s, differential, reference, gain, transimpedance, order, bits):
+def measure_long(time_s, differential, reference, gain, transimpedance, order, bits, rate=0):
     """Eye, errors and reference wander over the whole run after the settling time."""
-    start, end = FIRST_BIT + SETTLE, FIRST_BIT + bits * UNIT_INTERVAL
+    unit = unit_interval(rate)
+    start, end = FIRST_BIT + settle(rate), FIRST_BIT + bits * unit
     if time_s[0] > start or time_s[-1] < end * (1 - 1e-9):
         raise MeasureError(f"the data run from {time_s[0]:.4g} s to {time_s[-1]:.4g} s")
     keep = (time_s >= start) & (time_s <= end)
@@ -116,15 +134,15 @@ def measure_long(time_s, differential, reference, gain, transimpedance, order, b
     edges, _ = crossings(time_s, differential)
     if edges.size < 8:
         raise MeasureError(f"only {edges.size} crossings")
-    phase = mean_phase(edges)
-    offset = ((edges - FIRST_BIT - phase) / UNIT_INTERVAL + 0.5) % 1 - 0.5
+    phase = mean_phase(edges, unit)
+    offset = ((edges - FIRST_BIT - phase) / unit + 0.5) % 1 - 0.5
     width = 1 - np.ptp(offset)
 
     # Decide at the eye centre and align by the latency with fewest errors
-    centre = phase + UNIT_INTERVAL / 2
-    count = np.arange(int(np.ceil((start - FIRST_BIT - centre) / UNIT_INTERVAL)),
-                      int(np.floor((end - FIRST_BIT - centre) / UNIT_INTERVAL)) + 1)
-    samples = FIRST_BIT + centre + count * UNIT_INTERVAL
+    centre = phase + unit / 2
+    count = np.arange(int(np.ceil((start - FIRST_BIT - centre) / unit)),
+                      int(np.floor((end - FIRST_BIT - centre) / unit)) + 1)
+    samples = FIRST_BIT + centre + count * unit
     decided = np.interp(samples, time_s, differential) > 0
     sent_all = prbs(order, bits).astype(bool)
     errors = [int(np.sum(decided != sent_all[count - latency])) for latency in range(LATENCY_BITS)
@@ -134,7 +152,7 @@ def measure_long(time_s, differential, reference, gain, transimpedance, order, b
 
     # Height at the best phase across the unit interval
     heights = []
-    for shift in (np.arange(PHASES) / PHASES - 0.5) * UNIT_INTERVAL:
+    for shift in (np.arange(PHASES) / PHASES - 0.5) * unit:
         level = np.interp(samples + shift, time_s, differential)
         heights.append(level[sent].min() - level[~sent].max())
 
@@ -146,14 +164,15 @@ def measure_long(time_s, differential, reference, gain, transimpedance, order, b
             "transimpedance_ohm": scaled}
 
 
-def one_run(folder, image, order, ipp):
-    name = f"prbs{order}_{ipp * 1e6:.0f}ua"
-    row = {"order": order, "ipp": ipp, "name": name}
+def one_run(folder, image, rate, order, ipp):
+    name = f"prbs{order}_{ipp * 1e6:.0f}ua" + ("_fast" if rate else "")
+    row = {"rate": rate, "order": order, "ipp": ipp, "name": name}
     try:
         table, row["seconds"] = run_model(folder, image, name,
-                                          [f"+order={order}", f"+bits={BITS}", f"+ipp={ipp:g}", f"+row_ps={ROW_PS}"])
+                                          [f"+rate={rate}", f"+order={order}", f"+bits={BITS}", f"+ipp={ipp:g}",
+                                           f"+row_ps={ROW_PS}"])
         time_s, differential, reference, gain, transimpedance = read_run(table)
-        row.update(measure_long(time_s, differential, reference, gain, transimpedance, order, BITS))
+        row.update(measure_long(time_s, differential, reference, gain, transimpedance, order, BITS, rate))
         misses = []
         if row["bit_errors"] != 0:
             misses.append(f"{row['bit_errors']} bit errors")
@@ -170,26 +189,10 @@ def one_run(folder, image, order, ipp):
     return row
 
 
-def document(rows, path, command, target):
-    lines = [
-        "# Long PRBS runs",
-        "",
-        "These runs hold the receiver model on PRBS7 and PRBS15 for far longer than the 2.5 us sign-off transient, "
-        "so that baseline wander of the reference RC and rare bit errors can show. "
-        "They are model runs at tt with the tt parameter file (rtl/model/params_tt.txt), "
-        f"made by `{command}` (make {target}).",
-        "",
-        "Each run releases RST_N at 0.1 us, calibrates in the dark with the AGC on and noise off, and sends "
-        f"{BITS} bits at 150 Mb/s with 1 ns edges from 1.0 us. "
-        f"The figures are taken over every bit after the first {SETTLE * 1e9:.0f} ns of light, the settling time "
-        "that the sign-off eye allows. Eye width, eye height and bit errors follow the definitions of the "
-        "architecture's Measurements section. The reference wander is the peak-to-peak of vref less its mean over "
-        "the same span, and it is referred to the input through the transimpedance as the AGC scales it.",
-        "",
-        "| Pattern | Input (uA p-p) | Bits decided | Bit errors | Eye width (UI) | Eye height (mV) "
-        "| vref wander (mV p-p) | vref wander, input (uA p-p) | Run time (s) | Result |",
-        "|---|---|---|---|---|---|---|---|---|---|",
-    ]
+def table_lines(rows):
+    lines = ["| Pattern | Input (uA p-p) | Bits decided | Bit errors | Eye width (UI) | Eye height (mV) "
+             "| vref wander (mV p-p) | vref wander, input (uA p-p) | Run time (s) | Result |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         if "eye_width_ui" in row:
             lines.append(f"| PRBS{row['order']} | {row['ipp'] * 1e6:.0f} | {row['decisions']} | {row['bit_errors']} "
@@ -199,11 +202,44 @@ def document(rows, path, command, target):
             seconds = f"{row['seconds']:.0f}" if "seconds" in row else "-"
             lines.append(f"| PRBS{row['order']} | {row['ipp'] * 1e6:.0f} | - | - | - | - | - | - | {seconds} "
                          f"| {row['result']} |")
-    lines += [
+    return lines
+
+
+def document(rows, path, command, target, jobs, origin):
+    lines = [
+        "# Long PRBS runs",
         "",
+        "These runs hold the receiver model on PRBS7 and PRBS15 for far longer than the 2.5 us sign-off transient, "
+        "so that baseline wander of the reference RC and rare bit errors can show. "
+        "They are model runs at tt with the tt parameter file (rtl/model/params_tt.txt), which carries both feedback "
+        f"ranges, made by `{command}` (make {target}). The header of the parameter file reads \"{origin}\".",
+        "",
+        "Each run releases RST_N at 0.1 us with RATE already set, calibrates in the dark with the AGC on and noise "
+        f"off, and sends {BITS} bits with 1 ns edges from 1.0 us. "
+        "The figures are taken over every bit after the settling time that the sign-off eye allows in that mode, "
+        "from the first bit to the start of the last PRBS period of the 2.5 us run. Eye width, eye height and bit "
+        "errors follow the definitions of the architecture's Measurements section. The reference wander is the "
+        "peak-to-peak of vref less its mean over the same span, and it is referred to the input through the "
+        "transimpedance of the range in use as the AGC scales it.",
+        "",
+    ]
+    for rate, title in ((0, "150 Mb/s mode"), (1, "250 Mb/s mode")):
+        mode_rows = [row for row in rows if row["rate"] == rate]
+        if not mode_rows:
+            continue
+        lines += [
+            f"## {title}",
+            "",
+            f"RATE is {'high' if rate else 'low'}, and the figures are taken after the first "
+            f"{settle(rate) * 1e9:.0f} ns of light.",
+            "",
+            *table_lines(mode_rows),
+            "",
+        ]
+    lines += [
         f"A row is met when it has no bit error and an eye of at least {WIDTH_UI} UI and {HEIGHT_MV} mV, the "
         "specification's eye limits at 20 uA, which are held here at 300 uA as well. Run time is the wall-clock "
-        "time of one Icarus run on one core, with the four runs side by side. You can rerun them with "
+        f"time of one Icarus run on one core, with {jobs} runs side by side. You can rerun them with "
         "`make prbs-long`, and the tables of every run stay in build/model_long.",
         "",
     ]
@@ -214,21 +250,24 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/model_long", help="folder for the runs")
     parser.add_argument("--doc", default="doc/prbs_long.md", help="table to write")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="runs side by side")
     arguments = parser.parse_args()
     folder = (ROOT / arguments.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
+        origin = parameter_origin()
         image = compile_model(folder)
     except MeasureError as error:
         print(f"model runs: {error}", file=sys.stderr)
         return 1
 
-    # Run the four cases side by side
-    with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
-        rows = list(pool.map(lambda run: one_run(folder, image, *run), RUNS))
+    # Run every case in both modes, a few side by side
+    cases = [(rate, order, ipp) for rate in RATES for order, ipp in RUNS]
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        rows = list(pool.map(lambda case: one_run(folder, image, *case), cases))
 
-    document(rows, ROOT / arguments.doc, "python3 tools/model_long.py", "prbs-long")
+    document(rows, ROOT / arguments.doc, "python3 tools/model_long.py", "prbs-long", arguments.jobs, origin)
     progress(f"wrote {arguments.doc}")
     failed = [row["name"] for row in rows if row["result"].startswith("failed")]
     if failed:
