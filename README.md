@@ -132,11 +132,11 @@ means signed off. SIGNOFF OPEN means that every failing item stands in signoff/p
 | `make extract` | extracts the core with `signoff extract` and merges its fingers into build/extracted/tia_core_merged.spice |
 | `make layout-plot` | redraws doc/tia_core_layout.png from that layout |
 | `make model` | compiles the real-number model on the link timeline into build/model/link_tb.vvp |
-| `make model-params` | runs the model bench at tt and rewrites rtl/model/params_tt.txt, which the logic bench and the long runs read |
+| `make model-params` | runs the model bench at tt in both modes and rewrites rtl/model/params_tt.txt, which the logic bench and the long runs read (MODEL_VIEW=schematic takes the schematic TIA core) |
 | `make logic-bench` | runs the calibration testbench and the reset test in Icarus into build/logic |
 | `make flow` | takes rtl/cal_sar.sv through OpenROAD-flow-scripts into build/flow |
-| `make prbs-long` | runs the model on 10,000 bits of PRBS7 and PRBS15 at 20 and 300 uA and writes doc/prbs_long.md |
-| `make sweep` | runs the model at 4 to 300 uA and writes doc/sweep.md and doc/sweep.png |
+| `make prbs-long` | runs the model in both modes on 10,000 bits of PRBS7 and PRBS15 at 20 and 300 uA and writes doc/prbs_long.md |
+| `make sweep` | runs the model in both modes at 4 to 300 uA and writes doc/sweep.md and doc/sweep.png |
 | `make crossings` | runs the short benches at four crossings of the specification's ranges and writes doc/crossings.md |
 | `make agc-step` | steps the AGC's reference with data running and writes doc/agc_step.md |
 
@@ -164,19 +164,23 @@ transimpedance, the AGC law (transimpedance against peak-to-peak photocurrent, e
 constant, the reference RC, three limiter stages and the buffer as a gain with tanh clipping and one pole each, the
 input offset and the DAC step with its half step, and a white input noise from a fixed seed. It takes TRIM, HALF,
 the comparator clock and CAL_DONE from the same rtl/cal_sar.sv that the transistors run through d_cosim.
+The model carries both feedback ranges. The registered rate (rate_q) selects the fast range's transimpedance,
+poles, dark level, input noise, offset, DAC step and AGC law, whose parameter names end in _fast.
 
 The model bench (benches/model.py) characterises the blocks at its own corner through signoff's header and
 netlist: .ac, .noise and .op of the receiver with the AGC off, a DC transfer of the limiter, DAC and buffer, a
 steady-light sweep and one 300 uA PRBS run for the AGC. It writes the parameters, runs the model on the link
 bench's 2.5 us timeline at 20 uA, runs the transistors on the same timeline itself, measures both eyes with
-measure/eye.py and prints their difference as eye_width_error_ui. The comparison runs the model with its noise
+measure/eye.py and prints their difference as eye_width_error_ui. With `--at rate=1` (SIGNOFF_RATE=1) the bench
+selects the fast range in its block decks, writes the _fast parameters, and runs both links at 250 Mb/s. The
+comparison runs the model with its noise
 off, because ngspice's devices are silent in transient. A second run with noise prints model_noisy_eye_width_ui.
 
 The model leaves out the change of the TIA's poles as Mf opens, the peak detector's droop and the 1.4% of vtia
 that reaches vref at high frequency. Its AGC time constant comes from the assisted acquisition at 300 uA, so the
 model acquires faster than the transistors at 100 uA. Its PWD at 300 uA is 0.001 UI against the transistors' 0.025
-UI at tt, because the model has no compression asymmetry. rtl/model/params_tt.txt is the tt parameter set, written
-by `make model-params`.
+UI at tt, because the model has no compression asymmetry. rtl/model/params_tt.txt is the tt parameter set of both
+ranges, written by `make model-params`.
 
 ## The calibration logic
 
