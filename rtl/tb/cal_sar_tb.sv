@@ -98,16 +98,29 @@ module cal_sar_tb;
     return clip_v * $atanh(v / clip_v);
   endfunction
 
+  // Model figures of the range that the case's RATE selects
+  function automatic real range_step();
+    return rate === 1'b1 ? dut.dac_step_a_fast : dut.dac_step_a;
+  endfunction
+
+  function automatic real range_half();
+    return rate === 1'b1 ? dut.dac_half_a_fast : dut.dac_half_a;
+  endfunction
+
+  function automatic real range_systematic();
+    return rate === 1'b1 ? dut.systematic_offset_a_fast : dut.systematic_offset_a;
+  endfunction
+
   // Offset that the search sees, planted plus the model's systematic part, in DAC steps
   function automatic real seen_steps(input real offset_steps);
-    return offset_steps + dut.systematic_offset_a / dut.dac_step_a;
+    return offset_steps + range_systematic() / range_step();
   endfunction
 
   // Lowest trial code that the comparator calls high, before saturation
   // A trial trips when the offset, the code's correction and the half-step cell together turn positive, so the
   // SAR keeps the highest code below that point.
   function automatic real threshold_code(input real offset_steps);
-    return MID_CODE - seen_steps(offset_steps) + dut.dac_half_a / dut.dac_step_a;
+    return MID_CODE - seen_steps(offset_steps) + range_half() / range_step();
   endfunction
 
   function automatic int expected_code(input real offset_steps);
@@ -180,7 +193,7 @@ module cal_sar_tb;
     trim_override = case_override[index];
     trim_in = case_code[index];
     agc_en = case_agc[index];
-    dut.offset_a = case_offset_steps[index] * dut.dac_step_a;
+    dut.offset_a = case_offset_steps[index] * range_step();
     dut.comparator_offset_v = case_comparator_v[index];
     dut.noise_on = case_noise[index];
     dut.seed = case_seed[index];
@@ -232,7 +245,7 @@ module cal_sar_tb;
     problems = "";
     rate_value = !rate;
     enter_reset(index, rate_value, problems);
-    step_a = dut.dac_step_a;
+    step_a = range_step();
     if (trim !== 6'(MID_CODE)) problems = {problems, $sformatf(" code %0d in reset, not %0d;", trim, MID_CODE)};
 
     release_and_watch(done_edge, release_at, search_strobes, late_strobes, code_at_done, code_moved);
@@ -266,7 +279,7 @@ module cal_sar_tb;
       code = code_at_done;
       expected = expected_code(case_offset_steps[index]);
       remaining_steps = seen_steps(case_offset_steps[index]) + code - MID_CODE;
-      half_steps = dut.dac_half_a / step_a;
+      half_steps = range_half() / step_a;
       clean_steps = half_steps > 1.0 - half_steps ? half_steps : 1.0 - half_steps;
       bound_steps = clean_steps + comparator_share_a(case_comparator_v[index]) / step_a
                     + (case_noise[index] ? NOISE_SIGMAS * dut.noise_a / step_a : 0.0);
@@ -324,7 +337,7 @@ module cal_sar_tb;
     check_rate(rate_value, "under override", problems);
 
     label = $sformatf("override TRIM_IN %0d offset %+.3f uA rate %0d", case_code[index],
-                      case_offset_steps[index] * dut.dac_step_a * 1e6, rate_value);
+                      case_offset_steps[index] * range_step() * 1e6, rate_value);
     $display("cal_sar_tb: %s, TRIM %0d then %0d", label, code_at_done, trim);
     record(label, problems);
   endtask
@@ -440,7 +453,7 @@ module cal_sar_tb;
     // Run every case of this part, once the model has read its parameters
     #1;
     $display("cal_sar_tb: part %0d of %0d, step %.4f uA, half step %.4f uA, systematic offset %.4f uA", part + 1,
-             parts, dut.dac_step_a * 1e6, dut.dac_half_a * 1e6, dut.systematic_offset_a * 1e6);
+             parts, range_step() * 1e6, range_half() * 1e6, range_systematic() * 1e6);
     $display("cal_sar_tb: %.4g V/A from the input to the comparator, noise %.1f nA", comparator_gain(),
              dut.noise_a * 1e9);
     foreach (case_group[index]) begin
@@ -451,7 +464,7 @@ module cal_sar_tb;
     end
 
     $display("cal_sar_tb: %0d of %0d cases run, worst residual without comparator offset or noise %.4f uA", cases_run,
-             case_group.size(), worst_residual_steps * dut.dac_step_a * 1e6);
+             case_group.size(), worst_residual_steps * range_step() * 1e6);
     $display("cal_sar_tb: %0d releases with RATE low and %0d with RATE high", releases[0], releases[1]);
     $display("failures = %0d", failures);
     $finish;
