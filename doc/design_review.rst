@@ -338,3 +338,79 @@ are from ``signoff sim`` runs of the benches named, on the extracted core, unles
        tt, ss_hot, ss_cold and ff_cold in the CI run, and -25.44 dBm at ff_hot, the new corner. A 2.3 pF output capacitor and a doubled replica
        were tried and rejected (doc/failures.md), so the row stays missed at ff_hot with that figure.
      - noise bench, row sensitivity (stretch), at every corner.
+
+Review of the 250 Mb/s mode
+---------------------------
+
+The plan for the 250 Mb/s mode was reviewed once before design, by reading and arithmetic, and its five faults
+were fixed in the plan. Each row below names the run that covers it. The figures are from the clean-clone CI run
+of 584dd98 on the extracted core, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - The fast range's transimpedance of about 0.86 kOhm refers every voltage share of the offset budget to the
+       input 2.16 times larger, so the comparator's share alone would leave the worst of 40 samples above 0.3 uA
+       in about one seed set of ten.
+     - high
+     - The DAC reference is two halves in the bias block, and fast turns one off, so the step referred to the
+       input is 0.265 uA at tt in the fast range (model bench, tt, rate 1) against 0.252 uA. The chain gain
+       ahead of the comparator is 67 to 127 since the 4 uA eye of the previous review. The fast range's trim
+       drift is printed as a stretch row.
+     - Rows offset_trimmed_250 (10 seeds at tt) and offset_trimmed_250_corners (3 seeds at each other corner):
+       0.171 uA at worst. Row trim_drift_250 (printed).
+   * - R16
+     - The fast range's noise over 1 kHz to 250 MHz was estimated at 155 nA at tt against 150.
+     - high
+     - The load's bias noise had been cut to a third in the previous review, and a longer gate filter moved the
+       fast range's noise by under 0.5 nA on the schematic. What remained was the channel noise of M1 and the
+       load seen through the input capacitance. In the fast range M1 and the load each gain a segment of half
+       their width at the same overdrive, which raises M1's gm by half, keeps the dark level within 2 mV and
+       cut the noise at ff_hot from 153 to 134 nA on the schematic. The second branch has 7 squares, for about
+       0.8 kOhm at tt.
+     - Row noise_250 at every corner: 134.1 nA at ff_hot. Row core_noise_250 in the core's own sign-off.
+   * - R17
+     - The psr bench with its band extended to 250 MHz gave 61.4 uA/V at ss_cold on the design before the
+       previous review.
+     - high
+     - The load and AGC repairs of the previous review had already moved it. The psr bench in the fast mode, 1 to
+       250 MHz, gives 30.2 uA/V at worst, so no further repair was made. The 150 Mb/s mode with its band extended
+       to 250 MHz was not run again.
+     - Row supply_sensitivity_250 at every corner, forced Mf gate settings: 30.2 uA/V at ff_hot.
+   * - R18
+     - The AGC loop bench's lights put three points below the fast range's engagement.
+     - medium
+     - benches/agc_engagement.sp steps steady light until the Mf gate falls faster than 0.5 V/mW. The fast range
+       engages at 135 uA (ff_hot) to 170 uA (ff_cold) on the schematic, so the loop bench takes 50, 220, 260 and
+       300 uA in the fast range, below 0.6 or above 1.25 times the engagement at every corner.
+     - Row agc_stability_250 at every corner: 71.7 deg at worst (ss_cold).
+   * - R19
+     - Every fast row at every corner, with the fifth corner and the 4 uA row, was estimated to bring CI to 28 to
+       32 minutes on the slower machine.
+     - medium
+     - The fast offset takes 10 seeds at tt and 3 elsewhere, the fast model agreement runs at tt and ss_hot. One
+       light source serves both rates, because a second PWL source doubled the time steps of every link run.
+     - The clean-clone CI time in the README.
+   * - F1
+     - The core's own noise bench fed 20 uA into the load diode, while the bias block has given it 40 uA since the
+       previous review. The core then ran at a lower current and a dark level of 0.55 V against 0.62 V, and read
+       73.4 nA at tt against 64.2 nA at 40 uA (both on the schematic of the redrawn core).
+     - medium
+     - The bench feeds 40 uA.
+     - Rows core_noise and core_noise_250 in the core's own sign-off.
+   * - F2
+     - The fast range's devices stay in place in the 150 Mb/s mode. The extracted core's bandwidth at ss_hot fell
+       from 112.9 to 106.7 MHz, against 113.6 MHz for the schematic. Removing the fb to out wiring (30 fF, most of
+       it Mf's own straps) gave back 3.3 MHz, the switch's fb to fsw wiring 1.1 MHz, and a 0.5 pF smaller output
+       capacitor 0.6 MHz.
+     - low
+     - Not repaired. The locked 100 MHz holds with 6.7% of margin, below the 10% design target of the whole-range
+       review.
+     - Row bandwidth at every corner: 106.7 MHz at ss_hot.

@@ -309,3 +309,16 @@ regulated swing there, so Mf opens little, the loop gain is low and the gate's l
 phase margin of 78 to 82 deg. A second 2 uA tail in the error amplifier, switched in by fast, doubles its gm and
 slew in the fast range only. Acquisition is now 0.236 to 0.276 us over the five corners and the phase margin 72
 to 78 deg, and the 150 Mb/s figures do not move.
+
+## Logic bench: expected codes in the fast range
+When the model gained its fast range, the logic bench's cases with RATE high failed six times (code one below the
+expected, residuals of 0.21 to 0.42 uA). The testbench planted its offsets and worked out the expected codes from
+the slow range's DAC step, half step and systematic offset, while the model searched with the fast range's. The
+testbench now takes the figures of the range that each case's RATE selects, and reports no failures.
+
+## 150 Mb/s bandwidth with the fast range in place
+The fast range's devices stay on the TIA's nodes in the 150 Mb/s mode. The extracted core's bandwidth at ss_hot
+fell from 112.9 to 106.7 MHz, 6% under its schematic. On the extracted netlist, removing the 30 fF of fb to out
+wiring gave back 3.3 MHz and the switch's 9.7 fF of fb to fsw wiring 1.1 MHz. A smaller output capacitor (25 um
+against 31 um) gave 0.6 MHz, and zeroing the junctions of the new devices on out nothing. The row holds with 6.7%
+of margin, and the cause of the rest was not found.
