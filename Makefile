@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/hubward_rx.toml
 LIGHT := build/light/prbs7.spice
 
-.PHONY: all deps build layout plots test pytest signoff crossings agc-step clean corners-r1 corners-r2 corners-r3 corners-r6 corners-r9
+.PHONY: all deps build layout plots plots-250 test pytest signoff crossings agc-step clean corners-r1 corners-r2 corners-r3 corners-r6 corners-r9
 
 all: build
 
@@ -39,6 +39,18 @@ plots: deps build doc/tia_core_layout.png
 		"tt=$(PLOTS)/noise/spec/noise/tt" "ss_hot=$(PLOTS)/noise/spec/noise/ss_hot"
 	$(PYTHON) tools/plot_frequency.py noise doc/noise_density.png "$(call PLOT_NOTE,tools/plot_frequency.py,noise)" \
 		"tt=$(PLOTS)/noise/spec/noise/tt" "ss_hot=$(PLOTS)/noise/spec/noise/ss_hot"
+
+# Plot the 250 Mb/s mode's eye and transimpedance
+plots-250: deps build
+	signoff sim $(CONFIG) link --corner tt,ss_hot --at rate=1 -j 2 --out $(PLOTS)/link_250
+	signoff sim $(CONFIG) noise --corner tt,ss_hot --at rate=1 -j 2 --out $(PLOTS)/noise_250
+	$(PYTHON) tools/plot_eye.py doc/eye_250.png "$(call PLOT_NOTE,tools/plot_eye.py,link with rate=1)" \
+		"tt, 250 Mb/s=$(PLOTS)/link_250/spec/link/tt_rate_1.0/link.dat" \
+		"ss_hot, 250 Mb/s=$(PLOTS)/link_250/spec/link/ss_hot_rate_1.0/link.dat"
+	$(PYTHON) tools/plot_frequency.py zt doc/transimpedance_250.png \
+		"$(call PLOT_NOTE,tools/plot_frequency.py,noise with rate=1)" \
+		"tt, fast range=$(PLOTS)/noise_250/spec/noise/tt_rate_1.0" \
+		"ss_hot, fast range=$(PLOTS)/noise_250/spec/noise/ss_hot_rate_1.0"
 
 # Run what CI runs
 test: deps build pytest signoff

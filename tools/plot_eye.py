@@ -1,6 +1,7 @@
 """Eye diagrams of link runs."""
 
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -8,20 +9,20 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-UNIT_INTERVAL = 1 / 150e6
-END = 2.5e-6
-START = END - 127 * UNIT_INTERVAL
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.prbs import END, PERIOD, unit_interval_beside  # noqa: E402
 
 
-def folded(data_path):
+def folded(data_path, unit):
     """The differential output of the last PRBS period, cut into traces of two unit intervals."""
+    start = END - PERIOD * unit
     table = np.loadtxt(data_path, skiprows=1)
     time, differential = table[:, 0], table[:, 1] - table[:, 2]
-    keep = (time >= START) & (time <= END)
+    keep = (time >= start) & (time <= END)
     time, differential = time[keep], differential[keep]
     if time.size < 1000:
         sys.exit(f"{data_path}: too few points in the eye window")
-    phase = (time - START) % (2 * UNIT_INTERVAL)
+    phase = (time - start) % (2 * unit)
     breaks = np.flatnonzero(np.diff(phase) < 0) + 1
     return zip(np.split(phase, breaks), np.split(differential, breaks))
 
@@ -32,8 +33,9 @@ def main(image_path, runs, caption):
                                      squeeze=False)
     for axes, (label, data_path) in zip(axes_list[0], runs):
         print(f"plot_eye: folding {data_path}")
-        for phase, value in folded(data_path):
-            axes.plot(phase / UNIT_INTERVAL, value * 1e3, color="tab:blue", linewidth=0.5, alpha=0.6)
+        unit = unit_interval_beside(data_path)
+        for phase, value in folded(data_path, unit):
+            axes.plot(phase / unit, value * 1e3, color="tab:blue", linewidth=0.5, alpha=0.6)
         axes.set_title(label, fontsize=10)
         axes.set_xlabel("time (UI)")
         axes.grid(True, linewidth=0.3)
