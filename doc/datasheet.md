@@ -224,6 +224,16 @@ Transimpedance from the photocurrent to OUTP minus OUTN with the AGC off, extrac
 where the bandwidth is lowest. The fall below 1 MHz is the reference RC, which follows the mean of the TIA output.
 `make plots` made it from its own runs of the noise bench.
 
+![Eye at 250 Mb/s](eye_250.png)
+
+The eye at 20 uA peak-to-peak in the 250 Mb/s mode, extracted core, at tt and at ss_hot, from runs of the link
+bench with RATE high on 0e0ff6e (`make plots-250` makes it).
+
+![Transimpedance in the fast range](transimpedance_250.png)
+
+Transimpedance with the AGC off in the fast range, extracted core, at tt and at ss_hot, where the bandwidth is
+lowest, from runs of the noise bench with RATE high on 0e0ff6e.
+
 ![Input noise density](noise_density.png)
 
 Input-referred noise density at the TIA output with the AGC off, extracted core, from the same runs. The 1/f noise
