@@ -43,7 +43,7 @@ xmf out mfg fb fb sg13_lv_pmos w=320u l=0.13u ng=64
 * more bandwidth and 3% more noise; 8 squares left 6% of the bandwidth's margin at ss_hot
 xrf2 out fsw vss rppd w=2u l=14u b=0
 * PMOS with its n-well on the input side, as Mf: the dark level, 0.55 to 0.8 V, leaves an NMOS from VDD too
-* little overdrive at ss_cold. 100u keeps it near 0.1 kOhm at ss_cold, a twentieth of the branch
+* little overdrive at ss_cold. 100u keeps its on-resistance small against the 1.9 kOhm of the branch
 xms fsw fastb fb fb sg13_lv_pmos w=100u l=0.13u ng=20
 
 * Add 1.5 pF at the output to raise the loop Q towards 0.6. The photodiode
