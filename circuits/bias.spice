@@ -36,7 +36,7 @@ xmp_dacc ib_dac pcas sp_dac vdd sg13_lv_pmos w=20u l=1u ng=4            $ half o
 xmp_dac sp_dac pgate vdd vdd sg13_lv_pmos w=10u l=2u ng=2               $ 1:2 with reference, always on
 xmp_dachc dac_sw pcas sp_dach vdd sg13_lv_pmos w=20u l=1u ng=4          $ half of the reference cascode
 xmp_dach sp_dach pgate vdd vdd sg13_lv_pmos w=10u l=2u ng=2             $ 1:2 with reference, the switched half
-xmp_dacs ib_dac fast dac_sw vdd sg13_lv_pmos w=4u l=0.13u               $ on with fast low; 0.1 V leaves the DAC diode room
+xmp_dacs ib_dac fast dac_sw vdd sg13_lv_pmos w=4u l=0.13u               $ on with fast low, in series with one half
 xmp_cmlc ib_cml pcas sp_cml vdd sg13_lv_pmos w=40u l=1u ng=8            $ same as reference cascode
 xmp_cml sp_cml pgate vdd vdd sg13_lv_pmos w=20u l=2u ng=4               $ 1:1 with reference
 
