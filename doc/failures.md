@@ -322,3 +322,17 @@ fell from 112.9 to 106.7 MHz, 6% under its schematic. On the extracted netlist, 
 wiring gave back 3.3 MHz and the switch's 9.7 fF of fb to fsw wiring 1.1 MHz. A smaller output capacitor (25 um
 against 31 um) gave 0.6 MHz, and zeroing the junctions of the new devices on out nothing. The row holds with 6.7%
 of margin, and the cause of the rest was not found.
+
+## Trim held from -40 C to 85 C, with the fast range in place
+With the fast range's devices added, the mismatch draws of each seed fell on a changed circuit, and the
+trim_drift_residual row missed: tt sample 2 calibrated at code 34 with 0.018 uA left at -40 C and read 0.339 uA
+at 85 C. A probe of the trim_drift bench (the same decks with the code forced and the limiter's stage outputs
+saved, read at the output crossings) split the drift at mid-code into stage 1 and the stages after it: of the
+0.61 mV at the limiter input, 0.42 mV was stage 1's own, and the typical sample without mismatch drifted 0.09 mV.
+Since the previous repair of this row the pair is 640 um by 0.26 um, so its length and threshold shares are small,
+and 40 draws of a 1 um by 2 um rppd gave 1.4% sigma. That mismatch times the load current over gm rises with the
+constant-gm tail from cold to hot while the trim step stays flat. The stage 1 loads are now 4 um by 8.75 um, the
+same value at 16 times the area (0.23% sigma over 40 draws). Ten tt samples of the bench, run on the old and the
+new loads, gave 0.339 and 0.266 uA at worst and 0.208 and 0.136 uA rms; the two samples of the row give
+0.101 uA, and the fast range's printed drift fell from 0.523 to 0.215 uA. Of what is left, stage 1 and the stages
+after it each drift about 0.15 mV rms at the limiter input over the ten samples.
