@@ -22,8 +22,10 @@ sign-off corner ff_hot.
 | ss_bcs | slow | 1.08 V | 85 C | bcs |
 | ff_wcs | fast | 1.32 V | -40 C | wcs |
 
-A value is marked missed where it lies outside its limit. Rows held at named sign-off corners are left out. A
-row whose bench failed at some crossing has no values there, and the failed runs are listed below the table.
+A value is marked missed where it lies outside its limit. Rows held at named sign-off corners are left out. Rows
+whose names end in _250 ran with the parameter rate at 1, the 250 Mb/s mode. A row whose bench failed at some
+crossing has no value there, and the failed runs are listed below the table. signoff's values file leaves out
+every value of such a row, so the table takes the values of its other runs from the figures that the log prints.
 
 | Row | Limit | {corners} |
 |---|---|{rules}
@@ -45,7 +47,8 @@ def limits():
                 text += f" {row['unit']}"
             if row.get("stretch"):
                 text += " (stretch)"
-            rows[row["name"]] = (text, row.get("min"), row.get("max"), row.get("at", {}), "corners" in row)
+            rows[row["name"]] = (text, row.get("min"), row.get("max"), row.get("at", {}), "corners" in row,
+                                 row.get("figure", ""))
     return rows
 
 
@@ -54,14 +57,39 @@ def at_text(at):
     return " ".join(f"{key}={value}" for key, value in sorted(at.items()))
 
 
+def logged_values(log, rows, table):
+    """Values of rows that values.csv leaves out, from the runs that gave them in the sim log.
+
+    signoff writes no values for a row when one of its runs failed, but the log still prints the figures of each
+    run that finished, as 'agc_loop ss_bcs rate=1: phase_margin_deg=78.931, ...'.
+    """
+    found = {}
+    for line in log.read_text().splitlines():
+        match = re.match(r"(\w+) (\w+)((?: [\w.]+=\S+)*): (\w+=.*)", line)
+        if not match or match.group(2) not in CORNERS:
+            continue
+        bench, corner, extra = match.group(1), match.group(2), match.group(3).strip()
+        figures = dict(item.split("=", 1) for item in match.group(4).split(", ") if "=" in item)
+        for name, (_, _, _, at, held, figure) in rows.items():
+            if name in table or held or not figure.startswith(bench + "."):
+                continue
+            if extra.replace(".0", "") != at_text(at).replace(".0", ""):
+                continue
+            value = figures.get(figure.split(".", 1)[1])
+            if value is not None:
+                found.setdefault(name, {})[corner] = float(value)
+    return found
+
+
 def failed_runs(log):
     """Bench runs that the sim log reports as failed, as (bench, crossing, reason)."""
     failures = []
     for line in log.read_text().splitlines():
-        match = re.match(r"(\w+) (\w+): (.*(?:exited with|Error|failed|found nothing).*)", line)
+        # a run with a row's own `at` settings names them after the crossing, as in 'ss_bcs rate=1'
+        match = re.match(r"(\w+) (\w+)((?: [\w.]+=\S+)*): (.*(?:exited with|Error|failed|found nothing).*)", line)
         if match and match.group(2) in CORNERS:
-            reason = re.sub(r"; see \S+", "", match.group(3)).replace("|", "/")
-            failures.append((match.group(1), match.group(2), reason[:160]))
+            reason = re.sub(r"; see \S+", "", match.group(4)).replace("|", "/")
+            failures.append((match.group(1), match.group(2) + match.group(3), reason[:160]))
     return failures
 
 
@@ -81,11 +109,12 @@ def main(arguments):
             table.setdefault(record["row"], {})[corner] = float(record["value"])
     if not table:
         sys.exit(f"{arguments[0]}: no values")
+    table.update(logged_values(Path(arguments[1]), rows, table))
     lines = [HEADER.format(day=date.today().isoformat(), corners=" | ".join(CORNERS),
                            rules="---|" * len(CORNERS))]
     misses = 0
     for name, values in sorted(table.items()):
-        text, low, high = rows.get(name, ("", None, None, {}, False))[:3]
+        text, low, high = rows.get(name, ("", None, None, {}, False, ""))[:3]
         cells = []
         for corner in CORNERS:
             if corner not in values:

@@ -12,31 +12,45 @@ sign-off corner ff_hot.
 | ss_bcs | slow | 1.08 V | 85 C | bcs |
 | ff_wcs | fast | 1.32 V | -40 C | wcs |
 
-A value is marked missed where it lies outside its limit. Rows held at named sign-off corners are left out. A
-row whose bench failed at some crossing has no values there, and the failed runs are listed below the table.
+A value is marked missed where it lies outside its limit. Rows held at named sign-off corners are left out. Rows
+whose names end in _250 ran with the parameter rate at 1, the 250 Mb/s mode. A row whose bench failed at some
+crossing has no value there, and the failed runs are listed below the table. signoff's values file leaves out
+every value of such a row, so the table takes the values of its other runs from the figures that the log prints.
 
 | Row | Limit | ss_cold_high | ff_hot_high | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
 | agc_acquire_time | <= 0.35 us | 0.1982 | 0.9915 missed | 0.1982 | 0.1982 |
-| agc_dark_zt | <= 0.5 dB | 0.05227 | 0.2819 | 0.2124 | 0.07319 |
+| agc_acquire_time_250 | <= 0.35 us | 0.3395 | 0.2355 | 0.3115 | 0.3395 |
+| agc_dark_zt | <= 0.5 dB | 0.05237 | 0.2819 | 0.2125 | 0.07333 |
 | agc_gate_margin | >= 50 mV | 54.3 | 79.31 | 76.96 | 59.31 |
-| agc_stability | >= 45 deg | 71.77 | 75.37 | 76.05 | 71.19 |
-| agc_tail_headroom | >= 150 mV | 334.2 | 395.5 | 377.2 | 335.2 |
-| bandwidth | >= 100 MHz | 132.6 | 128.3 | 130.1 | 122.5 |
+| agc_stability | >= 45 deg | 71.67 | 75.32 | 76 | 71.1 |
+| agc_stability_250 | >= 45 deg |  | 76.97 | 78.93 | 73.68 |
+| agc_tail_headroom | >= 150 mV | 333.8 | 395.4 | 377 | 334.8 |
+| bandwidth | >= 100 MHz | 125 | 122.3 | 123.1 | 116.5 |
+| bandwidth_250 | >= 167 MHz | 212.8 | 199.4 | 212.6 | 193.5 |
 | cal_done_time | >= 0.66 and <= 0.74 us | 0.7003 | 0.7003 | 0.7003 | 0.7003 |
 | cal_search_error | >= 0 and <= 0 | 0 | 0 | 0 | 0 |
 | cal_strobes | >= 6 and <= 6 | 6 | 6 | 6 | 6 |
 | cal_time | <= 1 us (stretch) | 0.6804 | 0.6804 | 0.6804 | 0.6804 |
-| eye_height | >= 200 mV | 329.7 | 358.8 | 276.7 | 373.4 |
-| eye_height_4ua | >= 200 mV | 319.3 | 300.7 | 185.3 missed | 361.6 |
-| eye_width | >= 0.5 UI | 0.9212 | 0.898 | 0.8935 | 0.9202 |
+| eye_height | >= 200 mV | 329.7 | 358.8 | 276.8 | 373.5 |
+| eye_height_250 | >= 200 mV | 331.1 | 356 | 269.5 | 375.3 |
+| eye_height_4ua | >= 200 mV | 319.5 | 300.4 | 185 missed | 361.8 |
+| eye_width | >= 0.5 UI | 0.9139 | 0.8912 | 0.8859 | 0.9133 |
+| eye_width_250 | >= 0.5 UI | 0.9398 | 0.9198 | 0.9207 | 0.9364 |
 | function | <= 0 | 0 | 0 | 0 | 0 |
-| noise | <= 150 nA | 54.78 | 72.84 | 73.18 | 54.69 |
-| sensitivity | <= -26 dBm (stretch) | -26.75 | -25.42 missed | -25.37 missed | -26.91 |
-| startup | <= 1000 ns | 773.7 | 690.3 | 704.8 | 771.9 |
-| supply_sensitivity | <= 50 uA/V | 17.52 | 30.35 | 27.06 | 22.5 |
-| tia_stability | >= 45 deg | 71.04 | 74.68 | 77.3 | 71.06 |
+| function_250 | <= 0 | 0 | 0 | 0 | 0 |
+| noise | <= 150 nA | 55.42 | 73.71 | 74.04 | 55.33 |
+| noise_250 | <= 150 nA | 101.1 | 133.9 | 135.4 | 100.5 |
+| sensitivity | <= -26 dBm (stretch) | -26.96 | -25.61 missed | -25.57 missed | -27.1 |
+| sensitivity_250 | printed dBm (stretch) | -24.25 | -23 | -22.8 | -24.53 |
+| startup | <= 1000 ns | 774.3 | 691 | 705.7 | 772.5 |
+| supply_sensitivity | <= 50 uA/V | 17.53 | 30.34 | 27.77 | 24.23 |
+| supply_sensitivity_250 | <= 50 uA/V | 18.73 | 29.08 | 36.86 | 29.98 |
+| tia_stability | >= 45 deg | 70.99 | 74.21 | 76.39 | 70.71 |
+| tia_stability_250 | >= 45 deg | 70 | 79 | 76.6 | 75 |
 
 ## Runs that gave no figure
 
-Every run gave its figures.
+| Bench | Crossing | What the run reported |
+|---|---|---|
+| agc_loop | ss_cold_high rate=1 | ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 6 more |
