@@ -344,7 +344,8 @@ Review of the 250 Mb/s mode
 
 The plan for the 250 Mb/s mode was reviewed once before design, by reading and arithmetic, and its five faults
 were fixed in the plan. Each row below names the run that covers it. The figures are from the clean-clone CI run
-of 584dd98 on the extracted core, unless the row says otherwise.
+of c3fad9d on the extracted core, unless the row says otherwise. F1 to F3 are faults found while the mode was
+built.
 
 .. list-table::
    :header-rows: 1
@@ -365,7 +366,7 @@ of 584dd98 on the extracted core, unless the row says otherwise.
        ahead of the comparator is 67 to 127 since the 4 uA eye of the previous review. The fast range's trim
        drift is printed as a stretch row.
      - Rows offset_trimmed_250 (10 seeds at tt) and offset_trimmed_250_corners (3 seeds at each other corner):
-       0.171 uA at worst. Row trim_drift_250 (printed).
+       0.149 uA at worst. Row trim_drift_250 (printed): 0.215 uA.
    * - R16
      - The fast range's noise over 1 kHz to 250 MHz was estimated at 155 nA at tt against 150.
      - high
@@ -397,7 +398,8 @@ of 584dd98 on the extracted core, unless the row says otherwise.
      - medium
      - The fast offset takes 10 seeds at tt and 3 elsewhere, the fast model agreement runs at tt and ss_hot. One
        light source serves both rates, because a second PWL source doubled the time steps of every link run.
-     - The clean-clone CI time in the README.
+     - The clean-clone CI run of c3fad9d: 22.6 minutes on 8 cores and 162 core-minutes (README, Run times).
+       An earlier clean-clone run, of 584dd98 on another machine, took 42.5 minutes.
    * - F1
      - The core's own noise bench fed 20 uA into the load diode, while the bias block has given it 40 uA since the
        previous review. The core then ran at a lower current and a dark level of 0.55 V against 0.62 V, and read
@@ -414,3 +416,13 @@ of 584dd98 on the extracted core, unless the row says otherwise.
      - Not repaired. The locked 100 MHz holds with 6.7% of margin, below the 10% design target of the whole-range
        review.
      - Row bandwidth at every corner: 106.7 MHz at ss_hot.
+   * - F3
+     - With the fast range's devices added, the mismatch draws of each seed fell on a changed circuit, and
+       trim_drift_residual missed: tt sample 2 read 0.339 uA at 85 C with the code found at -40 C. A probe of the
+       bench put 0.42 mV of the 0.61 mV drift at the limiter input in stage 1. Its 1 um by 2 um rppd loads
+       (1.4% sigma) give an offset of their mismatch times the load current over gm, which rises with the
+       constant-gm tail from cold to hot while the trim step stays flat.
+     - high
+     - The stage 1 loads are 4 um by 8.75 um, the same value at 16 times the area (0.23% sigma). Ten tt samples
+       of the bench gave 0.266 uA at worst against 0.339, and 0.136 against 0.208 uA rms (doc/failures.md).
+     - Row trim_drift_residual: 0.101 uA at tt sample 1. Row trim_drift_250 (printed): 0.215 uA against 0.523.

@@ -38,9 +38,9 @@ new range is calibrated. A later reset, with VDD already valid, may be as short 
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of 584dd98 with an empty HOME, on 2026-12-23
-(`signoff run signoff/tia_core.toml`, SIGNOFF PASS, and `signoff run signoff/hubward_rx.toml`, SIGNOFF OPEN,
-because trim_drift_residual is missed and stands in signoff/pending). The second table holds the 250 Mb/s mode's
+Every figure below is from one run of `.ci/run` on a clean clone of c3fad9d with an empty HOME, on 2026-12-23
+(`signoff run signoff/tia_core.toml` and `signoff run signoff/hubward_rx.toml`, both SIGNOFF PASS). The second
+table holds the 250 Mb/s mode's
 rows, which the same benches run with the parameter rate at 1.
 tt is the typical corner (1.2 V, 27 C), with the worst of its samples for a row taken over mismatch, and Worst is
 the worst of tt, ss_hot, ss_cold, ff_cold and ff_hot over every sample. The Source column tags the netlist: "extracted core"
@@ -54,21 +54,21 @@ verdict SIGNOFF PASS is a sign-off.
 |---|---|---|---|---|---|---|---|
 | function_typical | at most 0 | 0 | 0 |  | tt | extracted core | met on the schematic |
 | function | at most 0 | 0 | 0 |  | tt | extracted core | met on the schematic |
-| eye_width | at least 0.5 UI | 0.9022 | 0.8888 | 78% | ff_hot | extracted core | met on the schematic |
+| eye_width | at least 0.5 UI | 0.9021 | 0.8888 | 78% | ff_hot | extracted core | met on the schematic |
 | eye_height | at least 200 mV | 325.4 | 279.3 | 40% | ss_cold | extracted core | met on the schematic |
 | power | at most 25 mW | 19.13 | 19.14 | 23% | tt | extracted core | met on the schematic |
-| cal_time (stretch) | at most 1.0 us | 0.6804 | 0.6804 | 32% | tt | extracted core | met on the schematic (stretch) |
-| pwd | at most 0.2 UI | 0.02436 | 0.03072 | 85% | ff_hot | extracted core | met on the schematic |
-| bandwidth | at least 100 MHz | 123.9 | 106.7 | 7% | ss_hot | extracted core | met on the schematic |
+| cal_time (stretch) | at most 1.0 us | 0.6804 | 0.6804 | 32% | ff_cold | extracted core | met on the schematic (stretch) |
+| pwd | at most 0.2 UI | 0.02437 | 0.03072 | 85% | ff_hot | extracted core | met on the schematic |
+| bandwidth | at least 100 MHz | 123.8 | 106.7 | 7% | ss_hot | extracted core | met on the schematic |
 | noise | at most 150 nA | 64.73 | 73.32 | 51% | ff_hot | extracted core | met on the schematic |
-| sensitivity (stretch) | at most -26 dBm | -26.21 | -25.63 | -1% | ff_hot | extracted core | missed on the schematic (stretch) |
+| sensitivity (stretch) | at most -26 dBm | -26.22 | -25.63 | -1% | ff_hot | extracted core | missed on the schematic (stretch) |
 | supply_sensitivity | at most 50 uA/V | 18.95 | 31.59 | 37% | ff_cold | extracted core | met on the schematic |
-| offset_trimmed | at most 0.3 uA | 0.1041 | 0.1041 | 65% | tt sample 5 | extracted core | met on the schematic |
-| offset_untrimmed (stretch) | printed | 1.746 | 2.137 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
+| offset_trimmed | at most 0.3 uA | 0.08496 | 0.1162 | 61% | ff_hot sample 2 | extracted core | met on the schematic |
+| offset_untrimmed (stretch) | printed | 1.089 | 1.23 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
 | tia_stability | at least 45 deg | 73.22 | 71.86 | 60% | ff_cold | extracted core | met on the schematic |
 | agc_stability | at least 45 deg | 74.58 | 70.92 | 58% | ss_cold | extracted core | met on the schematic |
 | startup | at most 1000 ns | 737.7 | 819.8 | 18% | ss_hot | extracted core | met on the schematic |
-| model_agreement | at most 0.1 UI | 0.005453 | 0.01069 | 89% | ff_cold | model and extracted core | met on the schematic |
+| model_agreement | at most 0.1 UI | 0.00546 | 0.01069 | 89% | ff_cold | model and extracted core | met on the schematic |
 | logic_bench | at most 0 | 0 | 0 |  | tt | logic in Icarus, with the model | met |
 | logic_reset | at most 0 | 0 | 0 |  | tt | logic in Icarus, with the model | met |
 | logic_setup | at least 0 ns | 8.81 | 8.81 |  | tt | routed logic | met |
@@ -77,38 +77,38 @@ verdict SIGNOFF PASS is a sign-off.
 | cal_strobes | 6 | 6 | 6 |  | tt | logic in d_cosim | met |
 | cal_search_error | 0 | 0 | 0 |  | tt | logic in d_cosim | met |
 | cal_done_time | 0.66 to 0.74 us | 0.7003 | 0.7004 |  | ff_cold | logic in d_cosim | met |
-| cal_code_error | at most 1 | 0.5655 | 0.5655 | 43% | tt sample 4 | extracted core | met on the schematic |
+| cal_code_error | at most 1 | 0.357 | 0.357 | 64% | tt sample 6 | extracted core | met on the schematic |
 | comparator_offset | at most 2 mV | 1.753 | 1.753 | 12% | tt, sigma of 10 samples | schematic | met on the schematic |
-| reset_residual | at most 0.3 uA |  | 0.01471 | 95% | ss_cold sample 2 | extracted core | met on the schematic |
-| trim_drift_residual | at most 0.3 uA | 0.3393 | 0.3393 | -13% | tt sample 2 | extracted core | missed on the schematic |
+| reset_residual | at most 0.3 uA |  | 0.08208 | 73% | ss_cold sample 2 | extracted core | met on the schematic |
+| trim_drift_residual | at most 0.3 uA | 0.1013 | 0.1013 | 66% | tt sample 1 | extracted core | met on the schematic |
 | bias_gm_spread | at most 0.02 | 0.01207 | 0.01207 | 40% | tt, sigma/mean of 10 samples | schematic | met on the schematic |
 | agc_acquire_time | at most 0.35 us | 0.2515 | 0.3382 | 3% | ff_hot | extracted core | met on the schematic |
 | agc_gate_margin | at least 50 mV | 70.45 | 53.65 | 7% | ss_cold | extracted core | met on the schematic |
 | agc_tail_headroom | at least 150 mV | 358.8 | 322.2 | 115% | ss_cold | extracted core | met on the schematic |
 | agc_dark_zt | at most 0.5 dB | 0.1446 | 0.3006 | 40% | ff_hot | extracted core | met on the schematic |
-| eye_height_4ua | at least 200 mV | 297.4 | 228.8 | 14% | ff_hot ipp=4u | extracted core | met on the schematic |
-| eye_height_ff_hot_high | at least 200 mV |  | 358.9 | 79% | ff_cold temp=85 | extracted core | met on the schematic |
+| eye_height_4ua | at least 200 mV | 297.5 | 228.5 | 14% | ff_hot ipp=4u | extracted core | met on the schematic |
+| eye_height_ff_hot_high | at least 200 mV |  | 358.8 | 79% | ff_cold temp=85 | extracted core | met on the schematic |
 
 Rows of the 250 Mb/s mode, with RATE high:
 
 | Row | Limit | tt | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
 | function_250 | at most 0 | 0 | 0 |  | tt rate=1 | extracted core | met on the schematic |
-| eye_width_250 | at least 0.5 UI | 0.9307 | 0.9198 | 84% | ff_hot rate=1 | extracted core | met on the schematic |
+| eye_width_250 | at least 0.5 UI | 0.9308 | 0.9198 | 84% | ff_hot rate=1 | extracted core | met on the schematic |
 | eye_height_250 | at least 200 mV | 324.5 | 279.5 | 40% | ss_cold rate=1 | extracted core | met on the schematic |
 | power_250 | at most 25 mW | 21.92 | 21.92 | 12% | tt rate=1 | extracted core | met on the schematic |
-| pwd_250 | at most 0.2 UI | 0.01832 | 0.02498 | 88% | ff_hot rate=1 | extracted core | met on the schematic |
-| bandwidth_250 | at least 167 MHz | 211.7 | 187.5 | 12% | ss_hot rate=1 | extracted core | met on the schematic |
+| pwd_250 | at most 0.2 UI | 0.01833 | 0.02498 | 88% | ff_hot rate=1 | extracted core | met on the schematic |
+| bandwidth_250 | at least 167 MHz | 211.6 | 187.4 | 12% | ss_hot rate=1 | extracted core | met on the schematic |
 | noise_250 | at most 150 nA | 118.2 | 134.1 | 11% | ff_hot rate=1 | extracted core | met on the schematic |
-| sensitivity_250 (stretch) | printed | -23.49 | -22.93 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
-| offset_trimmed_250 | at most 0.3 uA | 0.171 | 0.171 | 43% | tt rate=1 sample 10 | extracted core | met on the schematic |
-| offset_trimmed_250_corners | at most 0.3 uA |  | 0.1684 | 44% | ff_hot rate=1 sample 3 | extracted core | met on the schematic |
-| supply_sensitivity_250 | at most 50 uA/V | 24.42 | 30.16 | 40% | ff_hot rate=1 | extracted core | met on the schematic |
+| sensitivity_250 (stretch) | printed | -23.5 | -22.93 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
+| offset_trimmed_250 | at most 0.3 uA | 0.1486 | 0.1486 | 50% | tt rate=1 sample 3 | extracted core | met on the schematic |
+| offset_trimmed_250_corners | at most 0.3 uA |  | 0.1389 | 54% | ss_cold rate=1 sample 3 | extracted core | met on the schematic |
+| supply_sensitivity_250 | at most 50 uA/V | 24.42 | 30.15 | 40% | ff_hot rate=1 | extracted core | met on the schematic |
 | tia_stability_250 | at least 45 deg | 73.97 | 72.74 | 62% | ss_cold rate=1 | extracted core | met on the schematic |
 | agc_stability_250 | at least 45 deg | 77.35 | 71.71 | 59% | ss_cold rate=1 | extracted core | met on the schematic |
 | agc_acquire_time_250 | at most 0.35 us | 0.2675 | 0.3155 | 10% | ff_cold rate=1 | extracted core | met on the schematic |
-| trim_drift_250 (stretch) | printed | 0.5231 | 0.5231 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
-| model_agreement_250 | at most 0.1 UI | 0.002507 | 0.002507 | 97% | tt rate=1 | model and extracted core | met on the schematic |
+| trim_drift_250 (stretch) | printed | 0.2152 | 0.2152 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
+| model_agreement_250 | at most 0.1 UI | 0.002541 | 0.002541 | 97% | tt rate=1 | model and extracted core | met on the schematic |
 
 
 | Row | Limit | tt | Worst | Margin | Where | Source | Status |
@@ -127,22 +127,28 @@ The Margin column is the room from the worst value to a one-sided limit, as a sh
 150 Mb/s mode every analog row keeps at least 10% at the five corners except these. bandwidth keeps 6.7% (106.7 MHz
 at ss_hot), which the fast range's devices on the TIA's nodes cost (doc/design_review.rst, F2). agc_acquire_time
 keeps 3% (0.338 us at ff_hot), where the swing's pattern ripple lies close to the 10% tolerance. agc_gate_margin
-keeps 7% (53.6 mV at ss_cold), which Mf's width in the drawn core sets. trim_drift_residual is missed on one tt
-sample (0.339 uA against 0.3 uA) and stands in signoff/pending. The sensitivity stretch row is missed at ff_hot
+keeps 7% (53.6 mV at ss_cold), which Mf's width in the drawn core sets. trim_drift_residual keeps 66% (0.101 uA
+at tt) since limiter stage 1's loads took 16 times the area; before, one tt sample read 0.339 uA (doc/failures.md,
+Trim held from -40 C to 85 C, with the fast range in place). The sensitivity stretch row is missed at ff_hot
 (-25.63 dBm against -26 dBm). In the 250 Mb/s mode every row keeps at least 10%, the closest being noise_250
 (134.1 nA at ff_hot) and agc_acquire_time_250 (0.316 us at ff_cold).
 
-Outside CI, `make crossings` ran the short benches at four crossings of the specification's ranges that the five
-corners leave out, and doc/crossings.md holds its results from a run on b3c9703, before the 250 Mb/s mode. It was
-not run again on this design, so the fast mode's benches have not run at the crossings. Fast MOS at 85 C and 1.32 V,
-where the first AGC rest gave 146 mV of eye, is kept as the row eye_height_ff_hot_high. Two cases miss there and
-stand in signoff/pending: the 4 uA eye at slow MOS, 85 C, 1.08 V and bcs passives (185 mV against 200 mV), and
-the acquisition at fast MOS, 85 C and 1.32 V, whose last measurement window lies 10.5% from the final swing.
+Outside CI, `make crossings` ran the short benches, with the rows of both modes, at four crossings of the
+specification's ranges that the five corners leave out, and doc/crossings.md holds its results from a run on the
+working tree of the stage 1 load repair (the circuits of c3fad9d). Fast MOS at 85 C and 1.32 V, where the first AGC
+rest gave 146 mV of eye, is kept as the row eye_height_ff_hot_high. Two cases miss there and stand in
+signoff/pending: the 4 uA eye at slow MOS, 85 C, 1.08 V and bcs passives (185.0 mV against 200 mV), and the
+acquisition at fast MOS, 85 C and 1.32 V (0.99 us against 0.35 us, as the measurement reads its last window).
+Every fast-mode row that applies there is met; power_250 is held at tt, and at fast MOS, 85 C and 1.32 V the fast
+mode draws 27.1 mW. One run gave no figure: the AGC loop bench in the fast
+mode at slow MOS, -40 C and 1.32 V, whose operating point at its third light did not converge; it stands in
+signoff/pending as well.
 `make agc-step` ran at all five corners on the AGC and core before the 250 Mb/s mode, and the responses to steps
 of +-5 and +-10 mV of its reference agree within 2.6% (doc/agc_step.md). It was not run again after the fast
 range and the AGC's second tail were added. `make prbs-long` and `make sweep` ran the model in both modes for
 10,000 bits of PRBS7 and PRBS15 and over inputs of 4 to 300 uA, and doc/prbs_long.md and doc/sweep.md hold their
-results. Their tt parameters came from model bench runs on the schematic core, before the AGC's second tail.
+results, from model runs with the tt parameters that `make model-params` took from the extracted core with the
+AGC's second tail.
 
 ![Eye at tt and at ss_cold](doc/eye.png)
 
@@ -295,20 +301,21 @@ which on the 40 CI samples read both offsets within 0.021 uA of three.
 | Run | Time | Budget |
 |---|---|---|
 | link at tt, one core, the machine otherwise idle | 1.7 core-minutes | 2 core-minutes |
-| one offset seed at tt, one core, the machine otherwise idle | 0.9 core-minutes (1.35 us) | 1 core-minute |
-| `.ci/run` on a clean clone of 584dd98 with an empty HOME | 42.5 minutes on 8 cores (307 core-minutes) | 30 minutes on 8 cores |
+| one offset seed at tt, one core, the machine otherwise idle | 0.6 core-minutes (1.35 us, 35 s on 88226af) | 1 core-minute |
+| `.ci/run` on a clean clone of c3fad9d with an empty HOME | 22.6 minutes on 8 cores (162 core-minutes) | 30 minutes on 8 cores |
 
 Both runs take the extracted core with its fingers merged. With Magic's finger-by-finger netlist the same link run
-took 3.1 core-minutes and an offset seed 1.75. The link and offset seed times above were measured on fdc82c9 and
-not again since.
+took 3.1 core-minutes and an offset seed 1.75. The link time above was measured on fdc82c9 and not again since.
 
-CI is over its budget. The clean-clone run of 584dd98, with the 250 Mb/s mode's rows, took 42.5 minutes on 8 cores
-and 307 core-minutes, against 22.5 minutes and 165 core-minutes before the mode. On a 2-core machine it would take
-an estimated 155 minutes against CI's limit of 120, which was not run. From the times of its own runs, the
-offset runs take 62 core-minutes in the 150 Mb/s mode and 29 in the fast mode, the link runs 36 and 23, the
-overload runs 24 and 35 and the psr runs 12 and 11. A first sign-off run with the mode carried both light
-patterns as two PWL sources, so that every link and overload run stopped at the breakpoints of both and took about
-1.7 times as long. One source now serves both rates, which the clean-clone run used. The time has not been brought back within the budget.
+CI is within its budget. `/usr/bin/time` around `.ci/run` on a clean clone of c3fad9d with an empty HOME gave
+1357 s of wall time and 9620 s of user and 102 s of system time over all processes, 162 core-minutes; the
+hubward_rx sign-off took the last 1328 s of it, the build, pytest and the tia_core sign-off the first 30 s. On a 2-core
+machine that is an estimated 82 minutes, which was not run, against CI's limit of 120. An earlier clean-clone run,
+of 584dd98 in a previous session on another machine, took 42.5 minutes on 8 cores. On this machine a hubward_rx
+sign-off of the working tree with the stage 1 load repair took 17.5 minutes, with the model bench failing at once
+for a Python package not yet installed. What made the earlier run slower was not established.
+The offset runs take 37 s each alone at tt and 34 to 44 s with eight side by side, so the 72 offset runs of CI
+are about 45 core-minutes.
 
 ## Review cases at other corners
 

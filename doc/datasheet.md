@@ -108,21 +108,21 @@ other than the TIA core are schematics there.
 |---|---|---|---|---|---|---|---|
 | function_typical | at most 0 | 0 | 0 |  | tt | extracted core | met on the schematic |
 | function | at most 0 | 0 | 0 |  | tt | extracted core | met on the schematic |
-| eye_width | at least 0.5 UI | 0.9022 | 0.8888 | 78% | ff_hot | extracted core | met on the schematic |
+| eye_width | at least 0.5 UI | 0.9021 | 0.8888 | 78% | ff_hot | extracted core | met on the schematic |
 | eye_height | at least 200 mV | 325.4 | 279.3 | 40% | ss_cold | extracted core | met on the schematic |
 | power | at most 25 mW | 19.13 | 19.14 | 23% | tt | extracted core | met on the schematic |
-| cal_time (stretch) | at most 1.0 us | 0.6804 | 0.6804 | 32% | tt | extracted core | met on the schematic (stretch) |
-| pwd | at most 0.2 UI | 0.02436 | 0.03072 | 85% | ff_hot | extracted core | met on the schematic |
-| bandwidth | at least 100 MHz | 123.9 | 106.7 | 7% | ss_hot | extracted core | met on the schematic |
+| cal_time (stretch) | at most 1.0 us | 0.6804 | 0.6804 | 32% | ff_cold | extracted core | met on the schematic (stretch) |
+| pwd | at most 0.2 UI | 0.02437 | 0.03072 | 85% | ff_hot | extracted core | met on the schematic |
+| bandwidth | at least 100 MHz | 123.8 | 106.7 | 7% | ss_hot | extracted core | met on the schematic |
 | noise | at most 150 nA | 64.73 | 73.32 | 51% | ff_hot | extracted core | met on the schematic |
-| sensitivity (stretch) | at most -26 dBm | -26.21 | -25.63 | -1% | ff_hot | extracted core | missed on the schematic (stretch) |
+| sensitivity (stretch) | at most -26 dBm | -26.22 | -25.63 | -1% | ff_hot | extracted core | missed on the schematic (stretch) |
 | supply_sensitivity | at most 50 uA/V | 18.95 | 31.59 | 37% | ff_cold | extracted core | met on the schematic |
-| offset_trimmed | at most 0.3 uA | 0.1041 | 0.1041 | 65% | tt sample 5 | extracted core | met on the schematic |
-| offset_untrimmed (stretch) | printed | 1.746 | 2.137 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
+| offset_trimmed | at most 0.3 uA | 0.08496 | 0.1162 | 61% | ff_hot sample 2 | extracted core | met on the schematic |
+| offset_untrimmed (stretch) | printed | 1.089 | 1.23 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
 | tia_stability | at least 45 deg | 73.22 | 71.86 | 60% | ff_cold | extracted core | met on the schematic |
 | agc_stability | at least 45 deg | 74.58 | 70.92 | 58% | ss_cold | extracted core | met on the schematic |
 | startup | at most 1000 ns | 737.7 | 819.8 | 18% | ss_hot | extracted core | met on the schematic |
-| model_agreement | at most 0.1 UI | 0.005453 | 0.01069 | 89% | ff_cold | model and extracted core | met on the schematic |
+| model_agreement | at most 0.1 UI | 0.00546 | 0.01069 | 89% | ff_cold | model and extracted core | met on the schematic |
 | logic_bench | at most 0 | 0 | 0 |  | tt | logic in Icarus, with the model | met |
 | logic_reset | at most 0 | 0 | 0 |  | tt | logic in Icarus, with the model | met |
 | logic_setup | at least 0 ns | 8.81 | 8.81 |  | tt | routed logic | met |
@@ -131,38 +131,38 @@ other than the TIA core are schematics there.
 | cal_strobes | 6 | 6 | 6 |  | tt | logic in d_cosim | met |
 | cal_search_error | 0 | 0 | 0 |  | tt | logic in d_cosim | met |
 | cal_done_time | 0.66 to 0.74 us | 0.7003 | 0.7004 |  | ff_cold | logic in d_cosim | met |
-| cal_code_error | at most 1 | 0.5655 | 0.5655 | 43% | tt sample 4 | extracted core | met on the schematic |
+| cal_code_error | at most 1 | 0.357 | 0.357 | 64% | tt sample 6 | extracted core | met on the schematic |
 | comparator_offset | at most 2 mV | 1.753 | 1.753 | 12% | tt, sigma of 10 samples | schematic | met on the schematic |
-| reset_residual | at most 0.3 uA |  | 0.01471 | 95% | ss_cold sample 2 | extracted core | met on the schematic |
-| trim_drift_residual | at most 0.3 uA | 0.3393 | 0.3393 | -13% | tt sample 2 | extracted core | missed on the schematic |
+| reset_residual | at most 0.3 uA |  | 0.08208 | 73% | ss_cold sample 2 | extracted core | met on the schematic |
+| trim_drift_residual | at most 0.3 uA | 0.1013 | 0.1013 | 66% | tt sample 1 | extracted core | met on the schematic |
 | bias_gm_spread | at most 0.02 | 0.01207 | 0.01207 | 40% | tt, sigma/mean of 10 samples | schematic | met on the schematic |
 | agc_acquire_time | at most 0.35 us | 0.2515 | 0.3382 | 3% | ff_hot | extracted core | met on the schematic |
 | agc_gate_margin | at least 50 mV | 70.45 | 53.65 | 7% | ss_cold | extracted core | met on the schematic |
 | agc_tail_headroom | at least 150 mV | 358.8 | 322.2 | 115% | ss_cold | extracted core | met on the schematic |
 | agc_dark_zt | at most 0.5 dB | 0.1446 | 0.3006 | 40% | ff_hot | extracted core | met on the schematic |
-| eye_height_4ua | at least 200 mV | 297.4 | 228.8 | 14% | ff_hot ipp=4u | extracted core | met on the schematic |
-| eye_height_ff_hot_high | at least 200 mV |  | 358.9 | 79% | ff_cold temp=85 | extracted core | met on the schematic |
+| eye_height_4ua | at least 200 mV | 297.5 | 228.5 | 14% | ff_hot ipp=4u | extracted core | met on the schematic |
+| eye_height_ff_hot_high | at least 200 mV |  | 358.8 | 79% | ff_cold temp=85 | extracted core | met on the schematic |
 
 Rows of the 250 Mb/s mode, with RATE high:
 
 | Row | Limit | tt | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
 | function_250 | at most 0 | 0 | 0 |  | tt rate=1 | extracted core | met on the schematic |
-| eye_width_250 | at least 0.5 UI | 0.9307 | 0.9198 | 84% | ff_hot rate=1 | extracted core | met on the schematic |
+| eye_width_250 | at least 0.5 UI | 0.9308 | 0.9198 | 84% | ff_hot rate=1 | extracted core | met on the schematic |
 | eye_height_250 | at least 200 mV | 324.5 | 279.5 | 40% | ss_cold rate=1 | extracted core | met on the schematic |
 | power_250 | at most 25 mW | 21.92 | 21.92 | 12% | tt rate=1 | extracted core | met on the schematic |
-| pwd_250 | at most 0.2 UI | 0.01832 | 0.02498 | 88% | ff_hot rate=1 | extracted core | met on the schematic |
-| bandwidth_250 | at least 167 MHz | 211.7 | 187.5 | 12% | ss_hot rate=1 | extracted core | met on the schematic |
+| pwd_250 | at most 0.2 UI | 0.01833 | 0.02498 | 88% | ff_hot rate=1 | extracted core | met on the schematic |
+| bandwidth_250 | at least 167 MHz | 211.6 | 187.4 | 12% | ss_hot rate=1 | extracted core | met on the schematic |
 | noise_250 | at most 150 nA | 118.2 | 134.1 | 11% | ff_hot rate=1 | extracted core | met on the schematic |
-| sensitivity_250 (stretch) | printed | -23.49 | -22.93 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
-| offset_trimmed_250 | at most 0.3 uA | 0.171 | 0.171 | 43% | tt rate=1 sample 10 | extracted core | met on the schematic |
-| offset_trimmed_250_corners | at most 0.3 uA |  | 0.1684 | 44% | ff_hot rate=1 sample 3 | extracted core | met on the schematic |
-| supply_sensitivity_250 | at most 50 uA/V | 24.42 | 30.16 | 40% | ff_hot rate=1 | extracted core | met on the schematic |
+| sensitivity_250 (stretch) | printed | -23.5 | -22.93 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
+| offset_trimmed_250 | at most 0.3 uA | 0.1486 | 0.1486 | 50% | tt rate=1 sample 3 | extracted core | met on the schematic |
+| offset_trimmed_250_corners | at most 0.3 uA |  | 0.1389 | 54% | ss_cold rate=1 sample 3 | extracted core | met on the schematic |
+| supply_sensitivity_250 | at most 50 uA/V | 24.42 | 30.15 | 40% | ff_hot rate=1 | extracted core | met on the schematic |
 | tia_stability_250 | at least 45 deg | 73.97 | 72.74 | 62% | ss_cold rate=1 | extracted core | met on the schematic |
 | agc_stability_250 | at least 45 deg | 77.35 | 71.71 | 59% | ss_cold rate=1 | extracted core | met on the schematic |
 | agc_acquire_time_250 | at most 0.35 us | 0.2675 | 0.3155 | 10% | ff_cold rate=1 | extracted core | met on the schematic |
-| trim_drift_250 (stretch) | printed | 0.5231 | 0.5231 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
-| model_agreement_250 | at most 0.1 UI | 0.002507 | 0.002507 | 97% | tt rate=1 | model and extracted core | met on the schematic |
+| trim_drift_250 (stretch) | printed | 0.2152 | 0.2152 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
+| model_agreement_250 | at most 0.1 UI | 0.002541 | 0.002541 | 97% | tt rate=1 | model and extracted core | met on the schematic |
 
 
 | Row | Limit | tt | Worst | Margin | Where | Source | Status |
@@ -177,9 +177,8 @@ Rows of the 250 Mb/s mode, with RATE high:
 
 <!-- end of results table -->
 
-The tables come from `.ci/run` on a clean clone of 584dd98 with an empty HOME on 2026-12-23, whose two sign-off
-runs ended SIGNOFF PASS (tia_core) and SIGNOFF OPEN (hubward_rx), because trim_drift_residual is missed on one tt
-sample (0.339 uA against 0.3 uA). The second table holds the 250 Mb/s mode's rows. The Margin column is the room from the worst
+The tables come from `.ci/run` on a clean clone of c3fad9d with an empty HOME on 2026-12-23, whose two sign-off
+runs ended SIGNOFF PASS (tia_core and hubward_rx). The second table holds the 250 Mb/s mode's rows. The Margin column is the room from the worst
 value to a one-sided limit, as a share of the limit. The sensitivity row is a stretch goal, printed, and met at
 four corners but missed at ff_hot (-25.63 dBm against -26 dBm). The eye_height_4ua row holds the eye at the low end
 of the input range, and eye_height_ff_hot_high the crossing of fast MOS, 85 C and 1.32 V. agc_dark_zt is the
