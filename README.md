@@ -143,9 +143,9 @@ Every fast-mode row that applies there is met; power_250 is held at tt, and at f
 mode draws 27.1 mW. One run gave no figure: the AGC loop bench in the fast
 mode at slow MOS, -40 C and 1.32 V, whose operating point at its third light did not converge; it stands in
 signoff/pending as well.
-`make agc-step` ran at all five corners on the AGC and core before the 250 Mb/s mode, and the responses to steps
-of +-5 and +-10 mV of its reference agree within 2.6% (doc/agc_step.md). It was not run again after the fast
-range and the AGC's second tail were added. `make prbs-long` and `make sweep` ran the model in both modes for
+`make agc-step` ran at all five corners on the circuits of c3fad9d, in the 150 Mb/s range (the bench's rate
+parameter at 0), and the responses to steps of +-5 and +-10 mV of its reference agree within 2.5%
+(doc/agc_step.md). The fast range's AGC, with its second tail, was not stepped. `make prbs-long` and `make sweep` ran the model in both modes for
 10,000 bits of PRBS7 and PRBS15 and over inputs of 4 to 300 uA, and doc/prbs_long.md and doc/sweep.md hold their
 results, from model runs with the tt parameters that `make model-params` took from the extracted core with the
 AGC's second tail.

@@ -226,12 +226,12 @@ where the bandwidth is lowest. The fall below 1 MHz is the reference RC, which f
 ![Eye at 250 Mb/s](eye_250.png)
 
 The eye at 20 uA peak-to-peak in the 250 Mb/s mode, extracted core, at tt and at ss_hot, from runs of the link
-bench with RATE high on 0e0ff6e (`make plots-250` makes it).
+bench with RATE high that `make plots-250` ran on the circuits of c3fad9d.
 
 ![Transimpedance in the fast range](transimpedance_250.png)
 
 Transimpedance with the AGC off in the fast range, extracted core, at tt and at ss_hot, where the bandwidth is
-lowest, from runs of the noise bench with RATE high on 0e0ff6e.
+lowest, from runs of the noise bench with RATE high by `make plots-250` on the circuits of c3fad9d.
 
 ![Input noise density](noise_density.png)
 
