@@ -145,7 +145,11 @@ mode at slow MOS, -40 C and 1.32 V, whose operating point at its third light did
 signoff/pending as well.
 `make agc-step` ran at all five corners on the circuits of c3fad9d, in the 150 Mb/s range (the bench's rate
 parameter at 0), and the responses to steps of +-5 and +-10 mV of its reference agree within 2.5%
-(doc/agc_step.md). The fast range's AGC, with its second tail, was not stepped. `make prbs-long` and `make sweep` ran the model in both modes for
+(doc/agc_step.md). `make agc-step-250` ran the same steps in the 250 Mb/s range with PRBS7 at 250 Mb/s
+(doc/agc_step_250.md): the four responses agree within 5.7% at every corner, but at ff_cold the mean Mf gate moved
+2.49 mV between the two halves of the 0.3 us before the step, over the check's 2 mV, so the check rates that corner
+not settled and the target exits with an error. It stands in signoff/pending; whether the loop was still moving or
+the 250 Mb/s pattern's mean differs between the two 150 ns halves was not analysed. `make prbs-long` and `make sweep` ran the model in both modes for
 10,000 bits of PRBS7 and PRBS15 and over inputs of 4 to 300 uA, and doc/prbs_long.md and doc/sweep.md hold their
 results, from model runs with the tt parameters that `make model-params` took from the extracted core with the
 AGC's second tail.
@@ -179,7 +183,9 @@ means signed off. SIGNOFF OPEN means that every failing item stands in signoff/p
 | `make prbs-long` | runs the model in both modes on 10,000 bits of PRBS7 and PRBS15 at 20 and 300 uA and writes doc/prbs_long.md |
 | `make sweep` | runs the model in both modes at 4 to 300 uA and writes doc/sweep.md and doc/sweep.png |
 | `make crossings` | runs the short benches at four crossings of the specification's ranges and writes doc/crossings.md |
-| `make agc-step` | steps the AGC's reference with data running and writes doc/agc_step.md |
+| `make agc-step` | steps the AGC's reference with data running in the 150 Mb/s range and writes doc/agc_step.md |
+| `make agc-step-250` | the same steps in the 250 Mb/s range, with PRBS7 at 250 Mb/s, and writes doc/agc_step_250.md |
+| `make plots-250` | runs the link and noise benches with RATE high at tt and ss_hot and redraws doc/eye_250.png and doc/transimpedance_250.png |
 
 ## The drawn core
 
