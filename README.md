@@ -156,7 +156,7 @@ AGC's second tail.
 
 ![Eye at tt and at ss_cold](doc/eye.png)
 
-The eyes above, at 20 uA with the extracted core, are from the link runs of `make plots` on the design of fdc82c9.
+The eyes above, at 20 uA with the extracted core, are from the link runs of `make plots` on the circuits of c3fad9d.
 
 ## Getting started
 

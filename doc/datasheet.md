@@ -215,13 +215,13 @@ with a 5% derate, and the logic_setup, logic_hold and logic_routing rows above c
 ![Eye at tt and at ss_cold](eye.png)
 
 The eye at 20 uA peak-to-peak, extracted core, at tt and at ss_cold, where the eye height is lowest. `make plots`
-made it from its own runs of the link bench.
+made it from its own runs of the link bench, on the circuits of c3fad9d.
 
 ![Transimpedance](transimpedance.png)
 
 Transimpedance from the photocurrent to OUTP minus OUTN with the AGC off, extracted core, at tt and at ss_hot,
 where the bandwidth is lowest. The fall below 1 MHz is the reference RC, which follows the mean of the TIA output.
-`make plots` made it from its own runs of the noise bench.
+`make plots` made it from its own runs of the noise bench, on the circuits of c3fad9d.
 
 ![Eye at 250 Mb/s](eye_250.png)
 
