@@ -316,7 +316,9 @@ took 3.1 core-minutes and an offset seed 1.75. The link time above was measured 
 CI is within its budget. `/usr/bin/time` around `.ci/run` on a clean clone of c3fad9d with an empty HOME gave
 1357 s of wall time and 9620 s of user and 102 s of system time over all processes, 162 core-minutes; the
 hubward_rx sign-off took the last 1328 s of it, the build, pytest and the tia_core sign-off the first 30 s. On a 2-core
-machine that is an estimated 82 minutes, which was not run, against CI's limit of 120. An earlier clean-clone run,
+machine that is an estimated 82 minutes, which was not run, against CI's limit of 120. A second clean-clone run, of ed22fdb, whose
+changes since c3fad9d are documents, plots, open items and make targets outside CI, took 1349 s and 157
+core-minutes, and both sign-off runs again ended SIGNOFF PASS. An earlier clean-clone run,
 of 584dd98 in a previous session on another machine, took 42.5 minutes on 8 cores. On this machine a hubward_rx
 sign-off of the working tree with the stage 1 load repair took 17.5 minutes, with the model bench failing at once
 for a Python package not yet installed. What made the earlier run slower was not established.
