@@ -52,6 +52,22 @@ def limits():
     return rows
 
 
+# A run's line in the sim log: bench, crossing, the row's own settings if any, then what the run printed
+RUN_LINE = re.compile(r"(\w+) (\w+)((?: [\w.]+=\S+)*): (.*)")
+
+
+def settings(text):
+    """'rate=1.0 ipp=4u' as a dictionary, with numbers compared as numbers."""
+    found = {}
+    for item in text.split():
+        key, _, value = item.partition("=")
+        try:
+            found[key] = float(value)
+        except ValueError:
+            found[key] = value
+    return found
+
+
 def at_text(at):
     """The suffix that signoff gives a run's place for a row's own `at` settings, as in 'ss_bcs ipp=4u'."""
     return " ".join(f"{key}={value}" for key, value in sorted(at.items()))
@@ -65,15 +81,15 @@ def logged_values(log, rows, table):
     """
     found = {}
     for line in log.read_text().splitlines():
-        match = re.match(r"(\w+) (\w+)((?: [\w.]+=\S+)*): (\w+=.*)", line)
-        if not match or match.group(2) not in CORNERS:
+        match = RUN_LINE.match(line)
+        if not match or match.group(2) not in CORNERS or not re.match(r"\w+=", match.group(4)):
             continue
-        bench, corner, extra = match.group(1), match.group(2), match.group(3).strip()
+        bench, corner, extra = match.group(1), match.group(2), settings(match.group(3))
         figures = dict(item.split("=", 1) for item in match.group(4).split(", ") if "=" in item)
         for name, (_, _, _, at, held, figure) in rows.items():
             if name in table or held or not figure.startswith(bench + "."):
                 continue
-            if extra.replace(".0", "") != at_text(at).replace(".0", ""):
+            if extra != settings(at_text(at)):
                 continue
             value = figures.get(figure.split(".", 1)[1])
             if value is not None:
@@ -86,8 +102,9 @@ def failed_runs(log):
     failures = []
     for line in log.read_text().splitlines():
         # a run with a row's own `at` settings names them after the crossing, as in 'ss_bcs rate=1'
-        match = re.match(r"(\w+) (\w+)((?: [\w.]+=\S+)*): (.*(?:exited with|Error|failed|found nothing).*)", line)
-        if match and match.group(2) in CORNERS:
+        match = RUN_LINE.match(line)
+        if match and match.group(2) in CORNERS and re.search(r"exited with|Error|failed|found nothing",
+                                                             match.group(4)):
             reason = re.sub(r"; see \S+", "", match.group(4)).replace("|", "/")
             failures.append((match.group(1), match.group(2) + match.group(3), reason[:160]))
     return failures
