@@ -9,8 +9,7 @@ rpd_src vpd_node cathode 10
 ibias ibp 0 40u
 .param rate=0
 
-* range: fast high and fastb low select the fast range
-vfast fast 0 {rate*vdd}
+* range: fastb low selects the fast range
 vfastb fastb 0 {(1-rate)*vdd}
 * the band ends at 150 MHz, or at 250 MHz in the fast range
 .csparam rate={rate}
@@ -20,7 +19,7 @@ vlight light 0 dc 0 ac 4
 xpd pda cathode light photodiode
 
 * core with its loop closed at the input and Mf held off
-xcore pda pda vtia vdd ibp fast fastb vdd 0 tia_core
+xcore pda pda vtia vdd ibp fastb vdd 0 tia_core
 
 .control
 set num_threads=1

@@ -1,38 +1,34 @@
 * TIA core
 
-.subckt tia_core in fb out mfg ibp fast fastb vdd vss
+.subckt tia_core in fb out mfg ibp fastb vdd vss
 
 * amplifier
-* w 80u: Vov near 0.2 V at 2.5 mA, gm about 22 mS
+* w 80u with M1b's 40u: Vov near 0.2 V at 3.75 mA, gm about 33 mS
 xm1 out in vss vss sg13_lv_nmos w=80u l=0.13u ng=16
 * 640u/1.2u: Vov near 0.3 V keeps the load saturated at ss_hot, where 200u/0.5u sat at the edge of triode
 * with 0.7 mS of gds. 800u/1.5u gave 2% more bandwidth, but its 9.6 pF of gate took the start-up to 955 ns
 xm2 out pg vdd vdd sg13_lv_pmos w=640u l=1.2u ng=32
 
-* fast-range segments: half of M1 and half of the load more, at the same Vov, so the dark level stays put
-* M1's current and gm rise by half in the fast range, which cuts the input-capacitance noise over 250 MHz by
-* a tenth and lifts the bandwidth; raising the diode current instead pushed the load into triode at ss_hot
-* M1b's drain switch acts as its cascode when on, so it adds no noise, and leaves M1b dark when fast is low
+* segments of half M1 and half the load, on in both ranges
+* They were switched in with the fast range, which moved the dark level 65 mV for about 1 us at every change
+* of range. Always on, they cost 1.5 mW a core, lift the 150 Mb/s bandwidth and leave the range switch no current
 xm1b d1b in vss vss sg13_lv_nmos w=40u l=0.13u ng=8
-xm1s out fast d1b vss sg13_lv_nmos w=80u l=0.13u ng=16                 $ Vgs near 0.45 V leaves M1b 0.6 V of Vds
-* The load segment shares M2's gate through a transmission gate. Its 8u/2u devices are tens of kOhm, so the
-* switch's noise at the 3 pF gate stays under a few MHz and adds under 1 nA; a gate switch on M1b would not
-xm2b out pgf vdd vdd sg13_lv_pmos w=320u l=1.2u ng=16
-xm2p pg fastb pgf vdd sg13_lv_pmos w=8u l=2u                            $ pass, on with fastb low
-xm2n pg fast pgf vss sg13_lv_nmos w=8u l=2u                             $ pass, on with fast high
-xm2u pgf fast vdd vdd sg13_lv_pmos w=1u l=0.13u                         $ holds the segment off in the slow range
+* Cascode with its gate on VDD: it keeps M1b's Cgd off the input. Without it the fast range lost 10 MHz at ss_hot
+xm1s out vdd d1b vss sg13_lv_nmos w=80u l=0.13u ng=16                  $ Vgs near 0.45 V leaves M1b 0.6 V of Vds
+xm2b out pg vdd vdd sg13_lv_pmos w=320u l=1.2u ng=16
 
 * load bias
 * w 9.1u: 1/70 of the load at 40 uA. Its gate area, 11 times the first 1.49u/0.5u diode's, and the halved
 * mirror ratio cut the bias path's 1/f noise at the input
 xm3 ibp ibp vdd vdd sg13_lv_pmos w=9.1u l=1.2u ng=1
-* 10 kOhm into Cb and the load's own 6 pF of gate filter the diode and bias noise above 1.8 MHz and settle
-* the gate in 0.1 us. Cb also holds the gate against the load's Cgd, which would feed the output back into it
-xrb ibp pg vss rppd w=0.5u l=20u b=0
+* 7.8 kOhm into Cb and the loads' 9 pF of gate filter the diode and bias noise above 1.8 MHz. 10 kOhm took the
+* start-up at ss_hot from 814 to 951 ns once the segment's gate joined pg, and 7.8 kOhm gave 874 ns.
+* Cb also holds the gate against the load's Cgd, which would feed the output back into it
+xrb ibp pg vss rppd w=0.5u l=15u b=0
 xcb pg vdd cap_cmim w=55u l=35u
 
 * feedback
-* 7.5 squares: 2.0 kOhm, Zt 1.85 kOhm with the loop gain of about 20
+* 7.5 squares: 2.0 kOhm, and Zt about 1.9 kOhm in the loop
 xrf out fb vss rppd w=2u l=15u b=0
 * w 320u: Rf||Mf reaches 0.5 kOhm at ss_cold with the gate 50 mV above the AGC's floor, and the bandwidth
 * still holds at ss_hot, which at 1200u fell to 84 MHz
