@@ -3,6 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/hubward_rx.toml
 LIGHT := build/light/prbs7.spice
+LIGHT_EARLY := build/light/prbs7_early.spice
 
 .PHONY: all deps build layout plots plots-250 test pytest signoff crossings agc-step agc-step-250 clean corners-r1 corners-r2 corners-r3 corners-r6 corners-r9
 
@@ -15,7 +16,7 @@ include mk/model.mk
 include mk/logic_tb.mk
 include mk/model_long.mk
 
-build: logic model layout extract $(LIGHT)
+build: logic model layout extract $(LIGHT) $(LIGHT_EARLY)
 
 # Install the Python packages that measure/, the tests and the plots import
 deps:
@@ -25,6 +26,11 @@ deps:
 $(LIGHT): tools/prbs_pwl.py measure/prbs.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) tools/prbs_pwl.py $@
+
+# Generate the light that the mode-change bench runs before its reset, from 0.15 to 0.75 us
+$(LIGHT_EARLY): tools/prbs_pwl.py measure/prbs.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) tools/prbs_pwl.py $@ 0.15e-6 0.75e-6
 
 # Plot the datasheet's curves from fresh runs of the link and noise benches
 PLOTS := build/plots

@@ -5,6 +5,7 @@
 .include ../circuits/hubward_rx.spice
 .include photodiode.spice
 .param supply_ac=0 ramp_from=1 reset_pulse=1 release_at=100n rerun_at=10u agc_level=1 rate=0
++ rate_change=0 rate_change_at=10u
 
 * supply, ramped from ramp_from times vdd over 100 ns, and bench bias
 vsupply vdd_src 0 dc {vdd} ac {supply_ac} pwl(0 {ramp_from*vdd} 100n {vdd})
@@ -21,8 +22,8 @@ rrst rst_src rst_n 50
 vagc_en agc_en_src 0 {agc_level*vdd}
 ragc_en agc_en_src agc_en 50
 
-* RATE pin: 0 for 150 Mb/s, 1 for the 250 Mb/s mode
-vrate rate_src 0 {rate*vdd}
+* RATE pin: 0 for 150 Mb/s, 1 for the 250 Mb/s mode; rate_change at 1 moves it to the other mode at rate_change_at
+vrate rate_src 0 pwl(0 {rate*vdd} {rate_change_at} {rate*vdd} {rate_change_at+200p} {abs(rate-rate_change)*vdd})
 rrate rate_src rate 50
 
 * output into 100 ohm differential with pad load

@@ -31,7 +31,6 @@ module cal_sar (
   logic [1:0]  reset_sync;
   logic        run_n;
   logic        strobe_enable;
-  logic        rate_held;
 
   // Synchronise reset release
   // The pad reset asserts at once and releases two clocks later, so no flop
@@ -43,18 +42,16 @@ module cal_sar (
 
   assign run_n = reset_sync[1];
 
-  // Register the rate at reset release
-  // The register follows RATE on every clock while the synchronised reset is
-  // low and holds from the clock that releases it, so a change of RATE while
-  // data runs waits for the next reset, and every change of range is followed
-  // by a calibration. During reset the analog takes the pin itself, so the
-  // range is in place before the reference filter is let go, and the output is
-  // known as soon as the pad reset falls.
-  always_ff @(posedge clk) begin
-    if (!run_n) rate_held <= rate;
+  // Hold the range from reset release
+  // The latch is open only while the pad reset is low and closes at its
+  // release, and the analog takes the range from it alone. The range is then in
+  // place before the reference filter and the AGC are let go, and the settle
+  // count runs after the last change of range. A change of RATE while data runs
+  // waits for the next reset, so every change of range is followed by a
+  // calibration.
+  always_latch begin
+    if (!rst_n) rate_q <= rate;
   end
-
-  assign rate_q = run_n ? rate_held : rate;
 
   // Sequence settle, trials and decisions
   always_ff @(posedge clk or negedge run_n) begin

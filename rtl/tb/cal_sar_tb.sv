@@ -52,6 +52,7 @@ module cal_sar_tb;
   int         case_seed[$];
   bit         case_agc[$];
   logic [5:0] case_code[$];
+  int         case_rate_move[$];
 
   int      failures = 0;
   int      cases_run = 0;
@@ -146,6 +147,7 @@ module cal_sar_tb;
     case_seed.push_back(seed);
     case_agc.push_back(agc);
     case_code.push_back(code);
+    case_rate_move.push_back(-1);
   endfunction
 
   function automatic void add_search(input string group, input real offset_steps, input real comparator_v = 0.0,
@@ -159,6 +161,12 @@ module cal_sar_tb;
 
   function automatic void add_rate(input real offset_steps);
     add_case(1'b0, "rate", offset_steps, 0.0, 1'b0, 1, 1'b1, 6'd0);
+  endfunction
+
+  // Move RATE at the release of reset, or whole clocks after it
+  function automatic void add_rate_release(input real offset_steps, input int clocks);
+    add_case(1'b0, "rate_release", offset_steps, 0.0, 1'b0, 1, 1'b1, 6'd0);
+    case_rate_move[case_rate_move.size() - 1] = clocks;
   endfunction
 
   task automatic record(input string label, input string problems);
@@ -342,6 +350,40 @@ module cal_sar_tb;
     record(label, problems);
   endtask
 
+  // Calibrate while RATE moves at the release or after it
+  // The range latch closes at the release, so RATE_Q must keep the value that RATE had in reset, whether the pin
+  // moves in the same time step as the release or on one of the two clocks that the reset synchroniser takes.
+  task automatic rate_release(input int index);
+    int done_edge, search_strobes, late_strobes, clocks;
+    realtime release_at;
+    logic [5:0] code_at_done;
+    bit code_moved, rate_value;
+    string problems, label;
+
+    problems = "";
+    clocks = case_rate_move[index];
+    rate_value = !rate;
+    enter_reset(index, rate_value, problems);
+    fork
+      release_and_watch(done_edge, release_at, search_strobes, late_strobes, code_at_done, code_moved);
+      begin
+        @(posedge rst_n);
+        repeat (clocks) @(posedge clk);
+        rate = !rate_value;
+      end
+    join
+    if (done_edge != CAL_CLOCKS)
+      problems = {problems, $sformatf(" CAL_DONE on clock %0d, not %0d;", done_edge, CAL_CLOCKS)};
+    if (search_strobes != SEARCH_STROBES)
+      problems = {problems, $sformatf(" %0d strobes, not %0d;", search_strobes, SEARCH_STROBES)};
+    if (code_moved) problems = {problems, " code moved after CAL_DONE;"};
+    check_rate(rate_value, $sformatf("after RATE moved %0d clocks after the release", clocks), problems);
+
+    label = $sformatf("rate %0d, moved to %0d %0d clocks after the release", rate_value, !rate_value, clocks);
+    $display("cal_sar_tb: %s, RATE_Q %b, TRIM %0d", label, rate_q, code_at_done);
+    record(label, problems);
+  endtask
+
   // Calibrate, then move RATE with data running, and take the new value at the next reset
   task automatic rate_sequence(input int index);
     int done_edge, search_strobes, late_strobes;
@@ -450,6 +492,11 @@ module cal_sar_tb;
     add_rate(5.3);
     add_rate(-8.2);
 
+    // Move RATE at the release and one and two clocks after it
+    add_rate_release(3.4, 0);
+    add_rate_release(-6.1, 1);
+    add_rate_release(9.7, 2);
+
     // Run every case of this part, once the model has read its parameters
     #1;
     $display("cal_sar_tb: part %0d of %0d, step %.4f uA, half step %.4f uA, systematic offset %.4f uA", part + 1,
@@ -459,6 +506,7 @@ module cal_sar_tb;
     foreach (case_group[index]) begin
       if (index % parts != part) continue;
       if (case_group[index] == "rate") rate_sequence(index);
+      else if (case_group[index] == "rate_release") rate_release(index);
       else if (case_override[index]) overridden(index);
       else calibrate(index);
     end
