@@ -201,11 +201,9 @@ proc plate_up {x} {
 # The capacitors sit in the bottom row with Rb between them. Above them, the
 # load M2 is split in two halves around its bias diode M3, then M1. Rf and Mf
 # come next, Mf aligned right and stacked in rows that share one n-well.
-# The fast range adds the load segment M2b (m2c here, as m2a and m2b are M2's
-# halves) left of the load, with its gate switches below it, M1b under M1 and
-# its switch M1s above. Rf2 lies over Rf, and the switch Ms sits between Rf
-# and Mf, on the input side. fast, fastb and a vss feed run in a Metal4
-# channel between the load row and the feedback row.
+# The load segment M2b (m2c here, as m2a and m2b are M2's halves) sits left
+# of the load, M1b under M1 and its cascode M1s above. Rf2 lies over Rf, and
+# the switch Ms sits between Rf and Mf, on the input side.
 set cap_top 36.2
 set plate_via 38.5
 set ibp_y 37.4
@@ -218,8 +216,6 @@ set m2b_x 71.29
 set m1_x 91.17
 set out_x 78
 set m2c_x -14.61
-set switch_y 33
-set channel_y 63.1
 
 # Place the capacitors
 # The generator stops at 30 um unless told otherwise. The kit's rule MIM.g
@@ -227,10 +223,10 @@ set channel_y 63.1
 place cb cap_cmim 28.1 [expr {$cap_top - 18.1}] {w 55 l 35 wmax 75 lmax 75}
 place co cap_cmim 80.1 [expr {$cap_top - 16.1}] {w 31 l 31 wmax 75 lmax 75}
 
-# Place Rb as two 10 um halves in series
+# Place Rb as two 7.5 um halves in series
 set rb_y [expr {$cap_top - 16.2}]
-lassign [rppd rb1 58.0 $rb_y 0.5 10] rb1_low rb1_high
-lassign [rppd rb2 60.6 $rb_y 0.5 10] rb2_low rb2_high
+lassign [rppd rb1 58.0 $rb_y 0.5 7.5] rb1_low rb1_high
+lassign [rppd rb2 60.6 $rb_y 0.5 7.5] rb2_low rb2_high
 rect m2 [lindex $rb1_low 0] [expr {[lindex $rb1_low 1] - 0.2}] [lindex $rb2_low 2] [lindex $rb2_low 3]
 foreach pad [list $rb1_high $rb2_high] {
     lassign $pad x1 y1 x2 y2
@@ -243,17 +239,12 @@ set m3 [mos m3 sg13_lv_pmos $m3_x $row_b 9.1 1.2 1 -1]
 set m2b [mos m2b sg13_lv_pmos $m2b_x $row_b 20 1.2 16 -1]
 set m1 [mos m1 sg13_lv_nmos $m1_x $row_b 5 0.13 16 -1]
 
-# Place the fast-range segments
+# Place the segments
 # M1b faces M1 gate to gate, and M1s sits on M1's sources, whose ring it shares
 # as its body.
 set m2c [mos m2c sg13_lv_pmos $m2c_x $row_b 20 1.2 16 -1]
 set m1b [mos m1b sg13_lv_nmos [expr {$m1_x - 2.04}] [expr {$row_b - 7.14}] 5 0.13 8 1]
 set m1s [mos m1s sg13_lv_nmos $m1_x [expr {$row_b + 7.14}] 5 0.13 16 1 1 1]
-
-# Place the load segment's gate switches
-set m2u [mos m2u sg13_lv_pmos -25.5 [expr {$switch_y + 2.9}] 1 0.13 1 1]
-set m2n [mos m2n sg13_lv_nmos -20 $switch_y 8 2 1 1 0 1]
-set m2p [mos m2p sg13_lv_pmos -13 $switch_y 8 2 1 1 0 1]
 
 # Place Mf in rows of up to 80 fingers, and Rf beside the first row
 set mf_rows [expr {($mf_fingers + 79) / 80}]
@@ -288,10 +279,11 @@ rect m3 [expr {$m3_x - 0.2}] [lindex [dict get $m3 gate] 3] [expr {$m3_x + 0.2}]
 port_label ibp m3 [expr {$m3_x + 5}] [expr {$ibp_y + 0.2}]
 
 # Wire pg from Rb and Cb to the load gates
+# The bus runs under the segment's gates too.
 set pg_top [lindex [dict get $m2a gate] 3]
-set pg_left [lindex [dict get $m2a gate] 0]
+set pg_left [lindex [dict get $m2c gate] 0]
 rect m4 $pg_left [expr {$ibp_y - 0.3}] [lindex [dict get $m2b gate] 2] $pg_top
-foreach device [list $m2a $m2b] {
+foreach device [list $m2c $m2a $m2b] {
     rect v3 {*}[shrink [dict get $device gate] 0.06]
 }
 pad_up $rb2_high
@@ -370,6 +362,12 @@ rect v4 3.3 [expr {[lindex $vdd_bus 1] + 0.4}] 4.7 [expr {[lindex $vdd_bus 3] - 
 set gap [expr {([lindex [dict get $m2a source] 2] + [lindex [dict get $m3 source] 0]) / 2.0}]
 port_label vdd m4 $gap [expr {([lindex $vdd_bus 1] + [lindex $vdd_bus 3]) / 2.0}]
 
+# Tie the M1s gate to vdd
+# A Metal4 strap runs from the vdd bus along the gate strap.
+set m1s_gate [dict get $m1s gate]
+rect m4 [lindex $vdd_bus 2] [lindex $m1s_gate 1] [lindex $m1s_gate 2] [lindex $m1s_gate 3]
+rect v3 {*}[shrink $m1s_gate 0.06]
+
 # Wire vss from the M1 source to Co
 set m1_source [dict get $m1 source]
 rect m4 {*}$m1_source
@@ -400,93 +398,6 @@ foreach strap [list [dict get $m1b drain] [dict get $m1s source]] {
 }
 rect m5 $d1b_x [lindex [dict get $m1b drain] 1] [expr {$d1b_x + 1.5}] [lindex [dict get $m1s source] 3]
 
-# Wire the load segment's gate switches
-# pgf runs on Metal4 over the switch drains and up to the segment's gates. pg
-# leaves on Metal3 round the right of M2p and enters the pg bus under m2a.
-set pgf_y1 [lindex [dict get $m2u drain] 1]
-set pgf_y2 [lindex [dict get $m2u drain] 3]
-rect m4 [lindex [dict get $m2u drain] 0] $pgf_y1 [lindex [dict get $m2p drain] 2] $pgf_y2
-foreach device [list $m2u $m2n $m2p] {
-    lassign [dict get $device drain] x1 y1 x2 y2
-    rect v3 [expr {$x1 + 0.05}] $pgf_y1 [expr {$x2 - 0.05}] $pgf_y2
-}
-set pgf_x -16.5
-rect m4 [expr {$pgf_x - 0.3}] $pgf_y1 [expr {$pgf_x + 0.3}] [lindex [dict get $m2c gate] 3]
-rect v3 [expr {$pgf_x - 0.25}] [expr {[lindex [dict get $m2c gate] 1] + 0.06}] [expr {$pgf_x + 0.25}] [expr {[lindex [dict get $m2c gate] 3] - 0.06}]
-
-set pg_y [expr {$switch_y - 2}]
-set pg_x [expr {[lindex [dict get $m2p source] 2] + 0.8}]
-rect m3 [lindex [dict get $m2n source] 0] [expr {$pg_y - 0.5}] $pg_x [expr {$pg_y + 0.5}]
-rect m3 [expr {$pg_x - 0.4}] [expr {$pg_y - 0.5}] $pg_x [expr {$ibp_y + 0.4}]
-rect m3 [expr {$pg_x - 0.4}] $ibp_y [expr {$pg_left + 0.6}] [expr {$ibp_y + 0.4}]
-rect v3 [expr {$pg_left + 0.1}] [expr {$ibp_y + 0.05}] [expr {$pg_left + 0.5}] [expr {$ibp_y + 0.35}]
-
-# Join the fast gates of M2u and M2n
-lassign [dict get $m2u gate] x1 y1 x2 y2
-lassign [dict get $m2n gate] nx1 ny1 nx2 ny2
-rect m3 $x1 $y1 [expr {$x2 + 0.8}] $y2
-rect m3 [expr {$x2 + 0.4}] $y1 [expr {$x2 + 0.8}] $ny2
-rect m3 [expr {$x2 + 0.4}] $ny1 $nx2 $ny2
-
-# Feed vdd to M2u and the M2p ring from the segment's source strap
-set feed_x [expr {$m2c_x - 11}]
-set feed [list [expr {$feed_x - 0.5}] [lindex [dict get $m2u body] 1] [expr {$feed_x + 0.5}] [lindex $vdd_bus 3]]
-rect m5 {*}$feed
-rect v4 [expr {$feed_x - 0.3}] [expr {[lindex $vdd_bus 1] + 0.4}] [expr {$feed_x + 0.3}] [expr {[lindex $vdd_bus 3] - 0.4}]
-lassign [dict get $m2u source] x1 y1 x2 y2
-rect m4 [expr {$feed_x - 0.5}] $y1 $x2 $y2
-rect v4 [expr {$feed_x - 0.3}] [expr {$y1 + 0.1}] [expr {$feed_x + 0.3}] [expr {$y2 - 0.1}]
-rect v3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-# The feed passes under the M2n ring, which is on vss.
-lassign [dict get $m2p body] x1 y1 x2 y2
-set feed_y [expr {$y1 - 0.8}]
-set m2u_left [lindex [dict get $m2u source] 0]
-rect m3 $m2u_left $feed_y $x2 [expr {$feed_y + 0.4}]
-rect m3 [expr {$x2 - 0.4}] $feed_y $x2 $y2
-rect m3 $m2u_left $feed_y [expr {$m2u_left + 0.4}] [lindex [dict get $m2u source] 3]
-
-# Run fast, fastb and vss in the channel
-# Each is a Metal4 line. vss enters from the M1 source on Metal5, and fastb
-# leaves on Metal4 to the gates of Ms. fast comes down the left edge.
-set vss_line [list -20.4 $channel_y [expr {$m1_x + 2.3}] [expr {$channel_y + 0.4}]]
-set fast_line [list -29.6 [expr {$channel_y + 0.8}] [expr {$m1_x + 4.0}] [expr {$channel_y + 1.2}]]
-set fastb_line [list -13.4 [expr {$channel_y + 1.6}] [expr {$ms_left + 1.5}] [expr {$channel_y + 2.0}]]
-foreach line [list $vss_line $fast_line $fastb_line] {
-    rect m4 {*}$line
-}
-
-# Drop vss to the M1 source and to the M2n ring
-set vss_x [expr {$m1_x + 1.8}]
-rect m5 [expr {$vss_x - 0.5}] [lindex $m1_source 1] [expr {$vss_x + 0.5}] [expr {$channel_y + 0.4}]
-rect v4 [expr {$vss_x - 0.3}] [expr {[lindex $m1_source 1] + 0.4}] [expr {$vss_x + 0.3}] [expr {[lindex $m1_source 3] - 0.4}]
-rect v4 [expr {$vss_x - 0.3}] [expr {$channel_y + 0.05}] [expr {$vss_x + 0.3}] [expr {$channel_y + 0.35}]
-lassign [dict get $m2n body] x1 y1 x2 y2
-rect m5 -20.4 [expr {$y1 - 0.2}] -19.6 [expr {$channel_y + 0.4}]
-rect v4 -20.3 [expr {$channel_y + 0.05}] -19.7 [expr {$channel_y + 0.35}]
-rect m4 -20.4 [expr {$y1 - 0.2}] -19.6 [expr {$y2 + 0.2}]
-rect v4 -20.3 [expr {$y1 - 0.1}] -19.7 [expr {$y2 + 0.1}]
-rect v3 -20.3 [expr {$y1 + 0.05}] -19.7 [expr {$y2 - 0.05}]
-
-# Take fast down the left edge to M2u, and down to M1s
-lassign [dict get $m2u gate] x1 y1 x2 y2
-rect m4 -29.6 $y1 -29.2 [expr {$channel_y + 1.2}]
-rect m3 -29.6 $y1 $x1 $y2
-rect v3 -29.55 [expr {$y1 + 0.05}] -29.25 [expr {$y2 - 0.05}]
-lassign [dict get $m1s gate] x1 y1 x2 y2
-rect m4 [expr {$x2 - 0.4}] $y1 $x2 [expr {$channel_y + 1.2}]
-rect v3 [expr {$x2 - 0.35}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-
-# Take fastb up from M2p on Metal5, and to the gates of Ms
-lassign [dict get $m2p gate] x1 y1 x2 y2
-rect m4 [expr {$x1 - 0.2}] $y1 [expr {$x2 + 0.2}] $y2
-rect v3 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-rect m5 [expr {$x1 - 0.2}] $y1 [expr {$x2 + 0.2}] [expr {$channel_y + 2.0}]
-rect v4 [expr {$x1 - 0.1}] [expr {$y1 + 0.05}] [expr {$x2 + 0.1}] [expr {$y2 - 0.05}]
-rect v4 [expr {$x1 - 0.1}] [expr {$channel_y + 1.65}] [expr {$x2 + 0.1}] [expr {$channel_y + 1.95}]
-lassign [dict get $ms gate] x1 y1 x2 y2
-rect m4 [expr {$ms_left + 1.1}] [expr {$channel_y + 1.6}] [expr {$ms_left + 1.5}] $y2
-rect v3 [expr {$ms_left + 1.15}] [expr {$y1 + 0.05}] [expr {$ms_left + 1.45}] [expr {$y2 - 0.05}]
-
 # Join the sources and gates of the Mf rows on Metal5
 if {$mf_rows > 1} {
     foreach {key x} [list source [expr {$right - 3.7}] gate [expr {$right - 8.0}]] {
@@ -507,8 +418,6 @@ lassign [dict get $m1 gate] x1 y1 x2 y2
 port_label in m3 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
 lassign [dict get $mf gate] x1 y1 x2 y2
 port_label mfg m3 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
-lassign [dict get $m1s gate] x1 y1 x2 y2
-port_label fast m3 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
 lassign [dict get $ms gate] x1 y1 x2 y2
 port_label fastb m3 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
 

@@ -24,7 +24,7 @@ $(LAYOUT_GDS): layout/tia_core.tcl layout/add_extblock.py
 	$(PYTHON_EXE) layout/add_extblock.py $(LAYOUT_DIR)/tia_core_magic.gds $@ tia_core
 
 # Extract the core and merge its fingers
-# Magic gives one device a finger, 121 in each core, which doubles the time of every whole-receiver run.
+# Magic gives one device a finger, 173 in each core, which doubles the time of every whole-receiver run.
 # The merged netlist keeps Magic's wiring capacitance and writes each group of equal fingers as one finger
 # times m with their mean junction area and perimeter.
 $(EXTRACTED): $(LAYOUT_GDS) circuits/tia_core.spice

@@ -189,14 +189,15 @@ means signed off. SIGNOFF OPEN means that every failing item stands in signoff/p
 
 ## The drawn core
 
-The TIA core (M1, its load and bias diode, Rf, Mf, the two MIM capacitors and the fast range's devices) is drawn
-by layout/tia_core.tcl from Magic's device generators, in 125.8 by 72.4 um. The fast range adds M1b with its drain
-switch below and above M1, the load segment with its gate switches beside the load, and the second feedback branch
-with its PMOS switch beside Rf and Mf. Its own configuration, signoff/tia_core.toml, holds it to zero DRC errors,
-an LVS match and the core_noise and core_noise_250 rows at every corner on signoff's own extraction, and plants a
-layout fault (a via left off at Rf's feedback end) that LVS must catch.
+The TIA core (M1, its load and bias diode, Rf, Mf, the two MIM capacitors, the segments of M1 and the load, and the
+second feedback branch) is drawn by layout/tia_core.tcl from Magic's device generators, in 124.4 by 72.4 um. M1b
+lies below M1, and its permanent cascode M1s, with its gate on VDD, above M1. The load segment lies beside the load,
+with its gates on the load's pg bus and no switch between them. The second feedback branch has its PMOS switch
+beside Rf and Mf. Its own configuration, signoff/tia_core.toml, holds it to zero DRC errors, an LVS match and the
+core_noise and core_noise_250 rows at every corner on signoff's own extraction, and plants a layout fault (a via
+left off at Rf's feedback end) that LVS must catch.
 
-Both TIA instances of the receiver simulate the extracted core. Magic extracts one device a finger, 176 in each
+Both TIA instances of the receiver simulate the extracted core. Magic extracts one device a finger, 173 in each
 core, which doubled the time of every whole-receiver run, so `make extract` writes each group of equal fingers as
 one finger times m with the mean junction geometry (tools/merge_fingers.py), and signoff/hubward_rx.toml names
 that netlist as the core's extraction. signoff matches it against the schematic. The ac, noise and tia_loop
