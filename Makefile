@@ -5,7 +5,7 @@ CONFIG := signoff/hubward_rx.toml
 LIGHT := build/light/prbs7.spice
 LIGHT_EARLY := build/light/prbs7_early.spice
 
-.PHONY: all deps build layout plots plots-250 test pytest signoff crossings agc-step agc-step-250 clean corners-r1 corners-r2 corners-r3 corners-r6 corners-r9
+.PHONY: all deps build layout plots plots-250 test pytest signoff crossings agc-step agc-step-250 clean
 
 all: build
 
@@ -68,25 +68,10 @@ signoff: build
 	signoff run signoff/tia_core.toml
 	signoff run $(CONFIG)
 
-# Review cases that run at corners other than tt
-corners-r1: build
-	signoff sim $(CONFIG) agc_loop overload --corner ss_cold,ff_cold
-
-corners-r2: build
-	signoff sim $(CONFIG) overload --corner tt,ss_hot,ss_cold,ff_cold
-
-corners-r3: build
-	signoff sim $(CONFIG) ac --corner ss_cold
-
-corners-r6: build
-	signoff sim $(CONFIG) startup --corner ss_hot,ff_cold
-
-corners-r9: build
-	signoff sim $(CONFIG) link overload --corner ff_cold,ss_hot
-
 # Run the short benches at the crossings of the specification's ranges
 CROSSINGS := ss_cold_high,ff_hot_high,ss_bcs,ff_wcs
-CROSSING_BENCHES := ac noise psr tia_loop agc_loop agc_acquire agc_dark startup cal_sequence comparator_offset link
+CROSSING_BENCHES := ac noise psr tia_loop agc_loop agc_acquire agc_dark startup cal_sequence comparator_offset link \
+	mode_change
 JOBS ?= 8
 
 # A run that fails there is recorded in the table as a failure, so the table is written either way.

@@ -24,8 +24,9 @@ save v(outp) v(outn) v(xdut.xcore.vtia) v(xdut.xcore.vref) v(tri) v(cal_done) v(
 
 * The first mode runs at mid-code in override from the first release, with the AGC on. RATE moves 10 ns before
 * the second reset, which lasts 100 ns from 0.75 us, and the triangle reads the residual from 1.55 to 1.75 us,
-* after CAL_DONE. The print step caps the time step, as in the offset bench.
-tran 250p 1.75u
+* after CAL_DONE. The print step caps the time step. 1 ns moved the residuals of two ss_hot seeds by under
+* 0.002 uA from 250 ps and took a fifth less time.
+tran 1n 1.75u
 meas tran done_level find v(cal_done) at=1.55u
 let i_test = v(tri) * 1u
 wrdata offset.dat v(outp) v(outn) v(xdut.xcore.vtia) v(xdut.xcore.vref) i_test v(vdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

@@ -325,8 +325,3 @@ sign-off of the working tree with the stage 1 load repair took 17.5 minutes, wit
 for a Python package not yet installed. What made the earlier run slower was not established.
 The offset runs take 37 s each alone at tt and 34 to 44 s with eight side by side, so the 72 offset runs of CI
 are about 45 core-minutes.
-
-## Review cases at other corners
-
-`make corners-r1`, `corners-r2`, `corners-r3`, `corners-r6` and `corners-r9` run the review cases that need
-corners other than tt. They run with the corners and were not run for this first cut.

@@ -40,7 +40,7 @@ taken over 10 fixed mismatch seeds at each corner.
 | TRIM_IN[5:0] | digital input | trim code used while TRIM_OVERRIDE is high |
 | CAL_DONE | digital output | high once the trim code is final |
 | TRIM[5:0] | digital output | the trim code in use |
-| RATE | digital input | low selects 150 Mb/s, high 250 Mb/s. Registered at the release of RST_N |
+| RATE | digital input | low selects 150 Mb/s, high 250 Mb/s. Followed while RST_N is low and held from its release |
 
 ## Operating conditions
 
@@ -70,24 +70,34 @@ the point where the AGC device starts to conduct, within 0.4 to 0.7 us, so start
 
 To load a code of your own, for instance one stored from an earlier calibration, set TRIM_IN and raise
 TRIM_OVERRIDE before the release of RST_N. TRIM then follows TRIM_IN, no decision is taken, and CAL_DONE rises
-within three clocks of the release. To calibrate again, pulse RST_N low with the fibre dark.
+within three clocks of the release.
+
+To calibrate again, darken the fibre and pulse RST_N low for at least 100 ns. The light may go off as RST_N falls.
+While RST_N is low the reference filter is shorted to the TIA output, and it clears the 80 mV that 300 uA data
+leaves on it within the 100 ns. The recalibration_from_light_250 and mode_change rows below run this sequence after
+300 uA data.
 
 ## The 250 Mb/s mode
 
 With RATE high the TIA switches a second feedback resistor in parallel with Rf in both cores, which halves the
-transimpedance and raises the bandwidth. M1 and its load each gain a segment of half their width, switched in at
-the same overdrive, so the TIA's current rises by half and the dark level stays where it was. The DAC's reference current halves, so that its
+transimpedance and raises the bandwidth. M1 and its load carry segments of half their width that stay on in both
+modes, so the switch carries no DC current in the dark and a change of mode leaves the TIA's dark level where it
+was (it moved 0.06 mV at the switch in an offset run at tt). The DAC's reference current halves, so that its
 step referred to the input stays near 0.25 uA. The limiter, the buffer, the reference and the AGC are shared with
 the 150 Mb/s mode. The AGC engages at 135 to 170 uA of photocurrent in the fast range instead of 60 to 85 uA.
 
-The logic samples RATE while RST_N is low and for the two clocks of its reset synchroniser, and holds it from
-there on. A change of RATE while data runs has no effect. To change the mode:
+The logic follows RATE while RST_N is low and holds it from the release of RST_N, and the analog takes the mode
+from that register alone. A change of RATE while data runs has no effect. Set RATE before you release RST_N,
+because a RATE edge in the same instant as the release may be taken either way. To change the mode:
 
 1. Darken the fibre.
 2. Set RATE.
 3. Pulse RST_N low for at least 100 ns. The range switches while RST_N is low, and calibration runs in the new
-   range after the release.
+   range after the release. CAL_DONE rises 0.68 us after the release, as after any reset.
 4. Send data once CAL_DONE is high and the AGC has come to its rest.
+
+The mode_change rows below run this sequence as written, after 300 uA of data in the other mode, with RATE moved
+10 ns before RST_N falls, the light removed as RST_N falls and a 100 ns reset.
 
 The trim does not follow temperature. The limiter's untrimmed offset changes with temperature while the DAC
 step stays flat, so a code found cold leaves a larger residual when the die is hot. The trim_drift row in the
