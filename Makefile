@@ -4,6 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/hubward_rx.toml
 LIGHT := build/light/prbs7.spice
 LIGHT_EARLY := build/light/prbs7_early.spice
+LIGHT_CHANGE := build/light/prbs7_150_1us.spice build/light/prbs7_250_3us.spice
 
 .PHONY: all deps build layout plots plots-250 test pytest signoff crossings agc-step agc-step-250 clean
 
@@ -16,7 +17,7 @@ include mk/model.mk
 include mk/logic_tb.mk
 include mk/model_long.mk
 
-build: logic model layout extract $(LIGHT) $(LIGHT_EARLY)
+build: logic model layout extract $(LIGHT) $(LIGHT_EARLY) $(LIGHT_CHANGE)
 
 # Install the Python packages that measure/, the tests and the plots import
 deps:
@@ -31,6 +32,15 @@ $(LIGHT): tools/prbs_pwl.py measure/prbs.py
 $(LIGHT_EARLY): tools/prbs_pwl.py measure/prbs.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) tools/prbs_pwl.py $@ 0.15e-6 0.75e-6
+
+# Generate the two lights of the link across a change of mode: 150 Mb/s before it, 250 Mb/s after it
+build/light/prbs7_150_1us.spice: tools/prbs_pwl.py measure/prbs.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) tools/prbs_pwl.py $@ 1.0e-6 1.9e-6 150e6 prbs_slow
+
+build/light/prbs7_250_3us.spice: tools/prbs_pwl.py measure/prbs.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) tools/prbs_pwl.py $@ 3.0e-6 4.5e-6 250e6 prbs_fast
 
 # Plot the datasheet's curves from fresh runs of the link and noise benches
 PLOTS := build/plots

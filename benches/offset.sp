@@ -19,9 +19,10 @@ save v(outp) v(outn) v(xdut.xcore.vtia) v(xdut.xcore.vref) v(tri) v(cal_done) v(
 
 * one run, as the logic image runs once: untrimmed at mid-code in override from 0.1 to 0.3 us, then a
 * second reset starts the calibration, and the trimmed triangle runs from 1.15 to 1.35 us, after CAL_DONE. Two periods read the
-* offsets of the 40 CI samples within 0.021 uA of three. The print step caps the time step. 250 ps moved
-* neither reading by more than 0.001 uA from 200 ps at tt, and 200 ps by less than 0.05% from 100 ps.
-tran 250p 1.35u
+* offsets of the 40 CI samples within 0.021 uA of three. The print step caps the time step. 500 ps moved the
+* readings of two fast-range seeds at ss_hot by 0.002 uA from 250 ps and took a quarter less time, and 250 ps
+* moved neither reading by more than 0.001 uA from 200 ps at tt.
+tran 500p 1.35u
 meas tran done_level find v(cal_done) at=1.15u
 let i_test = v(tri) * 1u
 wrdata offset.dat v(outp) v(outn) v(xdut.xcore.vtia) v(xdut.xcore.vref) i_test v(vdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

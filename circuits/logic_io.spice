@@ -67,10 +67,10 @@ xp_comp comp comp_mid vdd vdd sg13_lv_pmos w=0.6u l=0.13u              $ twice N
 
 * Range drivers
 * Both lines change only during reset, so small inverters do. fastb carries about 0.6 pF of switch gates in
-* the two cores, fast about 0.4 pF of M1b drain switches and passes and the bias block's DAC half switch
+* the two cores, fast the bias block's DAC half switch and the AGC's second tail
 xn_fastb fastb rate_in vss vss sg13_lv_nmos w=1u l=0.13u                  $ 0.6 pF within about 10 ns
 xp_fastb fastb rate_in vdd vdd sg13_lv_pmos w=2u l=0.13u                  $ twice NMOS for equal edges
-xn_fast fast fastb vss vss sg13_lv_nmos w=1u l=0.13u                      $ 0.4 pF within about 10 ns
+xn_fast fast fastb vss vss sg13_lv_nmos w=1u l=0.13u                      $ as fastb's, a few fF of gates
 xp_fast fast fastb vdd vdd sg13_lv_pmos w=2u l=0.13u                      $ twice NMOS for equal edges
 
 * Wire loads

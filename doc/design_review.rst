@@ -426,3 +426,98 @@ built.
      - The stage 1 loads are 4 um by 8.75 um, the same value at 16 times the area (0.23% sigma). Ten tt samples
        of the bench gave 0.266 uA at worst against 0.339, and 0.136 against 0.208 uA rms (doc/failures.md).
      - Row trim_drift_residual: 0.101 uA at tt sample 1. Row trim_drift_250 (printed): 0.215 uA against 0.523.
+
+Review after the 250 Mb/s mode
+------------------------------
+
+The design with the 250 Mb/s mode was reviewed once more, with cases run on fresh mismatch seeds and on copies of
+the offset bench, and the plan was reviewed by reading and arithmetic. The calibration failed in two kinds of case:
+a change of range and a recalibration right after light. Each repair below names the run that covers it. R20 to
+R24 are the plan review's faults. Figures are from ``signoff sim`` runs on the extracted core unless the row says
+otherwise, and the rows' worst figures are from the sign-off run named in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1, R20
+     - Switching the fast range in moved the dark level. M1's segment conducted as soon as its drain switch
+       closed, while the load segment's gate reached pg through an 8u/2u transmission gate from VDD. On the offset
+       bench at tt vtia fell from 620 to 555 mV and came back over about 1 us. With RATE raised 10 ns before a
+       100 ns reset, 20 of 40 fresh seeds were left above 0.3 uA. Switching the segment in its source or drain
+       alone would draw its channel charge through pg (R20).
+     - high
+     - Both segments stay on in both ranges, and M1b keeps its cascode with the gate on VDD, so the range switch
+       is the second feedback branch alone, which carries no DC current in the dark. Rb went from 10 to 7.8 kOhm
+       to hold the start-up with the segment's gate on pg. The 150 Mb/s mode draws 3 mW more, and its
+       bandwidth at ss_hot rose from 106.7 to 120.2 MHz (F2 of the previous review). The core was redrawn.
+     - An offset run in the fast range at tt: vtia 620.11 mV before the switch and 620.05 mV from 20 ns after
+       it. The mode_change rows.
+   * - M2
+     - No row ran the mode change as a user makes it.
+     - high
+     - The mode_change bench runs 300 uA PRBS7 in one mode from 0.15 us, moves RATE 10 ns before a 100 ns
+       reset at 0.75 us, darkens the fibre as RST_N falls, and reads the residual with the offset bench's
+       triangle after CAL_DONE. The link_mode_change bench runs 150 Mb/s data at 20 uA, the same change, and
+       250 Mb/s data from 3 us, and measures the eye over the last PRBS period.
+     - Rows mode_change_to_250 and mode_change_to_150 (10 seeds at tt), their _corners rows (3 seeds at each
+       other corner), and mode_change_link_errors, _eye_width and _eye_height at tt.
+   * - M3
+     - The offset bench's operating point sees the logic's outputs low, so every fast-range run switched the
+       range at t = 0, and its untrimmed window lay in the switch's tail. At ss_hot the fit of vtia against the
+       test current read 1.40 kOhm there against 0.97 kOhm in the trimmed window.
+     - medium
+     - With M1 the switch, 0.3 ns into the first reset, moves the dark level by under 0.1 mV, so each run is in
+       its range from the first reset on. The mode change itself is measured by the mode_change rows.
+     - The fast-range offset runs of M4: at ss_hot the fit reads 964.7 Ohm in the untrimmed window and 964.5 Ohm
+       in the trimmed one, and the dark level at 20 ns is within 0.04 mV of its value at 99 ns.
+   * - M4
+     - The fast range's offset rows take 3 seeds at each corner other than tt. Eight fresh seeds at each corner
+       reached 0.266 uA at ss_hot and 0.248 uA at ff_hot, against 0.149 uA at worst on the seeds of CI.
+     - medium
+     - Repaired by M1.
+     - ``signoff sim signoff/hubward_rx.toml offset --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at rate=1
+       --samples 8 --seed 7919``: 0.140 uA at worst (ff_cold), 53% of margin, and 0.119, 0.113, 0.099 and
+       0.083 uA at worst at ff_hot, tt, ss_hot and ss_cold.
+   * - M5, R21
+     - rate_q followed the RATE pin until the synchronised reset rose, two clocks after the release, while
+       logic_io freed the reference and the AGC at the pin's release. A host that wrote RATE and RST_N together
+       switched the range 0.2 us before the first strobe.
+     - medium
+     - The range is a latch that is open while RST_N is low and closes at its release, and the analog takes the
+       range from it alone.
+     - Three cases of the logic testbench move RATE in the same time step as the release and one and two clocks
+       after it. All three failed on the earlier logic and pass. Rows logic_bench and logic_reset, and the flow's
+       rows with the latch.
+   * - M6, R22
+     - A recalibration starts from what the reference holds. After 300 uA data vref sat about 80 mV below the
+       dark level, and the 4u/0.13u PMOS reset switch cleared it to 11 mV by the end of a 100 ns reset at ss_hot.
+       The first mode_change runs at ss_hot left 0.28 to 1.21 uA.
+     - high
+     - The reset switch is a 16u/0.13u PMOS with an 8u NMOS. The same ss_hot runs left 0.06 to 0.19 uA.
+     - Row recalibration_from_light_250 (2 seeds at each corner, the fast range with RATE held), and the
+       mode_change rows.
+   * - M7
+     - The README's review targets at other corners were described as not run, while CI runs every corner. The
+       datasheet gave the power at tt only.
+     - low
+     - The targets and their section are removed. The datasheet gives the power at the five corners and the four
+       crossings in both modes.
+     - The link rows at every corner in the sign-off run and the link runs of ``make crossings``.
+   * - R23
+     - The fast range halves the signal at the limiter, and no row holds the eye at 4 uA in the fast mode outside
+       tt (234 mV measured there).
+     - medium
+     - Not repaired here. It stands in signoff/pending.
+     - None yet.
+   * - R24
+     - The mode-change rows at ten seeds a corner in both directions would bring CI near 28 minutes.
+     - low
+     - Ten seeds at tt and three elsewhere in each direction, two seeds a corner for the recalibration from light,
+       and a 1 ns print step in the mode_change bench.
+     - The clean-clone CI time in the README.

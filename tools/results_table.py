@@ -89,19 +89,28 @@ def margin(spec, worst):
     return ""
 
 
-def fast(spec):
-    """A row of the 250 Mb/s mode, which its bench runs with the parameter rate at 1."""
-    return float(spec.get("at", {}).get("rate", 0)) == 1
+RECALIBRATION_BENCHES = ("mode_change", "link_mode_change")
 
 
-def build(config, folder, mode_is_fast=False):
+def group(spec):
+    """The table of a row: the recalibrations after light, the 250 Mb/s mode (rate at 1), or the 150 Mb/s mode."""
+    if spec["figure"].split(".")[0] in RECALIBRATION_BENCHES:
+        return "recalibration"
+    return "fast" if float(spec.get("at", {}).get("rate", 0)) == 1 else "slow"
+
+
+HEADINGS = {"fast": "Rows of the 250 Mb/s mode, with RATE high:",
+            "recalibration": "Rows of the recalibration after data, with and without a change of mode:"}
+
+
+def build(config, folder, table="slow"):
     folder = Path(folder)
     specs = rows(config)
     judged = table_rows(folder / "table.md")
     at_tt = typical(folder / "values.csv", {spec["name"]: spec for spec in specs})
     lines = ["| Row | Limit | tt | Worst | Margin | Where | Source | Status |", "|---|---|---|---|---|---|---|---|"]
     for spec in specs:
-        if fast(spec) != mode_is_fast:
+        if group(spec) != table:
             continue
         entry = judged.get(spec["about"])
         if entry is None:
@@ -124,9 +133,10 @@ def main(arguments):
     for config, folder in zip(arguments[1::2], arguments[2::2]):
         print(f"results_table: reading {folder}")
         lines += [""] + build(config, folder) + [""]
-        fast_rows = build(config, folder, mode_is_fast=True)
-        if len(fast_rows) > 2:
-            lines += ["Rows of the 250 Mb/s mode, with RATE high:", ""] + fast_rows + [""]
+        for table, heading in HEADINGS.items():
+            found = build(config, folder, table)
+            if len(found) > 2:
+                lines += [heading, ""] + found + [""]
     lines.append(END)
     text = target.read_text()
     if BEGIN not in text or END not in text:

@@ -31,10 +31,11 @@ drives a CML buffer, and after reset a successive-approximation search sets the 
 | TRIM_OVERRIDE, TRIM_IN[5:0] | digital inputs | when high, the DAC takes TRIM_IN and no search runs |
 | CAL_DONE | digital output | high once the trim code is final, 0.68 us after the release of RST_N |
 | TRIM[5:0] | digital output | the trim code in use |
-| RATE | digital input | low selects 150 Mb/s, high the 250 Mb/s mode with the second feedback range. The logic registers it at the release of RST_N, so a change takes effect at the next reset |
+| RATE | digital input | low selects 150 Mb/s, high the 250 Mb/s mode with the second feedback range. The logic follows it while RST_N is low and holds it from the release, so a change takes effect at the next reset |
 
-Calibration runs in the dark. To change the mode, set RATE, then pulse RST_N low with the fibre dark, so that the
-new range is calibrated. A later reset, with VDD already valid, may be as short as the 100 ns that the offset bench uses.
+Calibration runs in the dark. To change the mode, darken the fibre, set RATE, then pulse RST_N low, so that the
+new range is calibrated. A later reset, with VDD already valid, may be as short as 100 ns, and the light may go off
+as RST_N falls: the mode_change bench runs both, after 300 uA of data, and doc/datasheet.md gives the sequence.
 
 ## Results
 
@@ -201,16 +202,16 @@ Both TIA instances of the receiver simulate the extracted core. Magic extracts o
 core, which doubled the time of every whole-receiver run, so `make extract` writes each group of equal fingers as
 one finger times m with the mean junction geometry (tools/merge_fingers.py), and signoff/hubward_rx.toml names
 that netlist as the core's extraction. signoff matches it against the schematic. The ac, noise and tia_loop
-benches at tt gave the same figures with it as with the finger-by-finger netlist to the last printed digit. A
-merge into one device with ng fingers is not equivalent, because the kit divides the outer fringe capacitance by
-ng, and it gave 4% more bandwidth.
+benches at tt gave the same figures with it as with the finger-by-finger netlist to the last printed digit, in
+both modes, on the layout with the segments always on. A merge into one device with ng fingers is not equivalent,
+because the kit divides the outer fringe capacitance by ng, and it gave 4% more bandwidth.
 
 ![TIA core layout](doc/tia_core_layout.png)
 
 ## The model
 
 rtl/model/ holds a real-number SystemVerilog model of the receiver in Icarus. Its blocks are a two-pole
-transimpedance, the AGC law (transimpedance against peak-to-peak photocurrent, engaging near 88 uA) with one time
+transimpedance, the AGC law (transimpedance against peak-to-peak photocurrent, engaging near 86 uA) with one time
 constant, the reference RC, three limiter stages and the buffer as a gain with tanh clipping and one pole each, the
 input offset and the DAC step with its half step, and a white input noise from a fixed seed. It takes TRIM, HALF,
 the comparator clock and CAL_DONE from the same rtl/cal_sar.sv that the transistors run through d_cosim.
@@ -234,17 +235,19 @@ ranges, written by `make model-params`.
 
 ## The calibration logic
 
-rtl/tb/cal_sar_tb.sv drives the model with 35 cases: 17 offsets across the DAC range in both signs, 4 beyond it,
-one with the AGC off, 4 with comparator offsets of +-6 and +-20 mV, 4 with noise on, 3 with TRIM_OVERRIDE and 2
-RATE sequences. For each it checks the final code, the residual after calibration, CAL_DONE on the 18th clock edge
+rtl/tb/cal_sar_tb.sv drives the model with 38 cases: 17 offsets across the DAC range in both signs, 4 beyond it,
+one with the AGC off, 4 with comparator offsets of +-6 and +-20 mV, 4 with noise on, 3 with TRIM_OVERRIDE, 2
+RATE sequences and 3 releases with RATE moved. For each it checks the final code, the residual after calibration, CAL_DONE on the 18th clock edge
 after release, 6 comparator strobes and none after CAL_DONE, and, with the override, TRIM equal to TRIM_IN and no
-strobe. The residual bound is the larger side of the model's half step (0.137 uA at tt) plus the comparator offset
+strobe. The residual bound is the larger side of the model's half step (0.135 uA at tt) plus the comparator offset
 taken back to the input through each stage's tanh, plus 4 sigma of the model's noise where it is on.
 
 RATE is moved to the other state 1 ns after a clock edge at the start of every case, while data still runs, and
 the case checks that RATE_Q holds until reset, follows the pin while reset is held, and keeps the new value from
 the release on. A RATE sequence also toggles RATE six times with reset held, calibrates, moves RATE both ways with
-data running on each clock phase, and checks that the next reset takes the other state.
+data running on each clock phase, and checks that the next reset takes the other state. Three cases move RATE in
+the same time step as the release, one clock after it and two clocks after it, and check that RATE_Q keeps the
+value that RATE had in reset and that the search still takes 18 clocks.
 
 rtl/tb/cal_sar_reset_tb.sv releases reset at 10 phases of the clock, on and 1 ps either side of both edges among
 them, with legal inputs, with TRIM_IN and the comparator unknown, and with the override, each with RATE low and

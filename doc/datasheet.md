@@ -214,10 +214,11 @@ detector's droop, and its one AGC time constant comes from the 300 uA acquisitio
 
 ## Calibration logic
 
-The calibration logic is rtl/cal_sar.sv. Its self-checking testbench runs 33 calibrations around the model at tt
-(offsets across the whole DAC range and beyond it, comparator offsets, noise and the override) and its reset test
-releases RST_N at 10 phases of the clock. Both count into the logic_bench and logic_reset rows above. The kit's
-stock OpenROAD flow places and routes it in 153 cells on a 100 um by 100 um core at the slow and fast corners
+The calibration logic is rtl/cal_sar.sv. Its self-checking testbench runs 38 cases around the model at tt
+(offsets across the whole DAC range and beyond it, comparator offsets, noise, the override, and RATE moved in
+reset, with data running and at the release) and its reset test releases RST_N at 10 phases of the clock. Both
+count into the logic_bench and logic_reset rows above. The range is held in a latch that is open while RST_N is
+low. The kit's stock OpenROAD flow places and routes the logic in 157 cells on a 100 um by 100 um core at the slow and fast corners
 with a 5% derate, and the logic_setup, logic_hold and logic_routing rows above come from that run.
 
 ## Curves

@@ -336,3 +336,36 @@ same value at 16 times the area (0.23% sigma over 40 draws). Ten tt samples of t
 new loads, gave 0.339 and 0.266 uA at worst and 0.208 and 0.136 uA rms; the two samples of the row give
 0.101 uA, and the fast range's printed drift fell from 0.523 to 0.215 uA. Of what is left, stage 1 and the stages
 after it each drift about 0.15 mV rms at the limiter input over the ten samples.
+
+## Change of range: the load segment's gate
+The fast range switched M1b in through its drain switch and the load segment through a transmission gate from pg,
+with the segment's gate held at VDD in the 150 Mb/s mode. At the switch the segment's gate shared its charge with
+pg, and the weak 8u/2u gate then settled pg over about 1 us: on the offset bench at tt vtia fell from 620 to
+555 mV within 5 ns of the switch and was 576 mV at 0.1 us. The replica moved too, but not alike, and a calibration
+100 ns after a change of range left up to 0.566 uA over fresh seeds. Switching the segment in its source or drain
+instead would draw its channel charge through pg as well. Both segments now stay on in both ranges, so the range
+switch is the second feedback branch alone, which carries no DC current in the dark. On the same bench vtia moved
+0.06 mV at the switch (620.11 to 620.05 mV), and the untrimmed window's fit of vtia against the test current at
+ss_hot reads 964.7 Ohm against 964.5 Ohm in the trimmed window, where it read 1.40 against 0.97 kOhm before. The
+150 Mb/s mode draws 3 mW more (22.1 mW at tt on the schematic), and its bandwidth at ss_hot rose from 106.7 to
+120.2 MHz on the extracted core. The start-up at ss_hot rose from 814 to 951 ns with pg carrying the segment's
+3 pF of gate, so Rb went from 10 to 7.8 kOhm, which gave 874 ns (schematic runs of the startup bench).
+
+## Recalibration after light: the reference switch
+After 300 uA of data vref sits about 80 mV below the dark level, and the 4u/0.13u PMOS reset switch cleared it
+only to 11 mV by the end of a 100 ns reset at ss_hot. vtia less vref was still 0.4 mV at the last decision, and
+the first runs of the mode_change bench at ss_hot left 0.28 to 1.21 uA, the most where calibration ran in the fast
+range. The switch is now 16u/0.13u with an 8u NMOS. The same runs left 0.06 to 0.19 uA.
+
+## Range register: RATE after the release
+rate_q followed the RATE pin until the synchronised reset rose, two clocks after the release of RST_N, while
+logic_io freed the reference switch and the AGC at the pin's own release. A host that wrote RATE and RST_N
+together switched the range after the reference was free. Three new cases of the logic testbench, which move RATE
+at the release and one and two clocks after it, fail on that logic. The range is now a latch that is open while
+RST_N is low and closes at its release, and the analog takes the range from it alone.
+
+## Mode-change bench: run time
+The mode_change bench runs 1.75 us with 0.6 us of 300 uA data and the AGC on, and took 73 s a run at ss_hot
+with six runs side by side at a 250 ps print step, twice the offset bench. A 1 ns print step moved two seeds'
+residuals by under 0.002 uA and took 59 s. The bench's 54 runs in CI are still above the 40 core-minutes that
+the plan gave them.
