@@ -367,5 +367,6 @@ RST_N is low and closes at its release, and the analog takes the range from it a
 ## Mode-change bench: run time
 The mode_change bench runs 1.75 us with 0.6 us of 300 uA data and the AGC on, and took 73 s a run at ss_hot
 with six runs side by side at a 250 ps print step, twice the offset bench. A 1 ns print step moved two seeds'
-residuals by under 0.002 uA and took 59 s. The bench's 54 runs in CI are still above the 40 core-minutes that
-the plan gave them.
+residuals by under 0.002 uA and took 59 s. Alone at tt a run took 62 s, and 34 s with the light off, so the data
+is half of it. Its 54 runs in CI are above the 40 core-minutes that the plan gave them, and the offset bench's
+print step went from 250 to 500 ps (40.6 to 31.0 s a run at ss_hot, readings moved by 0.002 uA) to make room.
