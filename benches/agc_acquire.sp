@@ -27,8 +27,8 @@ rrunb runb_src runb 50
 
 * bias, signal and replica cores, reference and AGC
 xbias iref ibp_tia ibp_rep ib_agc ib_lim1 ib_lim2 ib_lim3 ib_dac ib_cml fast vdd 0 bias
-xtia pda pda vtia mf_gate ibp_tia pg_load fastb vdd 0 tia_core
-xrep rep_in rep_in vrep mf_gate ibp_rep pg_load fastb vdd 0 tia_core
+xtia pda pda vtia mf_gate ibp_tia fastb vdd 0 tia_core
+xrep rep_in rep_in vrep mf_gate ibp_rep fastb vdd 0 tia_core
 xrrep rep_in rep_pd 0 rppd w=10u l=1.65u b=0
 xcrep rep_pd 0 cap_cmim w=54.2u l=54.2u
 xref vtia vref vrep runb run vdd 0 ref_filter

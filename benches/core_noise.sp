@@ -19,7 +19,7 @@ vlight light 0 dc 0 ac 4
 xpd pda cathode light photodiode
 
 * core with its loop closed at the input and Mf held off
-xcore pda pda vtia vdd ibp pg fastb vdd 0 tia_core
+xcore pda pda vtia vdd ibp fastb vdd 0 tia_core
 
 .control
 set num_threads=1

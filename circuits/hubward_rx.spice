@@ -17,10 +17,8 @@ xcore pda pda vagc vagc outp outn iref rst_n agc_en trim0 trim1 trim2 trim3 trim
 xbias iref ibp_tia ibp_rep ib_agc ib_lim1 ib_lim2 ib_lim3 ib_dac ib_cml fast vdd vss bias
 
 * signal TIA, replica and AGC
-* The cores share the loads' gate. Light kicks the signal core's gate through the load's Cgd, which moved vtia about
-* 1 mV and took 0.5 us to settle after the light went off. Shared, the kick moves vrep, and so vref, alike
-xtia pda tia_fb vtia mf_gate ibp_tia pg_load fastb vdd vss tia_core
-xrep rep_in rep_in vrep mf_gate ibp_rep pg_load fastb vdd vss tia_core
+xtia pda tia_fb vtia mf_gate ibp_tia fastb vdd vss tia_core
+xrep rep_in rep_in vrep mf_gate ibp_rep fastb vdd vss tia_core
 * the replica input carries the photodiode's 4.4 pF and 50 ohm, so both cores see the same input impedance
 xrrep rep_in rep_pd vss rppd w=10u l=1.65u b=0                    $ 50 ohm, the photodiode's series resistance
 xcrep rep_pd vss cap_cmim w=54.2u l=54.2u                          $ 4.4 pF, the photodiode's capacitance
@@ -51,7 +49,6 @@ cw_vref vref vss 10f
 cw_vrep vrep vss 10f
 cw_agc_out agc_out vss 5f
 cw_mf_gate mf_gate vss 10f
-cw_pg_load pg_load vss 20f
 cw_rep_in rep_in vss 10f
 cw_rep_pd rep_pd vss 5f
 cw_lim1p lim1p vss 8f
