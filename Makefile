@@ -36,7 +36,7 @@ $(LIGHT_EARLY): tools/prbs_pwl.py measure/prbs.py
 # Generate the two lights of the link across a change of mode: 150 Mb/s before it, 250 Mb/s after it
 build/light/prbs7_150_1us.spice: tools/prbs_pwl.py measure/prbs.py
 	@mkdir -p $(dir $@)
-	$(PYTHON) tools/prbs_pwl.py $@ 1.0e-6 1.9e-6 150e6 prbs_slow
+	$(PYTHON) tools/prbs_pwl.py $@ 1.0e-6 1.5e-6 150e6 prbs_slow
 
 build/light/prbs7_250_3us.spice: tools/prbs_pwl.py measure/prbs.py
 	@mkdir -p $(dir $@)

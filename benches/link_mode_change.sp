@@ -6,8 +6,8 @@ hubward-rx link across a change from 150 to 250 Mb/s at 20 uA
 .include ../build/light/prbs7_250_3us.spice
 .param ipp=20u rate=0 rate_change=1 rate_change_at=1890n rerun_at=1900n
 
-* PRBS7 at 150 Mb/s from 1.0 to 1.9 us after the first calibration, darkness as RST_N falls, and PRBS7 at
-* 250 Mb/s from 3.0 us, once CAL_DONE is high and the AGC rests
+* PRBS7 at 150 Mb/s from 1.0 to 1.5 us after the first calibration, 0.4 us of darkness before RST_N falls, and
+* PRBS7 at 250 Mb/s from 3.0 us, once CAL_DONE is high and the AGC rests
 blight light 0 v={ipp/0.25m}*(v(prbs_slow)+v(prbs_fast))
 
 .control

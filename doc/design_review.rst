@@ -461,10 +461,10 @@ otherwise, and the rows' worst figures are from the sign-off run named in the RE
    * - M2
      - No row ran the mode change as a user makes it.
      - high
-     - The mode_change bench runs 300 uA PRBS7 in one mode from 0.15 us, moves RATE 10 ns before a 100 ns
-       reset at 0.75 us, darkens the fibre as RST_N falls, and reads the residual with the offset bench's
-       triangle after CAL_DONE. The link_mode_change bench runs 150 Mb/s data at 20 uA, the same change, and
-       250 Mb/s data from 3 us, and measures the eye over the last PRBS period.
+     - The mode_change bench runs 300 uA PRBS7 in one mode from 0.15 us, darkens the fibre at 0.75 us, moves RATE
+       10 ns before a 100 ns reset at 1.15 us, and reads the residual with the offset bench's triangle after
+       CAL_DONE. The link_mode_change bench runs 150 Mb/s data at 20 uA, the same change, and 250 Mb/s data from
+       3 us, and measures the eye over the last PRBS period.
      - Rows mode_change_to_250 and mode_change_to_150 (10 seeds at tt), their _corners rows (3 seeds at each
        other corner), and mode_change_link_errors, _eye_width and _eye_height at tt.
    * - M3
@@ -497,11 +497,15 @@ otherwise, and the rows' worst figures are from the sign-off run named in the RE
    * - M6, R22
      - A recalibration starts from what the reference holds. After 300 uA data vref sat about 80 mV below the
        dark level, and the 4u/0.13u PMOS reset switch cleared it to 11 mV by the end of a 100 ns reset at ss_hot.
-       The first mode_change runs at ss_hot left 0.28 to 1.21 uA.
+       The first mode_change runs at ss_hot left 0.28 to 1.21 uA. With a stronger switch, one fresh seed at
+       ss_cold was still left at 0.336 uA: the light's mean had kicked the load's gate through its Cgd, and vtia
+       came back about 1 mV over 0.5 us while the replica, and so vref, stayed.
      - high
-     - The reset switch is a 16u/0.13u PMOS with an 8u NMOS. The same ss_hot runs left 0.06 to 0.19 uA.
+     - The reset switch is a 16u/0.13u PMOS with an 8u NMOS, and the datasheet prescribes 0.4 us of darkness
+       before RST_N falls after light. Sharing the load's gate between the two cores removed the drift too, but
+       moved the AGC's settled ripple at ff_hot to the acquisition row's edge, and was not kept.
      - Row recalibration_from_light_250 (2 seeds at each corner, the fast range with RATE held), and the
-       mode_change rows.
+       mode_change rows. The fresh seed at ss_cold is left at 0.094 uA with the darkness.
    * - M7
      - The README's review targets at other corners were described as not run, while CI runs every corner. The
        datasheet gave the power at tt only.

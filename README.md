@@ -34,8 +34,9 @@ drives a CML buffer, and after reset a successive-approximation search sets the 
 | RATE | digital input | low selects 150 Mb/s, high the 250 Mb/s mode with the second feedback range. The logic follows it while RST_N is low and holds it from the release, so a change takes effect at the next reset |
 
 Calibration runs in the dark. To change the mode, darken the fibre, set RATE, then pulse RST_N low, so that the
-new range is calibrated. A later reset, with VDD already valid, may be as short as 100 ns, and the light may go off
-as RST_N falls: the mode_change bench runs both, after 300 uA of data, and doc/datasheet.md gives the sequence.
+new range is calibrated. A later reset, with VDD already valid, may be as short as 100 ns. After light the fibre
+must be dark for at least 0.4 us before RST_N falls, because the light leaves the TIA load's bias about 1 mV off
+at vtia. The mode_change bench runs this sequence after 300 uA of data, and doc/datasheet.md gives it in full.
 
 ## Results
 

@@ -72,10 +72,10 @@ To load a code of your own, for instance one stored from an earlier calibration,
 TRIM_OVERRIDE before the release of RST_N. TRIM then follows TRIM_IN, no decision is taken, and CAL_DONE rises
 within three clocks of the release.
 
-To calibrate again, darken the fibre and pulse RST_N low for at least 100 ns. The light may go off as RST_N falls.
-While RST_N is low the reference filter is shorted to the TIA output, and it clears the 80 mV that 300 uA data
-leaves on it within the 100 ns. The recalibration_from_light_250 and mode_change rows below run this sequence after
-300 uA data.
+To calibrate again, darken the fibre, wait at least 0.4 us, and pulse RST_N low for at least 100 ns. Light
+leaves the TIA load's bias about 1 mV off at the TIA output, and it takes that long to settle. While RST_N is low
+the reference filter is shorted to the TIA output, which clears what data left on the reference. The
+recalibration_from_light_250 and mode_change rows below run this sequence after 300 uA data.
 
 ## The 250 Mb/s mode
 
@@ -91,13 +91,13 @@ from that register alone. A change of RATE while data runs has no effect. Set RA
 because a RATE edge in the same instant as the release may be taken either way. To change the mode:
 
 1. Darken the fibre.
-2. Set RATE.
+2. Set RATE, and wait until the fibre has been dark for at least 0.4 us.
 3. Pulse RST_N low for at least 100 ns. The range switches while RST_N is low, and calibration runs in the new
    range after the release. CAL_DONE rises 0.68 us after the release, as after any reset.
 4. Send data once CAL_DONE is high and the AGC has come to its rest.
 
-The mode_change rows below run this sequence as written, after 300 uA of data in the other mode, with RATE moved
-10 ns before RST_N falls, the light removed as RST_N falls and a 100 ns reset.
+The mode_change rows below run this sequence as written, after 300 uA of data in the other mode, with the fibre
+dark 0.4 us before RST_N falls, RATE moved 10 ns before it and a 100 ns reset.
 
 The trim does not follow temperature. The limiter's untrimmed offset changes with temperature while the DAC
 step stays flat, so a code found cold leaves a larger residual when the die is hot. The trim_drift row in the

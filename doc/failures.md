@@ -357,6 +357,17 @@ only to 11 mV by the end of a 100 ns reset at ss_hot. vtia less vref was still 0
 the first runs of the mode_change bench at ss_hot left 0.28 to 1.21 uA, the most where calibration ran in the fast
 range. The switch is now 16u/0.13u with an 8u NMOS. The same runs left 0.06 to 0.19 uA.
 
+## Recalibration after light: the load's gate
+With the stronger switch, a seed that CI does not use (4409, sample 3) was left at 0.336 uA at ss_cold after a
+change from 150 to 250 Mb/s. vtia rose about 1 mV over 0.5 us after the light went off, while vref lagged it by
+0.33 mV at the first decisions and 0.13 mV at the last. The light's mean pulls vtia 75 mV down, and the load's Cgd
+carries that step into pg when the light stops, where the diode and Rb take it back over about 150 ns. The replica
+sees no light, so vrep and vref stay. Sharing pg between the two cores moved vtia and vref alike and left the same
+seed at 0.059 uA on the schematic, but it raised the 150 Mb/s bandwidth by a tenth with 4 degrees less phase margin,
+and it moved the AGC's settled ripple at ff_hot, where the acquisition row's last window read 10.0% above the final
+swing against 9.2% before (0.99 us against 0.29 us). It was not kept. The datasheet instead gives 0.4 us of
+darkness before RST_N falls, and the same seed is then left at 0.094 uA.
+
 ## Range register: RATE after the release
 rate_q followed the RATE pin until the synchronised reset rose, two clocks after the release of RST_N, while
 logic_io freed the reference switch and the AGC at the pin's own release. A host that wrote RATE and RST_N
@@ -365,8 +376,9 @@ at the release and one and two clocks after it, fail on that logic. The range is
 RST_N is low and closes at its release, and the analog takes the range from it alone.
 
 ## Mode-change bench: run time
-The mode_change bench runs 1.75 us with 0.6 us of 300 uA data and the AGC on, and took 73 s a run at ss_hot
+The mode_change bench first ran 1.75 us with 0.6 us of 300 uA data and the AGC on, and took 73 s a run at ss_hot
 with six runs side by side at a 250 ps print step, twice the offset bench. A 1 ns print step moved two seeds'
 residuals by under 0.002 uA and took 59 s. Alone at tt a run took 62 s, and 34 s with the light off, so the data
-is half of it. Its 54 runs in CI are above the 40 core-minutes that the plan gave them, and the offset bench's
+is half of it. The 0.4 us of darkness then added 0.4 us to each run. Its 54 runs in CI are above the 40
+core-minutes that the plan gave them, and the offset bench's
 print step went from 250 to 500 ps (40.6 to 31.0 s a run at ss_hot, readings moved by 0.002 uA) to make room.
