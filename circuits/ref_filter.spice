@@ -10,8 +10,8 @@ xc vref vrep cap_cmim w=90u l=90u                      $ 12 pF, returned to the 
 
 * reset switch
 * The NMOS barely conducts near 0.8 V at 1.08 V, so the PMOS carries the reset.
-* 16u: after 300 uA data vref sits 80 mV below the dark level, and a 100 ns reset must clear it to 0.05 mV at
-* ss_hot. 4u left 11 mV at the release there. The NMOS's opposite charge cancels part of the PMOS's at release
+* 16u: with the light removed as a 100 ns reset starts at ss_hot, after 300 uA data, 4u left 11 mV of vtia less
+* vref at the release and 16u 0.13 mV.
 xsn vtia rst vref vss sg13_lv_nmos w=8u l=0.13u ng=2
 xsp vtia rstb vref vdd sg13_lv_pmos w=16u l=0.13u ng=2
 

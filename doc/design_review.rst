@@ -514,10 +514,12 @@ otherwise, and the rows' worst figures are from the sign-off run named in the RE
        crossings in both modes.
      - The link rows at every corner in the sign-off run and the link runs of ``make crossings``.
    * - R23
-     - The fast range halves the signal at the limiter, and no row holds the eye at 4 uA in the fast mode outside
+     - The fast range halves the signal at the limiter, and no row held the eye at 4 uA in the fast mode outside
        tt (234 mV measured there).
      - medium
-     - Not repaired here. It stands in signoff/pending.
+     - Not repaired here. ``signoff sim signoff/hubward_rx.toml link --at ipp=4u --at rate=1`` at the five
+       corners gave 235.1, 222.6, 231.6 and 247.3 mV at tt, ss_hot, ss_cold and ff_cold, and 151.5 mV at ff_hot.
+       It stands in signoff/pending.
      - None yet.
    * - R24
      - The mode-change rows at ten seeds a corner in both directions would bring CI near 28 minutes.
