@@ -28,10 +28,10 @@ $(LIGHT): tools/prbs_pwl.py measure/prbs.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) tools/prbs_pwl.py $@
 
-# Generate the light that the mode-change bench runs before its reset, from 0.15 to 0.75 us
+# Generate the light that the mode-change bench runs before its reset, from 0.15 to 0.5 us
 $(LIGHT_EARLY): tools/prbs_pwl.py measure/prbs.py
 	@mkdir -p $(dir $@)
-	$(PYTHON) tools/prbs_pwl.py $@ 0.15e-6 0.75e-6
+	$(PYTHON) tools/prbs_pwl.py $@ 0.15e-6 0.5e-6
 
 # Generate the two lights of the link across a change of mode: 150 Mb/s before it, 250 Mb/s after it
 build/light/prbs7_150_1us.spice: tools/prbs_pwl.py measure/prbs.py

@@ -18,7 +18,7 @@ save v(outp) v(outn) v(rst_n) v(cal_done)
 echo 250e6 > bitrate.txt
 
 * RATE rises 10 ns before the second reset, which lasts 100 ns from 1.9 us. The print step is the link bench's.
-tran 200p 4.5u
+tran 400p 4.5u
 
 * calibration time after the second release
 meas tran release_s when v(rst_n)=0.6 rise=2

@@ -21,9 +21,10 @@ else
   echo 150e6 > bitrate.txt
 end
 
-* The print step caps the time step. 200 ps moved no figure of the tt link run by more than 0.0003 UI or
-* 0.05% from 100 ps, and 100 ps none by more than 0.0012 UI from 20 ps.
-tran 200p 2.5u
+* The print step caps the time step. 400 ps moved no eye width of six overload runs (tt, ss_cold and ff_hot, both
+* modes) by more than 0.0004 UI from 200 ps and took a fifth to a quarter less time. 200 ps moved no figure of
+* the tt link run by more than 0.0003 UI or 0.05% from 100 ps, and 100 ps none by more than 0.0012 UI from 20 ps.
+tran 400p 2.5u
 wrdata overload.dat v(outp) v(outn)
 .endc
 .end
