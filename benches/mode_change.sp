@@ -8,7 +8,7 @@ hubward-rx recalibration after 300 uA data, with or without a change of mode
 
 * 300 uA PRBS7 at the first mode's rate from 0.15 us, dark from 0.5 us, 0.4 us before RST_N falls as the
 * datasheet prescribes. The slow mode's pattern runs past 0.5 us, so a window darkens it there. The AGC has
-* acquired by 0.5 us, and vref is within 10% of the data's mean.
+* acquired by 0.5 us, and vref is as far below the dark level as longer data takes it (88 mV at ss_hot).
 vwindow window 0 pwl(0 1 {dark_at} 1 {dark_at+1n} 0)
 blight light 0 v={ipp/0.25m}*v(prbs)*v(window)
 

@@ -461,12 +461,14 @@ otherwise, and the rows' worst figures are from the sign-off run named in the RE
    * - M2
      - No row ran the mode change as a user makes it.
      - high
-     - The mode_change bench runs 300 uA PRBS7 in one mode from 0.15 us, darkens the fibre at 0.75 us, moves RATE
-       10 ns before a 100 ns reset at 1.15 us, and reads the residual with the offset bench's triangle after
+     - The mode_change bench runs 300 uA PRBS7 in one mode from 0.15 us, darkens the fibre at 0.5 us, moves RATE
+       10 ns before a 100 ns reset at 0.9 us, and reads the residual with the offset bench's triangle after
        CAL_DONE. The link_mode_change bench runs 150 Mb/s data at 20 uA, the same change, and 250 Mb/s data from
        3 us, and measures the eye over the last PRBS period.
      - Rows mode_change_to_250 and mode_change_to_150 (10 seeds at tt), their _corners rows (3 seeds at each
-       other corner), and mode_change_link_errors, _eye_width and _eye_height at tt.
+       other corner), and mode_change_link_errors, _eye_width and _eye_height at tt. In the CI run of ede0747:
+       0.139, 0.120, 0.079 and 0.102 uA, and 0 errors, 0.931 UI and 324.5 mV. Seed 4409 outside CI, 3 samples at
+       each corner in both directions: 0.127 uA at worst.
    * - M3
      - The offset bench's operating point sees the logic's outputs low, so every fast-range run switched the
        range at t = 0, and its untrimmed window lay in the switch's tail. At ss_hot the fit of vtia against the
@@ -504,15 +506,16 @@ otherwise, and the rows' worst figures are from the sign-off run named in the RE
      - The reset switch is a 16u/0.13u PMOS with an 8u NMOS, and the datasheet prescribes 0.4 us of darkness
        before RST_N falls after light. Sharing the load's gate between the two cores removed the drift too, but
        moved the AGC's settled ripple at ff_hot to the acquisition row's edge, and was not kept.
-     - Row recalibration_from_light_250 (2 seeds at each corner, the fast range with RATE held), and the
-       mode_change rows. The fresh seed at ss_cold is left at 0.094 uA with the darkness.
+     - Row recalibration_from_light_250 (2 seeds at each corner, the fast range with RATE held): 0.139 uA at
+       worst in the CI run of ede0747. The mode_change rows. The fresh seed at ss_cold is left at 0.094 uA with
+       the darkness.
    * - M7
      - The README's review targets at other corners were described as not run, while CI runs every corner. The
        datasheet gave the power at tt only.
      - low
      - The targets and their section are removed. The datasheet gives the power at the five corners and the four
-       crossings in both modes.
-     - The link rows at every corner in the sign-off run and the link runs of ``make crossings``.
+       crossings in both modes: 17.1 to 25.5 mW at the corners and up to 27.3 mW at fast MOS, 85 C and 1.32 V.
+     - The link runs at every corner in the CI run of ede0747 and the link runs of ``make crossings``.
    * - R23
      - The fast range halves the signal at the limiter, and no row held the eye at 4 uA in the fast mode outside
        tt (234 mV measured there).
@@ -525,5 +528,7 @@ otherwise, and the rows' worst figures are from the sign-off run named in the RE
      - The mode-change rows at ten seeds a corner in both directions would bring CI near 28 minutes.
      - low
      - Ten seeds at tt and three elsewhere in each direction, two seeds a corner for the recalibration from light,
-       and a 1 ns print step in the mode_change bench.
-     - The clean-clone CI time in the README.
+       a 1 ns print step and 0.35 us of data in the mode_change bench, and coarser print steps in the link,
+       overload and offset benches. The new rows took about 57 core-minutes against the 40 planned.
+     - The clean-clone CI run of ede0747: 28.7 minutes on 8 cores and 209 core-minutes, 9 over the 200 of the
+       budget (README, Run times).

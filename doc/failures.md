@@ -379,6 +379,10 @@ RST_N is low and closes at its release, and the analog takes the range from it a
 The mode_change bench first ran 1.75 us with 0.6 us of 300 uA data and the AGC on, and took 73 s a run at ss_hot
 with six runs side by side at a 250 ps print step, twice the offset bench. A 1 ns print step moved two seeds'
 residuals by under 0.002 uA and took 59 s. Alone at tt a run took 62 s, and 34 s with the light off, so the data
-is half of it. The 0.4 us of darkness then added 0.4 us to each run. Its 54 runs in CI are above the 40
-core-minutes that the plan gave them, and the offset bench's
-print step went from 250 to 500 ps (40.6 to 31.0 s a run at ss_hot, readings moved by 0.002 uA) to make room.
+is half of it. The 0.4 us of darkness then added 0.4 us to each run, and the clean-clone CI run of ec13708 took
+29.8 minutes on 8 cores and 218 core-minutes, of which the bench's 54 runs took 71.5 core-minutes. The data now
+lasts 0.35 us, until the AGC has acquired, when vref sits 88 mV below the dark level at ss_hot against 80 to
+99 mV over the rest of 0.6 us of data. That left the six ss_hot and ss_cold residuals of the fresh seeds within
+0.001 uA. The offset bench's print step went from 250 to 500 ps
+(40.6 to 31.0 s a run at ss_hot, readings moved by 0.002 uA), and the link and overload benches' from 200 to
+400 ps (eye widths moved by 0.0004 UI at most, a fifth to a quarter less time).
