@@ -26,7 +26,7 @@ drives a CML buffer, and after reset a successive-approximation search sets the 
 | IREF | analog input | 20 uA reference current, sunk by the bias block |
 | OUTP, OUTN | analog output | CML into 100 ohm differential, 50 ohm back-terminated |
 | CLK | digital input | 25 MHz calibration clock |
-| RST_N | digital input | asynchronous reset, active low. Its release starts calibration. After power-up it must stay low for at least 1 us after VDD is valid, so that the bias, the TIA and the reference have settled (819 ns at the slowest corner, ss_hot) before the first decision |
+| RST_N | digital input | asynchronous reset, active low. Its release starts calibration. After power-up it must stay low for at least 1 us after VDD is valid, so that the bias, the TIA and the reference have settled (879 ns at the slowest corner, ss_hot) before the first decision |
 | AGC_EN | digital input | high enables the AGC; low holds Mf off for offset, bandwidth and noise measurements |
 | TRIM_OVERRIDE, TRIM_IN[5:0] | digital inputs | when high, the DAC takes TRIM_IN and no search runs |
 | CAL_DONE | digital output | high once the trim code is final, 0.68 us after the release of RST_N |
@@ -40,10 +40,10 @@ at vtia. The mode_change bench runs this sequence after 300 uA of data, and doc/
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of c3fad9d with an empty HOME, on 2026-12-23
+Every figure below is from one run of `.ci/run` on a clean clone of ede0747 with an empty HOME, on 2026-12-24
 (`signoff run signoff/tia_core.toml` and `signoff run signoff/hubward_rx.toml`, both SIGNOFF PASS). The second
-table holds the 250 Mb/s mode's
-rows, which the same benches run with the parameter rate at 1.
+table holds the 250 Mb/s mode's rows, which the same benches run with the parameter rate at 1, and the third the
+recalibration after data, with and without a change of mode.
 tt is the typical corner (1.2 V, 27 C), with the worst of its samples for a row taken over mismatch, and Worst is
 the worst of tt, ss_hot, ss_cold, ff_cold and ff_hot over every sample. The Source column tags the netlist: "extracted core"
 means that both TIA cores are the extracted layout and every other block is its schematic with estimated wire
@@ -56,39 +56,39 @@ verdict SIGNOFF PASS is a sign-off.
 |---|---|---|---|---|---|---|---|
 | function_typical | at most 0 | 0 | 0 |  | tt | extracted core | met on the schematic |
 | function | at most 0 | 0 | 0 |  | tt | extracted core | met on the schematic |
-| eye_width | at least 0.5 UI | 0.9021 | 0.8888 | 78% | ff_hot | extracted core | met on the schematic |
-| eye_height | at least 200 mV | 325.4 | 279.3 | 40% | ss_cold | extracted core | met on the schematic |
-| power | at most 25 mW | 19.13 | 19.14 | 23% | tt | extracted core | met on the schematic |
+| eye_width | at least 0.5 UI | 0.915 | 0.9007 | 80% | ff_hot | extracted core | met on the schematic |
+| eye_height | at least 200 mV | 325.3 | 279.2 | 40% | ss_cold | extracted core | met on the schematic |
+| power | at most 25 mW | 22.09 | 22.09 | 12% | tt | extracted core | met on the schematic |
 | cal_time (stretch) | at most 1.0 us | 0.6804 | 0.6804 | 32% | ff_cold | extracted core | met on the schematic (stretch) |
-| pwd | at most 0.2 UI | 0.02437 | 0.03072 | 85% | ff_hot | extracted core | met on the schematic |
-| bandwidth | at least 100 MHz | 123.8 | 106.7 | 7% | ss_hot | extracted core | met on the schematic |
-| noise | at most 150 nA | 64.73 | 73.32 | 51% | ff_hot | extracted core | met on the schematic |
-| sensitivity (stretch) | at most -26 dBm | -26.22 | -25.63 | -1% | ff_hot | extracted core | missed on the schematic (stretch) |
-| supply_sensitivity | at most 50 uA/V | 18.95 | 31.59 | 37% | ff_cold | extracted core | met on the schematic |
-| offset_trimmed | at most 0.3 uA | 0.08496 | 0.1162 | 61% | ff_hot sample 2 | extracted core | met on the schematic |
-| offset_untrimmed (stretch) | printed | 1.089 | 1.23 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
-| tia_stability | at least 45 deg | 73.22 | 71.86 | 60% | ff_cold | extracted core | met on the schematic |
-| agc_stability | at least 45 deg | 74.58 | 70.92 | 58% | ss_cold | extracted core | met on the schematic |
-| startup | at most 1000 ns | 737.7 | 819.8 | 18% | ss_hot | extracted core | met on the schematic |
-| model_agreement | at most 0.1 UI | 0.00546 | 0.01069 | 89% | ff_cold | model and extracted core | met on the schematic |
+| pwd | at most 0.2 UI | 0.02786 | 0.03188 | 84% | ff_hot | extracted core | met on the schematic |
+| bandwidth | at least 100 MHz | 139.6 | 120.2 | 20% | ss_hot | extracted core | met on the schematic |
+| noise | at most 150 nA | 59.49 | 67.25 | 55% | ff_hot | extracted core | met on the schematic |
+| sensitivity (stretch) | at most -26 dBm | -26 | -25.47 | -2% | ff_hot | extracted core | missed on the schematic (stretch) |
+| supply_sensitivity | at most 50 uA/V | 19.75 | 31.51 | 37% | ff_cold | extracted core | met on the schematic |
+| offset_trimmed | at most 0.3 uA | 0.07725 | 0.1232 | 59% | ff_cold sample 10 | extracted core | met on the schematic |
+| offset_untrimmed (stretch) | printed | 0.7186 | 0.7732 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
+| tia_stability | at least 45 deg | 75.68 | 75.68 | 68% | tt | extracted core | met on the schematic |
+| agc_stability | at least 45 deg | 74.75 | 70.36 | 56% | ss_cold | extracted core | met on the schematic |
+| startup | at most 1000 ns | 808.6 | 879.2 | 12% | ss_hot | extracted core | met on the schematic |
+| model_agreement | at most 0.1 UI | 0.004864 | 0.0085 | 91% | ff_cold | model and extracted core | met on the schematic |
 | logic_bench | at most 0 | 0 | 0 |  | tt | logic in Icarus, with the model | met |
 | logic_reset | at most 0 | 0 | 0 |  | tt | logic in Icarus, with the model | met |
-| logic_setup | at least 0 ns | 8.81 | 8.81 |  | tt | routed logic | met |
-| logic_hold | at least 0 ns | 0.1167 | 0.1167 |  | tt | routed logic | met |
+| logic_setup | at least 0 ns | 8.795 | 8.795 |  | tt | routed logic | met |
+| logic_hold | at least 0 ns | 0.1095 | 0.1095 |  | tt | routed logic | met |
 | logic_routing | at most 0 | 0 | 0 |  | tt | routed logic | met |
 | cal_strobes | 6 | 6 | 6 |  | tt | logic in d_cosim | met |
 | cal_search_error | 0 | 0 | 0 |  | tt | logic in d_cosim | met |
 | cal_done_time | 0.66 to 0.74 us | 0.7003 | 0.7004 |  | ff_cold | logic in d_cosim | met |
-| cal_code_error | at most 1 | 0.357 | 0.357 | 64% | tt sample 6 | extracted core | met on the schematic |
+| cal_code_error | at most 1 | 0.3785 | 0.3785 | 62% | tt sample 2 | extracted core | met on the schematic |
 | comparator_offset | at most 2 mV | 1.753 | 1.753 | 12% | tt, sigma of 10 samples | schematic | met on the schematic |
-| reset_residual | at most 0.3 uA |  | 0.08208 | 73% | ss_cold sample 2 | extracted core | met on the schematic |
-| trim_drift_residual | at most 0.3 uA | 0.1013 | 0.1013 | 66% | tt sample 1 | extracted core | met on the schematic |
+| reset_residual | at most 0.3 uA |  | 0.1781 | 41% | ss_cold sample 1 | extracted core | met on the schematic |
+| trim_drift_residual | at most 0.3 uA | 0.09992 | 0.09992 | 67% | tt sample 2 | extracted core | met on the schematic |
 | bias_gm_spread | at most 0.02 | 0.01207 | 0.01207 | 40% | tt, sigma/mean of 10 samples | schematic | met on the schematic |
 | agc_acquire_time | at most 0.35 us | 0.2515 | 0.3382 | 3% | ff_hot | extracted core | met on the schematic |
-| agc_gate_margin | at least 50 mV | 70.45 | 53.65 | 7% | ss_cold | extracted core | met on the schematic |
-| agc_tail_headroom | at least 150 mV | 358.8 | 322.2 | 115% | ss_cold | extracted core | met on the schematic |
-| agc_dark_zt | at most 0.5 dB | 0.1446 | 0.3006 | 40% | ff_hot | extracted core | met on the schematic |
-| eye_height_4ua | at least 200 mV | 297.5 | 228.5 | 14% | ff_hot ipp=4u | extracted core | met on the schematic |
+| agc_gate_margin | at least 50 mV | 89.56 | 71.48 | 43% | ss_cold | extracted core | met on the schematic |
+| agc_tail_headroom | at least 150 mV | 360.5 | 326.4 | 118% | ss_cold | extracted core | met on the schematic |
+| agc_dark_zt | at most 0.5 dB | 0.1428 | 0.3005 | 40% | ff_hot | extracted core | met on the schematic |
+| eye_height_4ua | at least 200 mV | 298.4 | 230.9 | 15% | ff_hot ipp=4u | extracted core | met on the schematic |
 | eye_height_ff_hot_high | at least 200 mV |  | 358.8 | 79% | ff_cold temp=85 | extracted core | met on the schematic |
 
 Rows of the 250 Mb/s mode, with RATE high:
@@ -99,53 +99,75 @@ Rows of the 250 Mb/s mode, with RATE high:
 | eye_width_250 | at least 0.5 UI | 0.9308 | 0.9198 | 84% | ff_hot rate=1 | extracted core | met on the schematic |
 | eye_height_250 | at least 200 mV | 324.5 | 279.5 | 40% | ss_cold rate=1 | extracted core | met on the schematic |
 | power_250 | at most 25 mW | 21.92 | 21.92 | 12% | tt rate=1 | extracted core | met on the schematic |
-| pwd_250 | at most 0.2 UI | 0.01833 | 0.02498 | 88% | ff_hot rate=1 | extracted core | met on the schematic |
-| bandwidth_250 | at least 167 MHz | 211.6 | 187.4 | 12% | ss_hot rate=1 | extracted core | met on the schematic |
-| noise_250 | at most 150 nA | 118.2 | 134.1 | 11% | ff_hot rate=1 | extracted core | met on the schematic |
-| sensitivity_250 (stretch) | printed | -23.5 | -22.93 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
-| offset_trimmed_250 | at most 0.3 uA | 0.1486 | 0.1486 | 50% | tt rate=1 sample 3 | extracted core | met on the schematic |
-| offset_trimmed_250_corners | at most 0.3 uA |  | 0.1389 | 54% | ss_cold rate=1 sample 3 | extracted core | met on the schematic |
-| supply_sensitivity_250 | at most 50 uA/V | 24.42 | 30.15 | 40% | ff_hot rate=1 | extracted core | met on the schematic |
-| tia_stability_250 | at least 45 deg | 73.97 | 72.74 | 62% | ss_cold rate=1 | extracted core | met on the schematic |
-| agc_stability_250 | at least 45 deg | 77.35 | 71.71 | 59% | ss_cold rate=1 | extracted core | met on the schematic |
+| pwd_250 | at most 0.2 UI | 0.01968 | 0.02657 | 87% | ff_hot rate=1 | extracted core | met on the schematic |
+| bandwidth_250 | at least 167 MHz | 211.6 | 187.6 | 12% | ss_hot rate=1 | extracted core | met on the schematic |
+| noise_250 | at most 150 nA | 118.1 | 134.1 | 11% | ff_hot rate=1 | extracted core | met on the schematic |
+| sensitivity_250 (stretch) | printed | -23.5 | -22.94 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
+| offset_trimmed_250 | at most 0.3 uA | 0.1379 | 0.1379 | 54% | tt rate=1 sample 2 | extracted core | met on the schematic |
+| offset_trimmed_250_corners | at most 0.3 uA |  | 0.1191 | 60% | ff_hot rate=1 sample 1 | extracted core | met on the schematic |
+| supply_sensitivity_250 | at most 50 uA/V | 25.43 | 31.36 | 37% | ff_hot rate=1 | extracted core | met on the schematic |
+| tia_stability_250 | at least 45 deg | 74 | 72.74 | 62% | ss_cold rate=1 | extracted core | met on the schematic |
+| agc_stability_250 | at least 45 deg | 77.2 | 71.58 | 59% | ss_cold rate=1 | extracted core | met on the schematic |
 | agc_acquire_time_250 | at most 0.35 us | 0.2675 | 0.3155 | 10% | ff_cold rate=1 | extracted core | met on the schematic |
-| trim_drift_250 (stretch) | printed | 0.2152 | 0.2152 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
-| model_agreement_250 | at most 0.1 UI | 0.002541 | 0.002541 | 97% | tt rate=1 | model and extracted core | met on the schematic |
+| trim_drift_250 (stretch) | printed | 0.1735 | 0.1735 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
+| model_agreement_250 | at most 0.1 UI | 0.002049 | 0.002049 | 98% | tt rate=1 | model and extracted core | met on the schematic |
+
+Rows of the recalibration after data, with and without a change of mode:
+
+| Row | Limit | tt | Worst | Margin | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| mode_change_to_250 | at most 0.3 uA | 0.1389 | 0.1389 | 54% | tt rate=0 rate_change=1 sample 2 | extracted core | met on the schematic |
+| mode_change_to_250_corners | at most 0.3 uA |  | 0.1203 | 60% | ff_hot rate=0 rate_change=1 sample 1 | extracted core | met on the schematic |
+| mode_change_to_150 | at most 0.3 uA | 0.07939 | 0.07939 | 74% | tt rate=1 rate_change=1 sample 10 | extracted core | met on the schematic |
+| mode_change_to_150_corners | at most 0.3 uA |  | 0.1024 | 66% | ff_cold rate=1 rate_change=1 sample 2 | extracted core | met on the schematic |
+| recalibration_from_light_250 | at most 0.3 uA | 0.1389 | 0.1389 | 54% | tt rate=1 rate_change=0 sample 2 | extracted core | met on the schematic |
+| mode_change_link_errors | at most 0 | 0 | 0 |  | tt | extracted core | met on the schematic |
+| mode_change_link_eye_width | at least 0.5 UI | 0.9308 | 0.9308 | 86% | tt | extracted core | met on the schematic |
+| mode_change_link_eye_height | at least 200 mV | 324.5 | 324.5 | 62% | tt | extracted core | met on the schematic |
 
 
 | Row | Limit | tt | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| core_noise | at most 150 nA | 64.21 | 72.71 | 52% | ff_hot | extracted | met |
+| core_noise | at most 150 nA | 58.85 | 66.58 | 56% | ff_hot | extracted | met |
 
 Rows of the 250 Mb/s mode, with RATE high:
 
 | Row | Limit | tt | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| core_noise_250 | at most 150 nA | 116.9 | 132.7 | 12% | ff_hot rate=1 | extracted | met |
+| core_noise_250 | at most 150 nA | 116.7 | 132.6 | 12% | ff_hot rate=1 | extracted | met |
 
 <!-- end of results table -->
 
 The Margin column is the room from the worst value to a one-sided limit, as a share of the limit. In the
-150 Mb/s mode every analog row keeps at least 10% at the five corners except these. bandwidth keeps 6.7% (106.7 MHz
-at ss_hot), which the fast range's devices on the TIA's nodes cost (doc/design_review.rst, F2). agc_acquire_time
-keeps 3% (0.338 us at ff_hot), where the swing's pattern ripple lies close to the 10% tolerance. agc_gate_margin
-keeps 7% (53.6 mV at ss_cold), which Mf's width in the drawn core sets. trim_drift_residual keeps 66% (0.101 uA
-at tt) since limiter stage 1's loads took 16 times the area; before, one tt sample read 0.339 uA (doc/failures.md,
-Trim held from -40 C to 85 C, with the fast range in place). The sensitivity stretch row is missed at ff_hot
-(-25.63 dBm against -26 dBm). In the 250 Mb/s mode every row keeps at least 10%, the closest being noise_250
-(134.1 nA at ff_hot) and agc_acquire_time_250 (0.316 us at ff_cold).
+150 Mb/s mode every analog row keeps at least 10% at the five corners except agc_acquire_time, which keeps 3%
+(0.338 us at ff_hot), where the swing's pattern ripple lies close to the 10% tolerance. Since the TIA's segments
+stay on in both modes, bandwidth keeps 20% (120.2 MHz at ss_hot, against 106.7 MHz before) and agc_gate_margin
+43% (71.5 mV at ss_cold, against 53.6 mV), while power keeps 12% (22.09 mW at tt, against 19.13 mW) and startup 12%
+(879 ns at ss_hot). reset_residual reads 0.178 uA at ss_cold, against 0.082 uA before the segments and the stronger
+reference switch. The cause was not analysed. The sensitivity stretch row is missed at ff_hot (-25.47 dBm against
+-26 dBm) and at tt (-25.996 dBm), where it was met at -26.22 dBm before the segments stayed on. In the 250 Mb/s mode every row keeps at least 10%, the closest being noise_250 (134.1 nA at ff_hot) and
+agc_acquire_time_250 (0.316 us at ff_cold). The recalibration rows keep 54% or more.
+
+The mode_change rows were also run outside CI on a seed that CI does not use, 3 samples at each corner in both
+directions and with the rate held in both modes (`signoff sim signoff/hubward_rx.toml mode_change --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot --at rate=0,1 --at rate_change=0,1 --samples 3 --seed 4409`, with the bench's
+0.6 us of data before it was cut to 0.35 us): 0.127 uA at worst (ss_hot). The fast-range offset rows were run the
+same way on 8 samples of seed 7919 at each corner: 0.140 uA at worst (ff_cold), where the review had found 0.266 uA
+before the segments stayed on (doc/design_review.rst, M4).
 
 Outside CI, `make crossings` ran the short benches, with the rows of both modes, at four crossings of the
 specification's ranges that the five corners leave out, and doc/crossings.md holds its results from a run on the
-working tree of the stage 1 load repair (the circuits of c3fad9d). Fast MOS at 85 C and 1.32 V, where the first AGC
-rest gave 146 mV of eye, is kept as the row eye_height_ff_hot_high. Two cases miss there and stand in
-signoff/pending: the 4 uA eye at slow MOS, 85 C, 1.08 V and bcs passives (185.0 mV against 200 mV), and the
-acquisition at fast MOS, 85 C and 1.32 V (0.99 us against 0.35 us, as the measurement reads its last window).
-Every fast-mode row that applies there is met; power_250 is held at tt, and at fast MOS, 85 C and 1.32 V the fast
-mode draws 27.1 mW. One run gave no figure: the AGC loop bench in the fast
-mode at slow MOS, -40 C and 1.32 V, whose operating point at its third light did not converge; it stands in
-signoff/pending as well.
-`make agc-step` ran at all five corners on the circuits of c3fad9d, in the 150 Mb/s range (the bench's rate
+circuits of ede0747. Fast MOS at 85 C and 1.32 V, where the first AGC rest gave 146 mV of eye, is kept as the row
+eye_height_ff_hot_high. Two cases miss there and stand in signoff/pending: the 4 uA eye at slow MOS, 85 C, 1.08 V
+and bcs passives (187.6 mV against 200 mV), and the acquisition at fast MOS, 85 C and 1.32 V (0.99 us against
+0.35 us, as the measurement reads its last window). Two runs gave no figure, both at slow MOS, -40 C, 1.32 V and wcs
+passives, where the operating point did not converge: the psr bench in the 150 Mb/s mode and the tia_loop bench in
+the 250 Mb/s mode. They stand in signoff/pending. The agc_loop bench in the fast mode, which gave no figure there
+before, gives 73.3 deg. The mode_change bench ran once at each crossing from 150 to 250 Mb/s with no mismatch and
+left 0.059 uA at worst (slow MOS, -40 C, 1.32 V). At fast MOS, 85 C and 1.32 V the receiver draws 27.3 mW in the
+150 Mb/s mode and 27.1 mW in the fast mode; doc/datasheet.md gives the power at every corner and crossing.
+`make agc-step` ran at all five corners on the circuits of c3fad9d, before the TIA's segments stayed on, and was not
+rerun, in the 150 Mb/s range (the bench's rate
 parameter at 0), and the responses to steps of +-5 and +-10 mV of its reference agree within 2.5%
 (doc/agc_step.md). `make agc-step-250` ran the same steps in the 250 Mb/s range with PRBS7 at 250 Mb/s
 (doc/agc_step_250.md): the four responses agree within 5.7% at every corner, but at ff_cold the mean Mf gate moved
@@ -154,11 +176,11 @@ not settled and the target exits with an error. It stands in signoff/pending; wh
 the 250 Mb/s pattern's mean differs between the two 150 ns halves was not analysed. `make prbs-long` and `make sweep` ran the model in both modes for
 10,000 bits of PRBS7 and PRBS15 and over inputs of 4 to 300 uA, and doc/prbs_long.md and doc/sweep.md hold their
 results, from model runs with the tt parameters that `make model-params` took from the extracted core with the
-AGC's second tail.
+TIA's segments on in both modes.
 
 ![Eye at tt and at ss_cold](doc/eye.png)
 
-The eyes above, at 20 uA with the extracted core, are from the link runs of `make plots` on the circuits of c3fad9d.
+The eyes above, at 20 uA with the extracted core, are from the link runs of `make plots` on the circuits of ede0747.
 
 ## Getting started
 
@@ -304,28 +326,28 @@ through benches/trim_fixed.spice instead.
 ## Run times
 
 Each time below is from one run on the 8-core machine. The print step caps ngspice's time step, so each transient
-bench has its own: link and overload at 200 ps, the offset runs at 250 ps, start-up and acquisition at 200 ps. On
-one run each, 200 ps moved the tt link eye by 0.0003 UI and the tt overload PWD by 0.0002 UI from 100 ps, and 250 ps
-moved the offset readings by under 0.001 uA from 200 ps. The offset run reads two triangle periods on each side,
-which on the 40 CI samples read both offsets within 0.021 uA of three.
+bench has its own: link and overload at 400 ps, the offset runs at 500 ps, the mode_change runs at 1 ns, start-up
+and acquisition at 200 ps. 400 ps moved no eye width of six link and six overload runs (tt, ss_cold and ff_hot in
+both modes) by more than 0.0004 UI from 200 ps. 500 ps moved the offset readings of two fast-range seeds at ss_hot
+by 0.002 uA from 250 ps, and 1 ns the mode_change residuals of two seeds at ss_hot by under 0.002 uA from 250 ps.
+The offset run reads two triangle periods on each side, which on the 40 CI samples read both offsets within
+0.021 uA of three.
 
 | Run | Time | Budget |
 |---|---|---|
-| link at tt, one core, the machine otherwise idle | 1.7 core-minutes | 2 core-minutes |
-| one offset seed at tt, one core, the machine otherwise idle | 0.6 core-minutes (1.35 us, 35 s on 88226af) | 1 core-minute |
-| `.ci/run` on a clean clone of c3fad9d with an empty HOME | 22.6 minutes on 8 cores (162 core-minutes) | 30 minutes on 8 cores |
+| one offset seed at ss_hot in the fast range, two runs side by side | 31.0 s (40.6 s at 250 ps) | 1 core-minute |
+| one mode_change run at tt, alone, at its first length of 1.75 us | 62 s, and 34 s with the light off | |
+| `.ci/run` on a clean clone of ede0747 with an empty HOME | 28.7 minutes on 8 cores (209 core-minutes) | 30 minutes on 8 cores and 200 core-minutes |
 
-Both runs take the extracted core with its fingers merged. With Magic's finger-by-finger netlist the same link run
-took 3.1 core-minutes and an offset seed 1.75. The link time above was measured on fdc82c9 and not again since.
+All runs take the extracted core with its fingers merged.
 
-CI is within its budget. `/usr/bin/time` around `.ci/run` on a clean clone of c3fad9d with an empty HOME gave
-1357 s of wall time and 9620 s of user and 102 s of system time over all processes, 162 core-minutes; the
-hubward_rx sign-off took the last 1328 s of it, the build, pytest and the tia_core sign-off the first 30 s. On a 2-core
-machine that is an estimated 82 minutes, which was not run, against CI's limit of 120. A second clean-clone run, of ed22fdb, whose
-changes since c3fad9d are documents, plots, open items and make targets outside CI, took 1349 s and 157
-core-minutes, and both sign-off runs again ended SIGNOFF PASS. An earlier clean-clone run,
-of 584dd98 in a previous session on another machine, took 42.5 minutes on 8 cores. On this machine a hubward_rx
-sign-off of the working tree with the stage 1 load repair took 17.5 minutes, with the model bench failing at once
-for a Python package not yet installed. What made the earlier run slower was not established.
-The offset runs take 37 s each alone at tt and 34 to 44 s with eight side by side, so the 72 offset runs of CI
-are about 45 core-minutes.
+CI is within its wall-time budget and 9 core-minutes, 4.5%, over its CPU budget. `/usr/bin/time` around `.ci/run`
+on a clean clone of ede0747 with an empty HOME gave 1719 s of wall time and 12414 s of user and 130 s of system
+time over all processes, 209 core-minutes. The hubward_rx sign-off's spec check took 1640 s of it. Read from each
+run's files, the runs of the mode_change bench took 53.2 minutes in all, the offset bench 38.4, overload 29.1,
+link 29.0, psr 11.8 and link_mode_change 3.5, with eight runs side by side. On a 2-core machine that is an
+estimated 105 minutes, which was not run, against CI's limit of 120. The clean-clone run of ec13708 before the
+last cuts took 1791 s and 218 core-minutes, with the offset bench already at 500 ps. The cuts after it were the
+link and overload benches' print steps and 0.35 us of data in place of 0.6 us in the mode_change bench. The mode-change and recalibration rows
+take about 57 core-minutes against the 40 that the plan gave them. The previous landing's clean-clone run, of
+c3fad9d, took 22.6 minutes and 162 core-minutes, with the slow mode's TIA segments off and without those rows.

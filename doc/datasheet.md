@@ -57,7 +57,7 @@ taken over 10 fixed mismatch seeds at each corner.
 ## Power-up and calibration
 
 Hold RST_N low while VDD ramps, and for at least 1 us after VDD is valid, so that the bias, the TIA and the
-reference have settled before the first decision (819 ns at the slowest corner, ss_hot, extracted core, from the startup
+reference have settled before the first decision (879 ns at the slowest corner, ss_hot, extracted core, from the startup
 row). A later reset with VDD already valid can be as short as 100 ns.
 
 Calibration must run in the dark, with AGC_EN high and TRIM_OVERRIDE low. After the release of RST_N the logic
@@ -118,39 +118,39 @@ other than the TIA core are schematics there.
 |---|---|---|---|---|---|---|---|
 | function_typical | at most 0 | 0 | 0 |  | tt | extracted core | met on the schematic |
 | function | at most 0 | 0 | 0 |  | tt | extracted core | met on the schematic |
-| eye_width | at least 0.5 UI | 0.9021 | 0.8888 | 78% | ff_hot | extracted core | met on the schematic |
-| eye_height | at least 200 mV | 325.4 | 279.3 | 40% | ss_cold | extracted core | met on the schematic |
-| power | at most 25 mW | 19.13 | 19.14 | 23% | tt | extracted core | met on the schematic |
+| eye_width | at least 0.5 UI | 0.915 | 0.9007 | 80% | ff_hot | extracted core | met on the schematic |
+| eye_height | at least 200 mV | 325.3 | 279.2 | 40% | ss_cold | extracted core | met on the schematic |
+| power | at most 25 mW | 22.09 | 22.09 | 12% | tt | extracted core | met on the schematic |
 | cal_time (stretch) | at most 1.0 us | 0.6804 | 0.6804 | 32% | ff_cold | extracted core | met on the schematic (stretch) |
-| pwd | at most 0.2 UI | 0.02437 | 0.03072 | 85% | ff_hot | extracted core | met on the schematic |
-| bandwidth | at least 100 MHz | 123.8 | 106.7 | 7% | ss_hot | extracted core | met on the schematic |
-| noise | at most 150 nA | 64.73 | 73.32 | 51% | ff_hot | extracted core | met on the schematic |
-| sensitivity (stretch) | at most -26 dBm | -26.22 | -25.63 | -1% | ff_hot | extracted core | missed on the schematic (stretch) |
-| supply_sensitivity | at most 50 uA/V | 18.95 | 31.59 | 37% | ff_cold | extracted core | met on the schematic |
-| offset_trimmed | at most 0.3 uA | 0.08496 | 0.1162 | 61% | ff_hot sample 2 | extracted core | met on the schematic |
-| offset_untrimmed (stretch) | printed | 1.089 | 1.23 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
-| tia_stability | at least 45 deg | 73.22 | 71.86 | 60% | ff_cold | extracted core | met on the schematic |
-| agc_stability | at least 45 deg | 74.58 | 70.92 | 58% | ss_cold | extracted core | met on the schematic |
-| startup | at most 1000 ns | 737.7 | 819.8 | 18% | ss_hot | extracted core | met on the schematic |
-| model_agreement | at most 0.1 UI | 0.00546 | 0.01069 | 89% | ff_cold | model and extracted core | met on the schematic |
+| pwd | at most 0.2 UI | 0.02786 | 0.03188 | 84% | ff_hot | extracted core | met on the schematic |
+| bandwidth | at least 100 MHz | 139.6 | 120.2 | 20% | ss_hot | extracted core | met on the schematic |
+| noise | at most 150 nA | 59.49 | 67.25 | 55% | ff_hot | extracted core | met on the schematic |
+| sensitivity (stretch) | at most -26 dBm | -26 | -25.47 | -2% | ff_hot | extracted core | missed on the schematic (stretch) |
+| supply_sensitivity | at most 50 uA/V | 19.75 | 31.51 | 37% | ff_cold | extracted core | met on the schematic |
+| offset_trimmed | at most 0.3 uA | 0.07725 | 0.1232 | 59% | ff_cold sample 10 | extracted core | met on the schematic |
+| offset_untrimmed (stretch) | printed | 0.7186 | 0.7732 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
+| tia_stability | at least 45 deg | 75.68 | 75.68 | 68% | tt | extracted core | met on the schematic |
+| agc_stability | at least 45 deg | 74.75 | 70.36 | 56% | ss_cold | extracted core | met on the schematic |
+| startup | at most 1000 ns | 808.6 | 879.2 | 12% | ss_hot | extracted core | met on the schematic |
+| model_agreement | at most 0.1 UI | 0.004864 | 0.0085 | 91% | ff_cold | model and extracted core | met on the schematic |
 | logic_bench | at most 0 | 0 | 0 |  | tt | logic in Icarus, with the model | met |
 | logic_reset | at most 0 | 0 | 0 |  | tt | logic in Icarus, with the model | met |
-| logic_setup | at least 0 ns | 8.81 | 8.81 |  | tt | routed logic | met |
-| logic_hold | at least 0 ns | 0.1167 | 0.1167 |  | tt | routed logic | met |
+| logic_setup | at least 0 ns | 8.795 | 8.795 |  | tt | routed logic | met |
+| logic_hold | at least 0 ns | 0.1095 | 0.1095 |  | tt | routed logic | met |
 | logic_routing | at most 0 | 0 | 0 |  | tt | routed logic | met |
 | cal_strobes | 6 | 6 | 6 |  | tt | logic in d_cosim | met |
 | cal_search_error | 0 | 0 | 0 |  | tt | logic in d_cosim | met |
 | cal_done_time | 0.66 to 0.74 us | 0.7003 | 0.7004 |  | ff_cold | logic in d_cosim | met |
-| cal_code_error | at most 1 | 0.357 | 0.357 | 64% | tt sample 6 | extracted core | met on the schematic |
+| cal_code_error | at most 1 | 0.3785 | 0.3785 | 62% | tt sample 2 | extracted core | met on the schematic |
 | comparator_offset | at most 2 mV | 1.753 | 1.753 | 12% | tt, sigma of 10 samples | schematic | met on the schematic |
-| reset_residual | at most 0.3 uA |  | 0.08208 | 73% | ss_cold sample 2 | extracted core | met on the schematic |
-| trim_drift_residual | at most 0.3 uA | 0.1013 | 0.1013 | 66% | tt sample 1 | extracted core | met on the schematic |
+| reset_residual | at most 0.3 uA |  | 0.1781 | 41% | ss_cold sample 1 | extracted core | met on the schematic |
+| trim_drift_residual | at most 0.3 uA | 0.09992 | 0.09992 | 67% | tt sample 2 | extracted core | met on the schematic |
 | bias_gm_spread | at most 0.02 | 0.01207 | 0.01207 | 40% | tt, sigma/mean of 10 samples | schematic | met on the schematic |
 | agc_acquire_time | at most 0.35 us | 0.2515 | 0.3382 | 3% | ff_hot | extracted core | met on the schematic |
-| agc_gate_margin | at least 50 mV | 70.45 | 53.65 | 7% | ss_cold | extracted core | met on the schematic |
-| agc_tail_headroom | at least 150 mV | 358.8 | 322.2 | 115% | ss_cold | extracted core | met on the schematic |
-| agc_dark_zt | at most 0.5 dB | 0.1446 | 0.3006 | 40% | ff_hot | extracted core | met on the schematic |
-| eye_height_4ua | at least 200 mV | 297.5 | 228.5 | 14% | ff_hot ipp=4u | extracted core | met on the schematic |
+| agc_gate_margin | at least 50 mV | 89.56 | 71.48 | 43% | ss_cold | extracted core | met on the schematic |
+| agc_tail_headroom | at least 150 mV | 360.5 | 326.4 | 118% | ss_cold | extracted core | met on the schematic |
+| agc_dark_zt | at most 0.5 dB | 0.1428 | 0.3005 | 40% | ff_hot | extracted core | met on the schematic |
+| eye_height_4ua | at least 200 mV | 298.4 | 230.9 | 15% | ff_hot ipp=4u | extracted core | met on the schematic |
 | eye_height_ff_hot_high | at least 200 mV |  | 358.8 | 79% | ff_cold temp=85 | extracted core | met on the schematic |
 
 Rows of the 250 Mb/s mode, with RATE high:
@@ -161,52 +161,89 @@ Rows of the 250 Mb/s mode, with RATE high:
 | eye_width_250 | at least 0.5 UI | 0.9308 | 0.9198 | 84% | ff_hot rate=1 | extracted core | met on the schematic |
 | eye_height_250 | at least 200 mV | 324.5 | 279.5 | 40% | ss_cold rate=1 | extracted core | met on the schematic |
 | power_250 | at most 25 mW | 21.92 | 21.92 | 12% | tt rate=1 | extracted core | met on the schematic |
-| pwd_250 | at most 0.2 UI | 0.01833 | 0.02498 | 88% | ff_hot rate=1 | extracted core | met on the schematic |
-| bandwidth_250 | at least 167 MHz | 211.6 | 187.4 | 12% | ss_hot rate=1 | extracted core | met on the schematic |
-| noise_250 | at most 150 nA | 118.2 | 134.1 | 11% | ff_hot rate=1 | extracted core | met on the schematic |
-| sensitivity_250 (stretch) | printed | -23.5 | -22.93 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
-| offset_trimmed_250 | at most 0.3 uA | 0.1486 | 0.1486 | 50% | tt rate=1 sample 3 | extracted core | met on the schematic |
-| offset_trimmed_250_corners | at most 0.3 uA |  | 0.1389 | 54% | ss_cold rate=1 sample 3 | extracted core | met on the schematic |
-| supply_sensitivity_250 | at most 50 uA/V | 24.42 | 30.15 | 40% | ff_hot rate=1 | extracted core | met on the schematic |
-| tia_stability_250 | at least 45 deg | 73.97 | 72.74 | 62% | ss_cold rate=1 | extracted core | met on the schematic |
-| agc_stability_250 | at least 45 deg | 77.35 | 71.71 | 59% | ss_cold rate=1 | extracted core | met on the schematic |
+| pwd_250 | at most 0.2 UI | 0.01968 | 0.02657 | 87% | ff_hot rate=1 | extracted core | met on the schematic |
+| bandwidth_250 | at least 167 MHz | 211.6 | 187.6 | 12% | ss_hot rate=1 | extracted core | met on the schematic |
+| noise_250 | at most 150 nA | 118.1 | 134.1 | 11% | ff_hot rate=1 | extracted core | met on the schematic |
+| sensitivity_250 (stretch) | printed | -23.5 | -22.94 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
+| offset_trimmed_250 | at most 0.3 uA | 0.1379 | 0.1379 | 54% | tt rate=1 sample 2 | extracted core | met on the schematic |
+| offset_trimmed_250_corners | at most 0.3 uA |  | 0.1191 | 60% | ff_hot rate=1 sample 1 | extracted core | met on the schematic |
+| supply_sensitivity_250 | at most 50 uA/V | 25.43 | 31.36 | 37% | ff_hot rate=1 | extracted core | met on the schematic |
+| tia_stability_250 | at least 45 deg | 74 | 72.74 | 62% | ss_cold rate=1 | extracted core | met on the schematic |
+| agc_stability_250 | at least 45 deg | 77.2 | 71.58 | 59% | ss_cold rate=1 | extracted core | met on the schematic |
 | agc_acquire_time_250 | at most 0.35 us | 0.2675 | 0.3155 | 10% | ff_cold rate=1 | extracted core | met on the schematic |
-| trim_drift_250 (stretch) | printed | 0.2152 | 0.2152 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
-| model_agreement_250 | at most 0.1 UI | 0.002541 | 0.002541 | 97% | tt rate=1 | model and extracted core | met on the schematic |
+| trim_drift_250 (stretch) | printed | 0.1735 | 0.1735 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
+| model_agreement_250 | at most 0.1 UI | 0.002049 | 0.002049 | 98% | tt rate=1 | model and extracted core | met on the schematic |
+
+Rows of the recalibration after data, with and without a change of mode:
+
+| Row | Limit | tt | Worst | Margin | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| mode_change_to_250 | at most 0.3 uA | 0.1389 | 0.1389 | 54% | tt rate=0 rate_change=1 sample 2 | extracted core | met on the schematic |
+| mode_change_to_250_corners | at most 0.3 uA |  | 0.1203 | 60% | ff_hot rate=0 rate_change=1 sample 1 | extracted core | met on the schematic |
+| mode_change_to_150 | at most 0.3 uA | 0.07939 | 0.07939 | 74% | tt rate=1 rate_change=1 sample 10 | extracted core | met on the schematic |
+| mode_change_to_150_corners | at most 0.3 uA |  | 0.1024 | 66% | ff_cold rate=1 rate_change=1 sample 2 | extracted core | met on the schematic |
+| recalibration_from_light_250 | at most 0.3 uA | 0.1389 | 0.1389 | 54% | tt rate=1 rate_change=0 sample 2 | extracted core | met on the schematic |
+| mode_change_link_errors | at most 0 | 0 | 0 |  | tt | extracted core | met on the schematic |
+| mode_change_link_eye_width | at least 0.5 UI | 0.9308 | 0.9308 | 86% | tt | extracted core | met on the schematic |
+| mode_change_link_eye_height | at least 200 mV | 324.5 | 324.5 | 62% | tt | extracted core | met on the schematic |
 
 
 | Row | Limit | tt | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| core_noise | at most 150 nA | 64.21 | 72.71 | 52% | ff_hot | extracted | met |
+| core_noise | at most 150 nA | 58.85 | 66.58 | 56% | ff_hot | extracted | met |
 
 Rows of the 250 Mb/s mode, with RATE high:
 
 | Row | Limit | tt | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| core_noise_250 | at most 150 nA | 116.9 | 132.7 | 12% | ff_hot rate=1 | extracted | met |
+| core_noise_250 | at most 150 nA | 116.7 | 132.6 | 12% | ff_hot rate=1 | extracted | met |
 
 <!-- end of results table -->
 
-The tables come from `.ci/run` on a clean clone of c3fad9d with an empty HOME on 2026-12-23, whose two sign-off
-runs ended SIGNOFF PASS (tia_core and hubward_rx). The second table holds the 250 Mb/s mode's rows. The Margin column is the room from the worst
-value to a one-sided limit, as a share of the limit. The sensitivity row is a stretch goal, printed, and met at
-four corners but missed at ff_hot (-25.63 dBm against -26 dBm). The eye_height_4ua row holds the eye at the low end
-of the input range, and eye_height_ff_hot_high the crossing of fast MOS, 85 C and 1.32 V. agc_dark_zt is the
-dark transimpedance lost with the AGC enabled, with its device's gate on its rest.
+The tables come from `.ci/run` on a clean clone of ede0747 with an empty HOME on 2026-12-24, whose two sign-off
+runs ended SIGNOFF PASS (tia_core and hubward_rx). The second table holds the 250 Mb/s mode's rows, and the third
+the recalibration after 300 uA data, with and without a change of mode, and the link across a change of mode. The
+Margin column is the room from the worst value to a one-sided limit, as a share of the limit. The sensitivity row
+is a stretch goal, printed, and met at ss_hot, ss_cold and ff_cold but missed at tt (-25.996 dBm) and ff_hot
+(-25.47 dBm) against -26 dBm. The eye_height_4ua row holds the eye at the low end of the input range, and
+eye_height_ff_hot_high the crossing of fast MOS, 85 C and 1.32 V. agc_dark_zt is the dark transimpedance lost
+with the AGC enabled, with its device's gate on its rest.
 
 Rows with no process corner (the logic and flow rows) show tt. The model_agreement row compares the model's eye
 width with the transistors' at 20 uA on the same 2.5 us timeline, at every corner, with parameters that the model
 bench took from block runs at that corner.
 
+## Power
+
+The power drawn from VDD at 20 uA, over the eye window of the link bench, extracted core. The five corners are from
+the clean-clone CI run of ede0747, and the four crossings from the run of `make crossings` on the same circuits
+(doc/crossings.md). The specification holds the power at tt and 1.2 V only (the power rows above).
+
+| Corner or crossing | MOS, supply, temperature, passives | 150 Mb/s | 250 Mb/s |
+|---|---|---|---|
+| tt | typical, 1.2 V, 27 C | 22.09 mW | 21.92 mW |
+| ss_hot | slow, 1.08 V, 85 C, wcs | 18.78 mW | 18.63 mW |
+| ss_cold | slow, 1.08 V, -40 C, wcs | 17.23 mW | 17.10 mW |
+| ff_cold | fast, 1.32 V, -40 C, bcs | 25.46 mW | 25.27 mW |
+| ff_hot | fast, 1.08 V, 85 C, bcs | 20.79 mW | 20.60 mW |
+| ss_cold_high | slow, 1.32 V, -40 C, wcs | 23.24 mW | 23.09 mW |
+| ff_hot_high | fast, 1.32 V, 85 C, bcs | 27.35 mW | 27.13 mW |
+| ss_bcs | slow, 1.08 V, 85 C, bcs | 19.20 mW | 19.01 mW |
+| ff_wcs | fast, 1.32 V, -40 C, wcs | 25.03 mW | 24.87 mW |
+
+The TIA's segments are on in both modes, so the two modes draw nearly the same. The 250 Mb/s mode adds the AGC's
+second tail and halves the DAC's reference, and draws about 0.2 mW less.
+
 ## Long runs and input range (model)
 
-The model at tt carried 10,000 bits of PRBS7 and of PRBS15 at 20 and 300 uA with no bit error (`make prbs-long`,
-doc/prbs_long.md). With PRBS7 the eye width is 0.90 UI, as in the 2.5 us runs. With PRBS15 it is 0.72 UI, because
-its runs of 15 equal bits let the reference RC wander by 19 mV peak-to-peak at 20 uA, about 11 uA at the input.
-The sweep of `make sweep` (doc/sweep.md) gives an eye width of 0.90 UI and a PWD of 0.002 UI or less from 4 to
-300 uA. The eye height is 313 mV or more from 20 uA up, 269 mV at 8 uA and 182 mV at 4 uA, where the limiter is
-no longer fully switched. The specification holds the eye height at 20 uA, so the 4 uA figure is printed as a
-miss in that table and binds nothing.
+The model at tt carried 10,000 bits of PRBS7 and of PRBS15 at 20 and 300 uA in both modes with no bit error
+(`make prbs-long`, doc/prbs_long.md). In the 150 Mb/s mode the eye width is 0.91 UI with PRBS7, as in the 2.5 us
+runs, and 0.74 UI with PRBS15, because its runs of 15 equal bits let the reference RC wander by 19 mV peak-to-peak
+at 20 uA, about 11 uA at the input. The sweep of `make sweep` (doc/sweep.md) gives an eye width of 0.91 UI and a PWD
+of 0.002 UI or less from 4 to 300 uA in the 150 Mb/s mode. The eye height is 322 mV or more from 8 uA up and
+298 mV at 4 uA, and 231 mV at 4 uA in the 250 Mb/s mode, where the limiter is not fully switched. These model runs
+use the tt parameters that `make model-params` took from the extracted core with the TIA's segments on in both
+modes.
 
 The model has no compression asymmetry in the AGC, so its PWD at 300 uA (0.001 UI) is lower than the transistors'
 (the pwd row above). It also leaves out the change of the TIA's poles as the AGC device opens and the peak
@@ -226,23 +263,23 @@ with a 5% derate, and the logic_setup, logic_hold and logic_routing rows above c
 ![Eye at tt and at ss_cold](eye.png)
 
 The eye at 20 uA peak-to-peak, extracted core, at tt and at ss_cold, where the eye height is lowest. `make plots`
-made it from its own runs of the link bench, on the circuits of c3fad9d.
+made it from its own runs of the link bench, on the circuits of ede0747.
 
 ![Transimpedance](transimpedance.png)
 
 Transimpedance from the photocurrent to OUTP minus OUTN with the AGC off, extracted core, at tt and at ss_hot,
 where the bandwidth is lowest. The fall below 1 MHz is the reference RC, which follows the mean of the TIA output.
-`make plots` made it from its own runs of the noise bench, on the circuits of c3fad9d.
+`make plots` made it from its own runs of the noise bench, on the circuits of ede0747.
 
 ![Eye at 250 Mb/s](eye_250.png)
 
 The eye at 20 uA peak-to-peak in the 250 Mb/s mode, extracted core, at tt and at ss_hot, from runs of the link
-bench with RATE high that `make plots-250` ran on the circuits of c3fad9d.
+bench with RATE high that `make plots-250` ran on the circuits of ede0747.
 
 ![Transimpedance in the fast range](transimpedance_250.png)
 
 Transimpedance with the AGC off in the fast range, extracted core, at tt and at ss_hot, where the bandwidth is
-lowest, from runs of the noise bench with RATE high by `make plots-250` on the circuits of c3fad9d.
+lowest, from runs of the noise bench with RATE high by `make plots-250` on the circuits of ede0747.
 
 ![Input noise density](noise_density.png)
 
