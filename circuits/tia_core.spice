@@ -22,7 +22,7 @@ xm2b out pg vdd vdd sg13_lv_pmos w=320u l=1.2u ng=16
 * mirror ratio cut the bias path's 1/f noise at the input
 xm3 ibp ibp vdd vdd sg13_lv_pmos w=9.1u l=1.2u ng=1
 * 7.8 kOhm into Cb and the loads' 9 pF of gate filter the diode and bias noise above 1.8 MHz. 10 kOhm took the
-* start-up at ss_hot from 814 to 951 ns once the segment's gate joined pg, and 7.8 kOhm gave 874 ns.
+* start-up at ss_hot from 814 to 951 ns on the schematic once the segment's gate joined pg, and 7.8 kOhm gave 874 ns.
 * Cb also holds the gate against the load's Cgd, which would feed the output back into it
 xrb ibp pg vss rppd w=0.5u l=15u b=0
 xcb pg vdd cap_cmim w=55u l=35u
