@@ -456,8 +456,9 @@ otherwise, and the rows' worst figures are from the sign-off run named in the RE
        is the second feedback branch alone, which carries no DC current in the dark. Rb went from 10 to 7.8 kOhm
        to hold the start-up with the segment's gate on pg. The 150 Mb/s mode draws 3 mW more, and its
        bandwidth at ss_hot rose from 106.7 to 120.2 MHz (F2 of the previous review). The core was redrawn.
-     - An offset run in the fast range at tt: vtia 620.11 mV before the switch and 620.05 mV from 20 ns after
-       it. The mode_change rows.
+     - An offset run in the fast range at tt on the schematic core: vtia 620.11 mV before the switch and
+       620.05 mV from 20 ns after it. On the extracted core (seed 7919, sample 1) 621.97 and 621.93 mV. The
+       mode_change rows.
    * - M2
      - No row ran the mode change as a user makes it.
      - high

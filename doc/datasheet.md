@@ -82,7 +82,7 @@ recalibration_from_light_250 and mode_change rows below run this sequence after 
 With RATE high the TIA switches a second feedback resistor in parallel with Rf in both cores, which halves the
 transimpedance and raises the bandwidth. M1 and its load carry segments of half their width that stay on in both
 modes, so the switch carries no DC current in the dark and a change of mode leaves the TIA's dark level where it
-was (it moved 0.06 mV at the switch in an offset run at tt). The DAC's reference current halves, so that its
+was (it moved 0.04 mV at the switch in an offset run at tt, extracted core). The DAC's reference current halves, so that its
 step referred to the input stays near 0.25 uA. The limiter, the buffer, the reference and the AGC are shared with
 the 150 Mb/s mode. The AGC engages at 135 to 170 uA of photocurrent in the fast range instead of 60 to 85 uA.
 

@@ -345,7 +345,7 @@ pg, and the weak 8u/2u gate then settled pg over about 1 us: on the offset bench
 100 ns after a change of range left up to 0.566 uA over fresh seeds. Switching the segment in its source or drain
 instead would draw its channel charge through pg as well. Both segments now stay on in both ranges, so the range
 switch is the second feedback branch alone, which carries no DC current in the dark. On the same bench vtia moved
-0.06 mV at the switch (620.11 to 620.05 mV), and the untrimmed window's fit of vtia against the test current at
+0.06 mV at the switch on the schematic core (620.11 to 620.05 mV), and the untrimmed window's fit of vtia against the test current at
 ss_hot reads 964.7 Ohm against 964.5 Ohm in the trimmed window, where it read 1.40 against 0.97 kOhm before. The
 150 Mb/s mode draws 3 mW more (22.1 mW at tt on the schematic), and its bandwidth at ss_hot rose from 106.7 to
 120.2 MHz on the extracted core. The start-up at ss_hot rose from 814 to 951 ns with pg carrying the segment's
