@@ -341,7 +341,7 @@ The offset run reads two triangle periods on each side, which on the 40 CI sampl
 
 All runs take the extracted core with its fingers merged.
 
-CI is within its wall-time budget and 9 core-minutes, 4.5%, over its CPU budget. `/usr/bin/time` around `.ci/run`
+CI is within its wall-time budget, by a minute, and 9 to 14 core-minutes, 5 to 7%, over its CPU budget. `/usr/bin/time` around `.ci/run`
 on a clean clone of ede0747 with an empty HOME gave 1719 s of wall time and 12414 s of user and 130 s of system
 time over all processes, 209 core-minutes. The hubward_rx sign-off's spec check took 1640 s of it. Read from each
 run's files, the runs of the mode_change bench took 53.2 minutes in all, the offset bench 38.4, overload 29.1,
@@ -351,3 +351,6 @@ last cuts took 1791 s and 218 core-minutes, with the offset bench already at 500
 link and overload benches' print steps and 0.35 us of data in place of 0.6 us in the mode_change bench. The mode-change and recalibration rows
 take about 57 core-minutes against the 40 that the plan gave them. The previous landing's clean-clone run, of
 c3fad9d, took 22.6 minutes and 162 core-minutes, with the slow mode's TIA segments off and without those rows.
+A last clean-clone run, of 99986cf, whose changes since ede0747 are comments, documents and plots, took 1742 s
+and 214 core-minutes (12700 s user, 134 s system), and both sign-off runs again ended SIGNOFF PASS with 102 tests
+passed.
