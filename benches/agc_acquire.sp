@@ -50,7 +50,7 @@ cw_mf_gate mf_gate 0 15f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vtia) v(mf_gate) v(xagc.tail)
+save v(vtia) v(mf_gate) v(vdd) v(xagc.tail)
 * tell the measurement the bit rate
 if rate > 0.5
   echo 250e6 > bitrate.txt
@@ -59,6 +59,6 @@ else
 end
 
 tran 200p 2u
-wrdata agc_acquire.dat v(vtia) v(mf_gate) v(xagc.tail)
+wrdata agc_acquire.dat v(vtia) v(mf_gate) v(vdd)-v(xagc.tail)
 .endc
 .end

@@ -5,10 +5,10 @@
 * bias
 * Every mirror is built from 1 um fingers at l=2u, so each finger carries 1 uA.
 xmb0 ib ib vss vss sg13_lv_nmos w=20u l=2u ng=20                        $ 20 uA from the bias block
-xmte tail ib vss vss sg13_lv_nmos w=2u l=2u ng=2                        $ 2 uA, with xcc sets the loop crossover
+xmte tail_bias ib vss vss sg13_lv_nmos w=2u l=2u ng=2                   $ 2 uA tail, with xcc sets the loop crossover
 * The fast range's Mf opens less for the same swing, so the loop gain falls. A second 2 uA tail doubles the
-* amplifier's gm and slew there, which brought the acquisition at ff_hot from 0.352 to 0.276 us on the schematic
-xmtes tail fast tail_fast vss sg13_lv_nmos w=2u l=0.13u ng=1             $ switch, on with fast high
+* amplifier's gm and slew there.
+xmtes tail_bias fast tail_fast vss sg13_lv_nmos w=2u l=0.13u ng=1       $ switch, on with fast high
 xmtef tail_fast ib vss vss sg13_lv_nmos w=2u l=2u ng=2                  $ 2 uA more in the fast range
 xmtd detector_tail ib vss vss sg13_lv_nmos w=10u l=2u ng=10             $ 10 uA, detector fast against a bit
 xmpd detector_out ib vss vss sg13_lv_nmos w=2u l=2u ng=2                $ 2 uA, turns the discharge off
@@ -29,36 +29,59 @@ xmdis hold detector_out attack vss sg13_lv_nmos w=1u l=0.13u ng=1            $ s
 * The droop of 1.15 uA into 1.35 pF (0.85 mV/ns) lets the held level follow the ones up during acquisition. A
 * slower droop lets the gate overshoot its setting, and a faster one moves the gate during runs of zeros.
 xchold hold vss cap_cmim w=30u l=30u                                         $ 1.35 pF
+* Zero runs are shorter in the fast range, so the held level may droop faster there for the same ripple. It
+* follows the ones up sooner as the gate comes down, which took the fast range's acquisition at ss_bcs from 0.34
+* to 0.28 us.
+xmdb droop_bias droop_bias vdd vdd sg13_lv_pmos w=1u l=2u ng=1               $ diode
+xmdbs droop_bias fast droop_fast vss sg13_lv_nmos w=1u l=0.13u ng=1          $ switch, on with fast high
+xmdbf droop_fast ib vss vss sg13_lv_nmos w=1u l=2u ng=1                      $ 1 uA
+xmdbc hold droop_bias vdd vdd sg13_lv_pmos w=1u l=2u ng=1                    $ 1 uA more droop in the fast range
 
 * threshold step
 * The step is 1.15 uA from IREF through rppd, so it tracks Rf and the loop engages near 75 uA over corners.
 xrstep threshold hold vss rppd w=0.5u l=221u b=0                             $ about 115 kOhm, a swing near 150 mV at 300 uA
 
 * error amplifier
-* A symmetrical OTA, so that the gate can be pulled to the output sink's saturation, well below the pair's tail.
-xme1 fold_sink vrep tail vss sg13_lv_nmos w=8u l=0.5u ng=2                  $ weak inversion: the tail keeps its headroom at ss_cold
-xme2 fold_source threshold tail vss sg13_lv_nmos w=8u l=0.5u ng=2           $ same as xme1
-xme3 fold_sink fold_sink vdd vdd sg13_lv_pmos w=2u l=1u ng=1                 $ PMOS diode
-xme4 fold_source fold_source vdd vdd sg13_lv_pmos w=2u l=1u ng=1             $ same as xme3
-xme5 sink_mirror fold_sink vdd vdd sg13_lv_pmos w=2u l=1u ng=1               $ 1:1 copy into the NMOS mirror
-xme6 vagc fold_source vdd vdd sg13_lv_pmos w=2u l=1u ng=1                    $ 1:1 source onto the gate
-xme7 sink_mirror sink_mirror vss vss sg13_lv_nmos w=2u l=2u ng=2             $ NMOS diode
-xme8 vagc sink_mirror vss vss sg13_lv_nmos w=2u l=2u ng=2                    $ output sink, floor near 0.1 V
+* A five-transistor amplifier with a PMOS pair. Two matched NMOS followers move vrep and the threshold down by
+* 0.17 to 0.35 V into the pair's input range, so that the NMOS mirror can pull the gate down to its floor. In the
+* dark the threshold sits a step above vrep, the pair is switched and the tail rises until the output reaches the
+* rest clamp at every corner (1.4 uA in the clamp at ff_hot).
+xmf1 vdd vrep follow_rep vss sg13_lv_nmos w=8u l=1u ng=2                     $ weak inversion, 8 um2 for matching
+xmf2 vdd threshold follow_threshold vss sg13_lv_nmos w=8u l=1u ng=2          $ same as xmf1
+xmfs1 follow_rep ib vss vss sg13_lv_nmos w=2u l=2u ng=2                      $ 2 uA
+xmfs2 follow_threshold ib vss vss sg13_lv_nmos w=2u l=2u ng=2                $ same as xmfs1
+xmtm tail_bias tail_bias vdd vdd sg13_lv_pmos w=2u l=2u ng=2                 $ diode for the tail sinks
+xmt tail tail_bias vdd vdd sg13_lv_pmos w=2u l=2u ng=2                       $ 1:1, so 2 uA or 4 uA in the fast range
+xme1 mirror follow_threshold tail vdd sg13_lv_pmos w=8u l=0.5u ng=2          $ weak inversion, n-well on VDD lifts the highest output
+xme2 vagc follow_rep tail vdd sg13_lv_pmos w=8u l=0.5u ng=2                  $ same as xme1
+xme3 mirror mirror vss vss sg13_lv_nmos w=2u l=2u ng=2                       $ NMOS diode
+xme4 vagc mirror vss vss sg13_lv_nmos w=2u l=2u ng=2                         $ output sink
+* Let the held level catch up when the amplifier pulls hard. Three times the pull-down side's current less twice
+* the tail flows into hold, which is nothing while the error is under about 30 mV.
+xmbs boost mirror vss vss sg13_lv_nmos w=6u l=2u ng=6                        $ 3 x the pull-down side
+xmbr boost tail_bias vdd vdd sg13_lv_pmos w=4u l=2u ng=4                     $ 2 x the tail
+xmbd boost boost vdd vdd sg13_lv_pmos w=2u l=2u ng=2                         $ diode, takes the excess
+xmbc hold boost vdd vdd sg13_lv_pmos w=2u l=2u ng=2                          $ excess into hold, up to the tail
 xcc vagc vss cap_cmim w=50u l=50u                                            $ 3.7 pF, crossover near 3 MHz at 300 uA, slow against the detector ripple
 
 * acquisition assist
 * Pull the gate down while a one lies more than about 50 mV below the regulated ones level, and stop the
-* detector meanwhile, so that the held level never falls below the ones it will have to follow back up.
+* detector meanwhile, so that the held level never falls below the ones it will have to follow back up. The fast
+* range starts from a swing under twice its setting, so its reference sits 10 mV closer.
 xrsh vrep assist_ref vss rppd w=0.5u l=192u b=0                              $ 200 mV below vrep at 2 uA
 xmsh assist_ref ib vss vss sg13_lv_nmos w=2u l=2u ng=2                       $ 2 uA
+xmsi assist_inject step_bias vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1          $ 0.1 uA
+xmss assist_inject fast assist_ref vss sg13_lv_nmos w=1u l=0.13u ng=1        $ switch, on with fast high: 190 mV
 xmtb assist_tail step_bias vdd vdd sg13_lv_pmos w=20u l=2u ng=20             $ 20 uA
 xma1 assist vtia assist_tail assist_tail sg13_lv_pmos w=20u l=0.5u ng=4      $ PMOS pair: vtia clips near 0.12 V
 xma2 vss assist_ref assist_tail assist_tail sg13_lv_pmos w=20u l=0.5u ng=4   $ same as xma1
-* Take the first 10 uA before the mirror, so the assist is dead at the regulated ones level at every corner.
+* Take the first 10 uA before the mirror, so the assist is dead at the regulated ones level at every corner. The
+* mirror is short because the kit's threshold falls with length: at l=0.5u the output leaked 0.37 uA onto the
+* gate at ff_hot, which held the threshold 19 mV off vrep and slowed the acquisition there.
 xmth assist ib vss vss sg13_lv_nmos w=10u l=2u ng=10                         $ 10 uA dead zone
-xmn1 assist assist vss vss sg13_lv_nmos w=2u l=0.5u ng=1                     $ mirror input
-xmn2 vagc assist vss vss sg13_lv_nmos w=12u l=0.5u ng=1                      $ up to 60 uA on the gate
-xmn3 detector_out assist vss vss sg13_lv_nmos w=6u l=0.5u ng=1               $ 30 uA beats the detector's 10 uA
+xmn1 assist assist vss vss sg13_lv_nmos w=2u l=0.13u ng=1                    $ mirror input
+xmn2 vagc assist vss vss sg13_lv_nmos w=12u l=0.13u ng=1                     $ up to 60 uA on the gate
+xmn3 detector_out assist vss vss sg13_lv_nmos w=6u l=0.13u ng=1              $ 30 uA beats the detector's 10 uA
 
 * rest clamp
 * A copy of Mf's kind and length senses the gate against the dark level, so that the rest follows Mf's own
@@ -89,9 +112,10 @@ cw_detector_out detector_out vss 3f
 cw_attack attack vss 2f
 cw_hold hold vss 5f
 cw_threshold threshold vss 5f
-cw_fold_sink fold_sink vss 2f
-cw_fold_source fold_source vss 2f
-cw_sink_mirror sink_mirror vss 2f
+cw_follow_rep follow_rep vss 2f
+cw_follow_threshold follow_threshold vss 2f
+cw_tail_bias tail_bias vss 2f
+cw_mirror mirror vss 2f
 cw_assist_ref assist_ref vss 3f
 cw_assist_tail assist_tail vss 3f
 cw_assist assist vss 3f

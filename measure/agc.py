@@ -5,7 +5,7 @@ import numpy as np
 from .prbs import FIRST_BIT, UNIT_INTERVAL, prbs7, unit_interval_beside
 from .table import MeasureError, read, report, run
 
-# columns: time, v(vtia), v(mf_gate), v(tail)
+# columns: time, v(vtia), v(mf_gate), and the tail source's Vds (VDD less v(tail))
 COLUMNS = 4
 # Sample each bit this long after its centre, to allow for the TIA delay
 SAMPLE_DELAY = 1.5e-9

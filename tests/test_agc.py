@@ -35,7 +35,7 @@ def write_table(path, first=0.45, final=0.15, sign=1, tail_level=0.17, unit=UNIT
     tail[time > END - 0.1e-6] -= 0.02
     gate = np.full(time.shape, 0.25)
     with open(path, "w") as stream:
-        stream.write("time v(vtia) v(mf_gate) v(xagc.tail)\n")
+        stream.write("time v(vtia) v(mf_gate) v(vdd)-v(xagc.tail)\n")
         for row in zip(time, vtia, gate, tail):
             stream.write(" ".join(f"{value:.6e}" for value in row) + "\n")
     return path
