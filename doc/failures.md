@@ -386,3 +386,24 @@ lasts 0.35 us, until the AGC has acquired, when vref sits 88 mV below the dark l
 0.001 uA. The offset bench's print step went from 250 to 500 ps
 (40.6 to 31.0 s a run at ss_hot, readings moved by 0.002 uA), and the link and overload benches' from 200 to
 400 ps (eye widths moved by 0.0004 UI at most, a fifth to a quarter less time).
+
+## Five-transistor error amplifier: acquisition over corners
+The first PMOS-input five-transistor amplifier, with the OTA's detector and assist kept, met every AGC row, but the
+acquisition reached 0.345 us at ff_hot and 0.3155 us in the fast range at ff_cold (agc_acquire bench). At ff_hot
+the assist's second burst took the gate 17 mV below its setting, the swing fell to 62% of its final value and came
+back over 0.2 us. The assist's output mirror at l=0.5u also leaked 0.37 uA onto the gate there, which held the
+threshold 19 mV off vrep. These trials were run at the worst cases of both modes (about ten runs each) and were
+not kept:
+- Cc from 3.7 to 2.7 pF: the faster loop's pattern ripple passed 10% at ff_hot and in the fast range at ff_cold,
+  ss_cold_high and ff_wcs, so the row read 0.61 to 0.99 us.
+- A droop of 2.15 uA in both modes: the ripple failed the row at every corner of the 150 Mb/s mode.
+- Half the assist's current: 0.352 us at tt and 0.412 us at ss_hot in the fast range.
+- A 6 uA tail in the fast range: ripple failures at ff_cold and ss_cold_high.
+- A pair in strong inversion (2u/1u on a 6 uA tail, 12 uA in the fast range): the tail's headroom fell to 96 mV
+  at ss_hot.
+- The assist 230 mV below vrep in the 150 Mb/s mode: 0.352 us at ss_hot.
+- The assist 185 mV below vrep in the fast range: it reached the settled ones, and the loop's phase margin fell
+  to 48 deg at ff_wcs.
+The kept design shortens the assist's mirror to l=0.13u, adds a hold boost from the amplifier's mirror and 1 uA of
+droop in the fast range, and moves the fast range's assist reference to 190 mV. It acquires within 0.29 us in the
+150 Mb/s mode and 0.30 us in the fast range at the five corners and four crossings.
