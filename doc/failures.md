@@ -396,14 +396,16 @@ threshold 19 mV off vrep. These trials were run at the worst cases of both modes
 not kept:
 - Cc from 3.7 to 2.7 pF: the faster loop's pattern ripple passed 10% at ff_hot and in the fast range at ff_cold,
   ss_cold_high and ff_wcs, so the row read 0.61 to 0.99 us.
-- A droop of 2.15 uA in both modes: the ripple failed the row at every corner of the 150 Mb/s mode.
+- A droop of 2.15 uA in both modes: the ripple failed the row in the 150 Mb/s mode at each corner run (tt,
+  ss_hot, ss_cold, ff_hot and fast MOS at 85 C and 1.32 V).
 - Half the assist's current: 0.352 us at tt and 0.412 us at ss_hot in the fast range.
 - A 6 uA tail in the fast range: ripple failures at ff_cold and ss_cold_high.
 - A pair in strong inversion (2u/1u on a 6 uA tail, 12 uA in the fast range): the tail's headroom fell to 96 mV
   at ss_hot.
 - The assist 230 mV below vrep in the 150 Mb/s mode: 0.352 us at ss_hot.
-- The assist 185 mV below vrep in the fast range: it reached the settled ones, and the loop's phase margin fell
-  to 48 deg at ff_wcs.
+- The assist 185 mV below vrep in the fast range: the assist joined the loop at its settled level, and the phase
+  margin fell to 48 deg at ff_wcs.
 The kept design shortens the assist's mirror to l=0.13u, adds a hold boost from the amplifier's mirror and 1 uA of
-droop in the fast range, and moves the fast range's assist reference to 190 mV. It acquires within 0.29 us in the
-150 Mb/s mode and 0.30 us in the fast range at the five corners and four crossings.
+droop in the fast range, and moves the fast range's assist reference to 190 mV. It acquires within 0.292 us in the
+150 Mb/s mode and 0.296 us in the fast range at the five corners and four crossings (schematic AGC, extracted
+core).
