@@ -3,6 +3,11 @@ hubward-rx input noise and sensitivity, AGC off
 .include rx_board.spice
 .include trim_fixed.spice
 .param reset_pulse=0 agc_level=0
+
+* Start the comparator's tail near its inputs. Held in reset, it floats on femtoamperes, and at slow MOS, -40 C
+* and 1.32 V it kept gmin stepping from reaching the operating point.
+.nodeset v(xdut.xcore.xcmp.tail)={vdd-0.2}
+
 .options sparse
 * the band ends at 150 MHz, or at 250 MHz in the fast range; band.txt tells measure.noise which
 .csparam rate={rate}

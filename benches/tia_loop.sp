@@ -17,6 +17,10 @@ rmf mf_src mf_gate 1k
 xdut pda tia_fb agc_out mf_gate outp outn iref rst_n agc_en trim0 trim1 trim2 trim3 trim4 trim5 half cclk_logic
 + comp rate_reg vdd 0 hubward_rx_open
 
+* Start the comparator's tail near its inputs. Held in reset, it floats on femtoamperes, and at slow MOS, -40 C
+* and 1.32 V it kept gmin stepping from reaching the operating point.
+.nodeset v(xdut.xcmp.tail)={vdd-0.2}
+
 .control
 set num_threads=1
 set wr_singlescale
