@@ -81,7 +81,7 @@ signoff: build
 # Run the short benches at the crossings of the specification's ranges
 CROSSINGS := ss_cold_high,ff_hot_high,ss_bcs,ff_wcs
 CROSSING_BENCHES := ac noise psr tia_loop agc_loop agc_acquire agc_dark startup cal_sequence comparator_offset link \
-	mode_change
+	overload mode_change
 JOBS ?= 8
 
 # A run that fails there is recorded in the table as a failure, so the table is written either way.
