@@ -3,6 +3,9 @@ hubward-rx dark transimpedance, AGC enabled against AGC held off
 .include rx_board.spice
 .include trim_fixed.spice
 .param reset_pulse=0 agc_level=1
+* Start the comparator's tail near its inputs. Held in reset, it floats on femtoamperes, and at slow MOS, -40 C
+* and 1.32 V it kept gmin stepping from reaching the operating point.
+.nodeset v(xdut.xcore.xcmp.tail)={vdd-0.2}
 
 * 4 mW of light per volt of ac is 1 mA of photocurrent
 vlight light 0 dc 0 ac 4

@@ -409,3 +409,11 @@ The kept design shortens the assist's mirror to l=0.13u, adds a hold boost from 
 droop in the fast range, and moves the fast range's assist reference to 190 mV. It acquires within 0.292 us in the
 150 Mb/s mode and 0.296 us in the fast range at the five corners and four crossings (schematic AGC, extracted
 core).
+
+## Small-signal benches: comparator tail at slow MOS, -40 C and 1.32 V
+The psr bench in the 150 Mb/s mode and the tia_loop bench in the fast range lost their operating point at that
+crossing: gmin stepping stalled at 4 pS and every fallback ended in NaN. The StrongARM, held in reset, leaves its
+tail on about 0.3 pA of leakage. A 1 pS shunt at the tail alone made all of 80 operating points converge, and one
+at the AGC's clamp node did not. The netlist before the TIA's segments stayed on failed 2 of the same 80 points.
+Each small-signal bench (ac, noise, psr, tia_loop, agc_loop and agc_dark) now nodesets the tail at VDD less 0.2 V.
+The operating point moved by 26 nV at the tail, and the figures at tt and ss_cold did not move.
