@@ -66,12 +66,9 @@ xcc vagc vss cap_cmim w=50u l=50u                                            $ 3
 
 * acquisition assist
 * Pull the gate down while a one lies more than about 50 mV below the regulated ones level, and stop the
-* detector meanwhile, so that the held level never falls below the ones it will have to follow back up. The fast
-* range starts from a swing under twice its setting, so its reference sits 10 mV closer.
+* detector meanwhile, so that the held level never falls below the ones it will have to follow back up.
 xrsh vrep assist_ref vss rppd w=0.5u l=192u b=0                              $ 200 mV below vrep at 2 uA
 xmsh assist_ref ib vss vss sg13_lv_nmos w=2u l=2u ng=2                       $ 2 uA
-xmsi assist_inject step_bias vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1          $ 0.1 uA
-xmss assist_inject fast assist_ref vss sg13_lv_nmos w=1u l=0.13u ng=1        $ switch, on with fast high: 190 mV
 xmtb assist_tail step_bias vdd vdd sg13_lv_pmos w=20u l=2u ng=20             $ 20 uA
 xma1 assist vtia assist_tail assist_tail sg13_lv_pmos w=20u l=0.5u ng=4      $ PMOS pair: vtia clips near 0.12 V
 xma2 vss assist_ref assist_tail assist_tail sg13_lv_pmos w=20u l=0.5u ng=4   $ same as xma1

@@ -405,10 +405,15 @@ not kept:
 - The assist 230 mV below vrep in the 150 Mb/s mode: 0.352 us at ss_hot.
 - The assist 185 mV below vrep in the fast range: the assist joined the loop at its settled level, and the phase
   margin fell to 48 deg at ff_wcs.
-The kept design shortens the assist's mirror to l=0.13u, adds a hold boost from the amplifier's mirror and 1 uA of
-droop in the fast range, and moves the fast range's assist reference to 190 mV. It acquires within 0.292 us in the
-150 Mb/s mode and 0.296 us in the fast range at the five corners and four crossings (schematic AGC, extracted
-core).
+- The assist 190 mV below vrep in the fast range: 0.296 us at worst over the five corners and four crossings,
+  but `make agc-step-250` found the step responses at ff_cold 38.7% apart, because the assist joined the settled
+  loop there. With the reference at 200 mV they agree within 4.2%.
+- 1.5 uA of droop in the fast range: 0.296 us at slow MOS, 85 C, 1.08 V and bcs passives, but ripple failures at
+  ss_cold, ff_cold and slow MOS at -40 C and 1.32 V (0.61 to 0.68 us).
+The kept design shortens the assist's mirror to l=0.13u and adds a hold boost from the amplifier's mirror and 1 uA
+of droop in the fast range. It acquires within 0.292 us in the 150 Mb/s mode at the five corners and four
+crossings, and within 0.312 us in the fast range at the five corners. The fast range reads 0.3155 us at slow MOS,
+85 C, 1.08 V and bcs passives, 9.9% inside the 0.35 us limit (schematic AGC, extracted core).
 
 ## Small-signal benches: comparator tail at slow MOS, -40 C and 1.32 V
 The psr bench in the 150 Mb/s mode and the tia_loop bench in the fast range lost their operating point at that
