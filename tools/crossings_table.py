@@ -33,9 +33,9 @@ every value of such a row, so the table takes the values of its other runs from 
 
 
 def limits():
-    """Limit text of each row, from the receiver's configuration and the limits that it includes."""
+    """Limit text of each row, from the receiver's configuration, the limits that it includes and the crossings' rows."""
     rows = {}
-    for path in ("signoff/hubward_rx.limits.toml", "signoff/hubward_rx.toml"):
+    for path in ("signoff/hubward_rx.limits.toml", "signoff/hubward_rx.toml", "benches/extra.toml"):
         for row in tomllib.loads(Path(path).read_text()).get("spec", []):
             parts = []
             if "min" in row:
@@ -47,7 +47,9 @@ def limits():
                 text += f" {row['unit']}"
             if row.get("stretch"):
                 text += " (stretch)"
-            rows[row["name"]] = (text, row.get("min"), row.get("max"), row.get("at", {}), "corners" in row,
+            # A row of benches/extra.toml may name crossings, which the table keeps
+            held = "corners" in row and not set(row["corners"]) <= set(CORNERS)
+            rows[row["name"]] = (text, row.get("min"), row.get("max"), row.get("at", {}), held,
                                  row.get("figure", ""))
     return rows
 
