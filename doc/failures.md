@@ -422,3 +422,27 @@ tail on about 0.3 pA of leakage. A 1 pS shunt at the tail alone made all of 80 o
 at the AGC's clamp node did not. The netlist before the TIA's segments stayed on failed 2 of the same 80 points.
 Each small-signal bench (ac, noise, psr, tia_loop, agc_loop and agc_dark) now nodesets the tail at VDD less 0.2 V.
 The operating point moved by 26 nV at the tail, and the figures at tt and ss_cold did not move.
+
+## 4 uA eye in the fast range at ff_hot
+The eye at 4 uA in the fast range was 151.5 mV at ff_hot with no bit errors (link bench, rate=1, ipp=4u). Three
+losses stack there while the chain runs linear: the bcs Rf gives 0.79 kOhm of transimpedance (0.98 at ss_hot), and
+the chain's gain is 67 against 84 at ss_hot, lost mostly in the predriver, whose current is fixed while its loads
+are bcs (1.47), and in stages 2 and 3 (3.2 each). The AGC's rest (0.1 dB), the trimmed offset (0.05 mV at stage 1)
+and vref were ruled out. Predriver loads of 320 ohm and a Widlar resistor of 3.6 kOhm for stages 2 and 3 raise the
+gain to 119 and the eye to 234 mV. The same change takes slow MOS, 85 C, 1.08 V and bcs passives in the 150 Mb/s
+mode from 187.6 to 246.1 mV, where the output stage's gain of 0.77 had left only 128 mV of each output's swing.
+
+## Predriver gain alone
+Predriver loads 1.5 and 1.9 times the old 197 ohm gave 194 and 215 mV at ff_hot in the fast range. At 1.9 times
+the output tail kept only 48 mV above saturation at ss_hot, and the balanced output current fell 7% through the
+short tail's output conductance. A 5u cross-coupled pair in stages 2 and 3 gave 2.5% more gain a stage for 0.7 MHz
+of bandwidth. More Widlar current gave gain without bandwidth, for 0.06 mW at tt, and is kept with 320 ohm loads.
+
+## CI time: trtol in the decks with the logic
+ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices. Setting it back to 7 at the mode_change bench's
+1 ns print step moved the tt seed 2 residual from 0.1389 to 0.1343 uA, 0.0065 uA from a 250 ps run, because the
+steps through the data and the reset were no longer held by the 1 ns cap. A 500 ps print step brings it to
+0.0021 uA from the 250 ps run with 18% fewer iterations. A 200 ps print step in the link bench at trtol 7 left
+steps under 10 fs after a light edge, which wrdata printed as equal times, and measure.eye refused the table, so
+the link bench keeps 400 ps. Driving CLK from a d_source clock instead of the analog pulse saved 7.7% of time
+points and raised time-reversal errors in the Icarus shim, and was not kept.
