@@ -50,7 +50,7 @@ def limits():
             # A row of benches/extra.toml may name crossings, which the table keeps
             held = "corners" in row and not set(row["corners"]) <= set(CORNERS)
             rows[row["name"]] = (text, row.get("min"), row.get("max"), row.get("at", {}), held,
-                                 row.get("figure", ""))
+                                 row.get("figure", ""), row.get("corners", CORNERS))
     return rows
 
 
@@ -88,8 +88,8 @@ def logged_values(log, rows, table):
             continue
         bench, corner, extra = match.group(1), match.group(2), settings(match.group(3))
         figures = dict(item.split("=", 1) for item in match.group(4).split(", ") if "=" in item)
-        for name, (_, _, _, at, held, figure) in rows.items():
-            if name in table or held or not figure.startswith(bench + "."):
+        for name, (_, _, _, at, held, figure, corners) in rows.items():
+            if name in table or held or corner not in corners or not figure.startswith(bench + "."):
                 continue
             if extra != settings(at_text(at)):
                 continue
@@ -123,7 +123,7 @@ def main(arguments):
             row = rows.get(record["row"])
             # Rows held at named sign-off corners do not apply at the crossings, and a row with `at` settings
             # counts only its own runs.
-            if row and (row[4] or extra != at_text(row[3])):
+            if row and (row[4] or extra != at_text(row[3]) or corner not in row[6]):
                 continue
             table.setdefault(record["row"], {})[corner] = float(record["value"])
     if not table:
@@ -133,7 +133,7 @@ def main(arguments):
                            rules="---|" * len(CORNERS))]
     misses = 0
     for name, values in sorted(table.items()):
-        text, low, high = rows.get(name, ("", None, None, {}, False, ""))[:3]
+        text, low, high = rows.get(name, ("", None, None, {}, False, "", CORNERS))[:3]
         cells = []
         for corner in CORNERS:
             if corner not in values:

@@ -2,7 +2,7 @@
 
 hubward-rx is the receiver front end of a 650 nm plastic-optical-fibre link at 150 Mb/s, on IHP SG13G2 from one
 1.08 to 1.32 V supply. You connect a large-area photodiode (0.25 A/W, 4.4 pF) to PDA, and the block delivers CML
-into 100 ohm differential for photocurrents of 4 to 300 uA peak-to-peak. A shunt-feedback TIA with a PMOS device
+into 100 ohm differential for photocurrents of 4 to 300 uA peak-to-peak (5 to 300 uA at 250 Mb/s). A shunt-feedback TIA with a PMOS device
 across its feedback resistor handles the range: an AGC loop opens the PMOS as the signal grows, so that the swing
 at the TIA output stays near 150 mV. An RC low-pass of the TIA output, returned to a replica TIA, is the decision
 threshold. A three-stage limiter drives a CML buffer, and a 6-bit offset DAC on the first stage is set after reset
@@ -48,7 +48,7 @@ taken over 10 fixed mismatch seeds at each corner.
 |---|---|
 | Supply VDD | 1.08 to 1.32 V |
 | Temperature | -40 to 85 C |
-| Photocurrent | 4 to 300 uA peak-to-peak, infinite extinction assumed |
+| Photocurrent | 4 to 300 uA peak-to-peak with RATE low, 5 to 300 uA with RATE high, infinite extinction assumed |
 | Data rate | 150 Mb/s NRZ with RATE low, 250 Mb/s NRZ with RATE high |
 | Reference current IREF | 20 uA |
 | Calibration clock | 25 MHz |
@@ -85,6 +85,12 @@ modes, so the switch carries no DC current in the dark and a change of mode leav
 was (it moved 0.04 mV at the switch in an offset run at tt, extracted core). The DAC's reference current halves, so that its
 step referred to the input stays near 0.25 uA. The limiter, the buffer, the reference and the AGC are shared with
 the 150 Mb/s mode. The AGC engages at 135 to 170 uA of photocurrent in the fast range instead of 60 to 85 uA.
+
+Because the transimpedance halves, the limiter sees half the signal, and the lowest photocurrent is 5 uA instead
+of 4 uA. At 4 uA the eye is 200 mV or more at the five sign-off corners (row eye_height_4ua_250), but at slow MOS,
+85 C, 1.08 V and bcs passives it falls to 192.1 mV (`make crossings`). At 5 uA it is 218.9 mV there
+(`signoff sim benches/extra.toml link --corner ss_bcs --at rate=1 --at ipp=5u`, row eye_height_5ua_250_ss_bcs of
+`make crossings`).
 
 The logic follows RATE while RST_N is low and holds it from the release of RST_N, and the analog takes the mode
 from that register alone. A change of RATE while data runs has no effect. Set RATE before you release RST_N,
