@@ -19,39 +19,40 @@ every value of such a row, so the table takes the values of its other runs from 
 
 | Row | Limit | ss_cold_high | ff_hot_high | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| agc_acquire_time | <= 0.35 us | 0.1982 | 0.9915 missed | 0.1982 | 0.1982 |
-| agc_acquire_time_250 | <= 0.35 us | 0.3395 | 0.2355 | 0.3115 | 0.3395 |
-| agc_dark_zt | <= 0.5 dB | 0.05082 | 0.2799 | 0.2116 | 0.07149 |
-| agc_gate_margin | >= 50 mV | 72.46 | 100.5 | 97.79 | 77 |
-| agc_stability | >= 45 deg | 71.86 | 75.81 | 75.77 | 71.43 |
-| agc_stability_250 | >= 45 deg | 73.32 | 76.84 | 78.78 | 73.56 |
-| agc_tail_headroom | >= 150 mV | 335.7 | 395.9 | 380.6 | 335.7 |
-| bandwidth | >= 100 MHz | 142.2 | 131.6 | 139.6 | 126.2 |
-| bandwidth_250 | >= 167 MHz | 212.7 | 199.3 | 212.8 | 193.4 |
+| agc_acquire_time | <= 0.35 us | 0.1715 | 0.2848 | 0.2515 | 0.1715 |
+| agc_acquire_time_250 | <= 0.35 us | 0.2795 | 0.2955 | 0.3155 | 0.2755 |
+| agc_dark_zt | <= 0.5 dB | 0.04458 | 0.2757 | 0.2303 | 0.06619 |
+| agc_gate_margin | >= 50 mV | 72.36 | 101.3 | 97.74 | 76.88 |
+| agc_stability | >= 45 deg | 74.71 | 77.91 | 76.81 | 75.86 |
+| agc_stability_250 | >= 45 deg | 77.39 | 82.69 | 82.01 | 78.16 |
+| agc_tail_headroom | >= 150 mV | 448.4 | 572.5 | 281.4 | 537.9 |
+| bandwidth | >= 100 MHz | 142.4 | 129.8 | 137.3 | 126.8 |
+| bandwidth_250 | >= 167 MHz | 209.9 | 197.4 | 209.4 | 192.1 |
 | cal_done_time | >= 0.66 and <= 0.74 us | 0.7003 | 0.7003 | 0.7003 | 0.7003 |
 | cal_search_error | >= 0 and <= 0 | 0 | 0 | 0 | 0 |
 | cal_strobes | >= 6 and <= 6 | 6 | 6 | 6 | 6 |
 | cal_time | <= 1 us (stretch) | 0.6804 | 0.6804 | 0.6804 | 0.6804 |
-| eye_height | >= 200 mV | 329.6 | 358.7 | 276.7 | 373.4 |
-| eye_height_250 | >= 200 mV | 331.1 | 356.1 | 269.5 | 375.3 |
-| eye_height_4ua | >= 200 mV | 319.6 | 302 | 187.6 missed | 362.1 |
-| eye_width | >= 0.5 UI | 0.9274 | 0.9002 | 0.9022 | 0.9228 |
-| eye_width_250 | >= 0.5 UI | 0.9396 | 0.9197 | 0.9207 | 0.9362 |
+| eye_height | >= 200 mV | 330.1 | 359.2 | 279.2 | 371.5 |
+| eye_height_250 | >= 200 mV | 332.3 | 357.2 | 275.4 | 373.1 |
+| eye_height_4ua | >= 200 mV | 318.9 | 332.3 | 246.1 | 359.2 |
+| eye_height_4ua_250 | >= 200 mV | 304.6 | 302.2 | 192.1 missed | 344.4 |
+| eye_height_4ua_ss_bcs | >= 200 mV | 318.9 | 332.3 | 246.1 | 359.2 |
+| eye_width | >= 0.5 UI | 0.9263 | 0.8992 | 0.9013 | 0.9219 |
+| eye_width_250 | >= 0.5 UI | 0.9326 | 0.918 | 0.9196 | 0.9282 |
 | function | <= 0 | 0 | 0 | 0 | 0 |
 | function_250 | <= 0 | 0 | 0 | 0 | 0 |
-| noise | <= 150 nA | 51.03 | 67.36 | 67.86 | 50.8 |
-| noise_250 | <= 150 nA | 101 | 134.1 | 135.2 | 100.6 |
-| sensitivity | <= -26 dBm (stretch) | -26.7 | -25.54 missed | -25.35 missed | -27.01 |
-| sensitivity_250 | printed dBm (stretch) | -24.26 | -23.01 | -22.8 | -24.54 |
-| startup | <= 1000 ns | 829.9 | 774.4 | 791.1 | 827.7 |
-| supply_sensitivity | <= 50 uA/V |  | 30.09 | 29.36 | 18.47 |
-| supply_sensitivity_250 | <= 50 uA/V | 17.89 | 30.28 | 30.97 | 26.62 |
-| tia_stability | >= 45 deg | 74.43 | 80.19 | 78.18 | 76.89 |
-| tia_stability_250 | >= 45 deg |  | 79 | 76.59 | 75.04 |
+| noise | <= 150 nA | 51.09 | 67.21 | 67.93 | 50.78 |
+| noise_250 | <= 150 nA | 101 | 133.8 | 135.2 | 100.4 |
+| pwd | <= 0.2 UI | 0.01945 | 0.03122 | 0.03251 | 0.02086 |
+| pwd_250 | <= 0.2 UI | 0.01065 | 0.02237 | 0.02162 | 0.01305 |
+| sensitivity | <= -26 dBm (stretch) | -26.8 | -25.64 missed | -25.44 missed | -27.12 |
+| sensitivity_250 | printed dBm (stretch) | -24.4 | -23.13 | -22.92 | -24.68 |
+| startup | <= 1000 ns | 829.6 | 774.5 | 791.2 | 827.2 |
+| supply_sensitivity | <= 50 uA/V | 16.37 | 27.08 | 29.58 | 16.12 |
+| supply_sensitivity_250 | <= 50 uA/V | 17.2 | 29.61 | 29.61 | 13.96 |
+| tia_stability | >= 45 deg | 73.91 | 81.22 | 78.38 | 76.73 |
+| tia_stability_250 | >= 45 deg | 69.57 | 79.42 | 76.81 | 74.68 |
 
 ## Runs that gave no figure
 
-| Bench | Crossing | What the run reported |
-|---|---|---|
-| psr | ss_cold_high | ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more |
-| tia_loop | ss_cold_high rate=1 | ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more |
+Every run gave its figures.

@@ -246,10 +246,10 @@ The model at tt carried 10,000 bits of PRBS7 and of PRBS15 at 20 and 300 uA in b
 (`make prbs-long`, doc/prbs_long.md). In the 150 Mb/s mode the eye width is 0.91 UI with PRBS7, as in the 2.5 us
 runs, and 0.74 UI with PRBS15, because its runs of 15 equal bits let the reference RC wander by 19 mV peak-to-peak
 at 20 uA, about 11 uA at the input. The sweep of `make sweep` (doc/sweep.md) gives an eye width of 0.91 UI and a PWD
-of 0.002 UI or less from 4 to 300 uA in the 150 Mb/s mode. The eye height is 322 mV or more from 8 uA up and
-298 mV at 4 uA, and 231 mV at 4 uA in the 250 Mb/s mode, where the limiter is not fully switched. These model runs
-use the tt parameters that `make model-params` took from the extracted core with the TIA's segments on in both
-modes.
+of 0.002 UI or less from 4 to 300 uA in the 150 Mb/s mode. The eye height is 324 mV from 8 uA up and 320 mV at
+4 uA, and 288 mV at 4 uA in the 250 Mb/s mode, where the limiter is not fully switched. These model runs use the tt
+parameters that `make model-params` took from the extracted core with the five-transistor AGC amplifier and the
+limiter's present gain.
 
 The model has no compression asymmetry in the AGC, so its PWD at 300 uA (0.001 UI) is lower than the transistors'
 (the pwd row above). It also leaves out the change of the TIA's poles as the AGC device opens and the peak

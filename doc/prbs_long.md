@@ -10,10 +10,10 @@ RATE is low, and the figures are taken after the first 653 ns of light.
 
 | Pattern | Input (uA p-p) | Bits decided | Bit errors | Eye width (UI) | Eye height (mV) | vref wander (mV p-p) | vref wander, input (uA p-p) | Run time (s) | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| PRBS7 | 20 | 10002 | 0 | 0.909 | 324 | 9.94 | 5.451 | 90 | met |
-| PRBS7 | 300 | 10002 | 0 | 0.909 | 325 | 42.20 | 80.903 | 90 | met |
-| PRBS15 | 20 | 10002 | 0 | 0.744 | 324 | 19.41 | 10.647 | 82 | met |
-| PRBS15 | 300 | 10002 | 0 | 0.754 | 325 | 81.18 | 155.611 | 87 | met |
+| PRBS7 | 20 | 10002 | 0 | 0.908 | 324 | 9.93 | 5.452 | 88 | met |
+| PRBS7 | 300 | 10002 | 0 | 0.911 | 324 | 42.25 | 80.639 | 86 | met |
+| PRBS15 | 20 | 10002 | 0 | 0.745 | 324 | 19.39 | 10.648 | 93 | met |
+| PRBS15 | 300 | 10002 | 0 | 0.750 | 324 | 82.26 | 156.954 | 101 | met |
 
 ## 250 Mb/s mode
 
@@ -21,9 +21,9 @@ RATE is high, and the figures are taken after the first 992 ns of light.
 
 | Pattern | Input (uA p-p) | Bits decided | Bit errors | Eye width (UI) | Eye height (mV) | vref wander (mV p-p) | vref wander, input (uA p-p) | Run time (s) | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| PRBS7 | 20 | 9852 | 0 | 0.928 | 324 | 3.14 | 3.548 | 51 | met |
-| PRBS7 | 300 | 9852 | 0 | 0.930 | 325 | 26.83 | 53.089 | 54 | met |
-| PRBS15 | 20 | 9852 | 0 | 0.794 | 321 | 6.93 | 7.840 | 48 | met |
-| PRBS15 | 300 | 9852 | 0 | 0.800 | 325 | 58.87 | 116.494 | 55 | met |
+| PRBS7 | 20 | 9852 | 0 | 0.928 | 324 | 3.13 | 3.549 | 58 | met |
+| PRBS7 | 300 | 9852 | 0 | 0.929 | 324 | 27.94 | 53.160 | 66 | met |
+| PRBS15 | 20 | 9852 | 0 | 0.793 | 324 | 6.93 | 7.841 | 64 | met |
+| PRBS15 | 300 | 9852 | 0 | 0.800 | 324 | 61.26 | 116.548 | 73 | met |
 
 A row is met when it has no bit error and an eye of at least 0.5 UI and 200 mV, the specification's eye limits at 20 uA, which are held here at 300 uA as well. Run time is the wall-clock time of one Icarus run on one core, with 3 runs side by side. You can rerun them with `make prbs-long`, and the tables of every run stay in build/model_long.
