@@ -533,3 +533,69 @@ otherwise, and the rows' worst figures are from the sign-off run named in the RE
        overload and offset benches. The new rows took about 57 core-minutes against the 40 planned.
      - The clean-clone CI run of ede0747: 28.7 minutes on 8 cores and 209 core-minutes, 9 over the 200 of the
        budget (README, Run times).
+   * - A1
+     - The specification names a peak detector and a five-transistor error amplifier, and the AGC used a
+       symmetrical OTA, because an NMOS-input five-transistor amplifier cannot pull the Mf gate below its tail.
+     - medium
+     - The error amplifier is five transistors with a PMOS pair (n-well on VDD) on a 2 uA tail, 4 uA in the
+       fast range, and an NMOS mirror. Two matched NMOS followers at 2 uA move vrep and the threshold down by
+       0.17 to 0.35 V into the pair's input range. In the dark the pair is switched and the output reaches the
+       rest clamp at every corner (the clamp carries 1.4 uA of the amplifier's 1.9 uA at ff_hot). The assist's
+       mirror went from l=0.5u to l=0.13u, because at l=0.5u it leaked 0.37 uA onto the gate at ff_hot. A hold
+       boost from the amplifier's mirror and 1 uA more droop in the fast range bring the acquisition within the
+       margin (doc/failures.md, Five-transistor error amplifier).
+     - ``signoff sim benches/extra.toml agc_acquire agc_loop agc_dark`` at the five corners and the four
+       crossings in both modes: acquisition 0.292 us and 0.316 us at worst, phase margin 71.8 deg, gate margin
+       71.4 mV, tail headroom 228.6 mV, dark transimpedance 0.30 dB. Rows agc_stability, agc_acquire_time,
+       agc_gate_margin, agc_tail_headroom, agc_dark_zt and their 250 rows. The planted fault
+       agc_inputs_swapped now swaps the followers' inputs and is caught by agc_acquire_time (0.99 us at tt).
+   * - A2
+     - At fast MOS, 85 C, 1.32 V and bcs passives the AGC overshot: the swing fell to half its final value and
+       settled near 0.43 us, and the row read 0.99 us.
+     - medium
+     - Repaired by A1. The overshoot came from the assist's second burst and from the leak of its mirror onto
+       the gate.
+     - Row agc_acquire_time_ff_hot_high (ff_cold at 85 C): 0.285 us, with the swing's lowest 16-bit window at
+       75% of its final value and the settled ripple within 6.2% (``signoff sim signoff/hubward_rx.toml
+       agc_acquire --corner ff_cold --at temp=85``).
+   * - A3
+     - Bandwidth at ss_hot, acquisition at ff_hot and gate margin at ss_cold kept less than 10% of margin.
+     - medium
+     - The bandwidth and the gate margin were repaired by M1 (120.2 MHz and 71.5 mV, and 119.2 MHz after A4). The acquisition at ff_hot
+       is repaired by A1. The fast range's acquisition at slow MOS, 85 C, 1.08 V and bcs passives reads
+       0.3155 us, 9.9% inside the limit, and noise_250 reads 135.2 nA there, 9.9% inside. Both are named in the
+       README with their attempts.
+     - Rows bandwidth, agc_acquire_time and agc_gate_margin, and doc/crossings.md.
+   * - A4
+     - At slow MOS, 85 C, 1.08 V and bcs passives the eye at 4 uA was 187.6 mV. The output stage's gain fell to
+       0.77 there.
+     - medium
+     - The predriver's loads went from 197 to 320 ohm and the Widlar resistor of stages 2 and 3 from 4.3 to
+       3.6 kOhm. Stages 2 and 3 now drop 0.22 V at ss_hot and the predriver 0.31 V, beyond the plan's 0.2 V at
+       wcs (R3). The output tail keeps 80 mV above saturation at ss_hot with the stage balanced and stage 2's
+       tail 16 mV at slow MOS, 85 C, 1.08 V and bcs passives, and the fast range's bandwidth at ss_hot fell from
+       187.6 to 184.8 MHz. signoff's ``at`` cannot set the passives (it refuses ``--at res=bcs``).
+     - Row eye_height_4ua_ss_bcs of benches/extra.toml, run by ``make crossings``: 246.1 mV.
+   * - A5
+     - agc_loop in the fast range, then psr in the 150 Mb/s mode and tia_loop in the fast range, gave no figure
+       at slow MOS, -40 C, 1.32 V and wcs passives: the operating point did not converge.
+     - low
+     - The StrongARM's tail, held in reset, floats on about 0.3 pA, and gmin stepping stalled at 4 pS. Each
+       small-signal bench nodesets the tail at VDD less 0.2 V. The operating point moved by 26 nV at the tail,
+       and no figure at tt or ss_cold moved.
+     - ``make crossings``: every run gave its figures, with supply_sensitivity 16.4 uA/V and tia_stability_250
+       69.6 deg at that crossing.
+   * - A6
+     - The fast range halves the signal at the limiter, and the eye at 4 uA was 151.5 mV at ff_hot.
+     - medium
+     - The change of A4 raises the chain's gain at ff_hot from 67 to 119. The fast range still gives 192.1 mV at
+       4 uA at slow MOS, 85 C, 1.08 V and bcs passives, so the datasheet gives the 250 Mb/s mode 5 uA as its
+       lowest photocurrent.
+     - Row eye_height_4ua_250 at the five corners: 234.0 mV at worst (ff_hot) in ``signoff sim`` runs. Row
+       eye_height_5ua_250_ss_bcs of ``make crossings``: 218.9 mV.
+   * - A7
+     - ``make crossings`` ran no overload bench.
+     - low
+     - The overload bench runs at the four crossings in both modes.
+     - doc/crossings.md: 0 bit errors and a PWD of 0.033 UI at most (slow MOS, 85 C, 1.08 V and bcs passives in
+       the 150 Mb/s mode).
