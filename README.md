@@ -155,32 +155,30 @@ tt,ss_hot,ss_cold,ff_cold,ff_hot --at rate=0,1 --at rate_change=0,1 --samples 3 
 same way on 8 samples of seed 7919 at each corner: 0.140 uA at worst (ff_cold), where the review had found 0.266 uA
 before the segments stayed on (doc/design_review.rst, M4).
 
-Outside CI, `make crossings` ran the short benches, with the rows of both modes, at four crossings of the
-specification's ranges that the five corners leave out, and doc/crossings.md holds its results from a run on the
-circuits of ede0747. Fast MOS at 85 C and 1.32 V, where the first AGC rest gave 146 mV of eye, is kept as the row
-eye_height_ff_hot_high. Two cases miss there and stand in signoff/pending: the 4 uA eye at slow MOS, 85 C, 1.08 V
-and bcs passives (187.6 mV against 200 mV), and the acquisition at fast MOS, 85 C and 1.32 V (0.99 us against
-0.35 us, as the measurement reads its last window). Two runs gave no figure, both at slow MOS, -40 C, 1.32 V and wcs
-passives, where the operating point did not converge: the psr bench in the 150 Mb/s mode and the tia_loop bench in
-the 250 Mb/s mode. They stand in signoff/pending. The agc_loop bench in the fast mode, which gave no figure there
-before, gives 73.3 deg. The mode_change bench ran once at each crossing from 150 to 250 Mb/s with no mismatch and
-left 0.059 uA at worst (slow MOS, -40 C, 1.32 V). At fast MOS, 85 C and 1.32 V the receiver draws 27.3 mW in the
-150 Mb/s mode and 27.1 mW in the fast mode; doc/datasheet.md gives the power at every corner and crossing.
-`make agc-step` ran at all five corners on the circuits of c3fad9d, before the TIA's segments stayed on, and was not
-rerun, in the 150 Mb/s range (the bench's rate
-parameter at 0), and the responses to steps of +-5 and +-10 mV of its reference agree within 2.5%
-(doc/agc_step.md). `make agc-step-250` ran the same steps in the 250 Mb/s range with PRBS7 at 250 Mb/s
-(doc/agc_step_250.md): the four responses agree within 5.7% at every corner, but at ff_cold the mean Mf gate moved
-2.49 mV between the two halves of the 0.3 us before the step, over the check's 2 mV, so the check rates that corner
-not settled and the target exits with an error. It stands in signoff/pending; whether the loop was still moving or
-the 250 Mb/s pattern's mean differs between the two 150 ns halves was not analysed. `make prbs-long` and `make sweep` ran the model in both modes for
-10,000 bits of PRBS7 and PRBS15 and over inputs of 4 to 300 uA, and doc/prbs_long.md and doc/sweep.md hold their
-results, from model runs with the tt parameters that `make model-params` took from the extracted core with the
-TIA's segments on in both modes.
+Outside CI, `make crossings` ran the short benches, the link, overload and mode_change benches, with the rows of
+both modes, at four crossings of the specification's ranges that the five corners leave out, and doc/crossings.md
+holds its results from a run on the circuits and decks of f39162e. Two crossings are kept as rows of their own. Fast
+MOS at 85 C and 1.32 V, where the first AGC rest gave 146 mV of eye and the loop once overshot, holds the rows
+eye_height_ff_hot_high and agc_acquire_time_ff_hot_high in CI (ff_cold at 85 C). Slow MOS at 85 C, 1.08 V and bcs
+passives needs the bcs passives, which signoff's `at` cannot set, so the rows eye_height_4ua_ss_bcs and
+eye_height_5ua_250_ss_bcs of benches/extra.toml hold it in `make crossings`. The fast mode's 4 uA eye misses there
+(192.1 mV against 200 mV) and stands in signoff/pending, and the datasheet gives that mode 5 uA as its lowest
+photocurrent. Every run gave its figures, since the small-signal benches start the comparator's tail near its
+inputs. The overload bench gave no bit errors and a PWD of 0.033 UI at most at the four crossings.
+
+`make agc-step` and `make agc-step-250` ran at the five corners on the five-transistor error amplifier. In the
+150 Mb/s range the responses to steps of +-5 and +-10 mV of the AGC's reference agree within 2.7% (doc/agc_step.md).
+In the 250 Mb/s range (doc/agc_step_250.md) they agree within 4.4% at every corner, but at ss_cold and ff_cold the
+mean Mf gate moved 2.46 and 3.44 mV between the two halves of the 0.3 us before the step, over the check's 2 mV, so
+the check rates those corners not settled and the target exits with an error. It stands in signoff/pending.
+Whether the loop was still moving or the 250 Mb/s pattern's mean differs between the two 150 ns halves was not
+analysed. `make prbs-long` and `make sweep` ran the model in both modes for 10,000 bits of PRBS7 and PRBS15 and
+over inputs of 4 to 300 uA, and doc/prbs_long.md and doc/sweep.md hold their results, from model runs with the tt
+parameters that `make model-params` took from the extracted core with the new AGC and limiter.
 
 ![Eye at tt and at ss_cold](doc/eye.png)
 
-The eyes above, at 20 uA with the extracted core, are from the link runs of `make plots` on the circuits of ede0747.
+The eyes above, at 20 uA with the extracted core, are from the link runs of `make plots` on the circuits of bdf3d6d.
 
 ## Getting started
 
