@@ -29,9 +29,9 @@ xmdis hold detector_out attack vss sg13_lv_nmos w=1u l=0.13u ng=1            $ s
 * The droop of 1.15 uA into 1.35 pF (0.85 mV/ns) lets the held level follow the ones up during acquisition. A
 * slower droop lets the gate overshoot its setting, and a faster one moves the gate during runs of zeros.
 xchold hold vss cap_cmim w=30u l=30u                                         $ 1.35 pF
-* Zero runs are shorter in the fast range, so the held level may droop faster there for the same ripple. It
-* follows the ones up sooner as the gate comes down, which took the fast range's acquisition at ss_bcs from 0.34
-* to 0.28 us.
+* Zero runs are shorter in the fast range, so the held level may droop faster there for the same ripple, and it
+* follows the ones up sooner as the gate comes down. At slow MOS, 85 C and bcs passives 0.5 uA more left the
+* acquisition at 0.34 us against 0.32 us with 1 uA, and 1.5 uA let the pattern ripple fail the row when cold.
 xmdb droop_bias droop_bias vdd vdd sg13_lv_pmos w=1u l=2u ng=1               $ diode
 xmdbs droop_bias fast droop_fast vss sg13_lv_nmos w=1u l=0.13u ng=1          $ switch, on with fast high
 xmdbf droop_fast ib vss vss sg13_lv_nmos w=1u l=2u ng=1                      $ 1 uA
