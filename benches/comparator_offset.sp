@@ -31,9 +31,6 @@ adecision [dsampled] [decision] decision_bridge
 
 .control
 set num_threads=1
-* Set trtol back to its default of 7, since ngspice lowers it to 1 in any deck with XSPICE devices. Here 7
-* took 29% fewer iterations and moved no offset of the ten tt seeds by more than 0.0001 mV.
-set xtrtol=7
 save v(decision) v(ramp)
 tran 200p 4u
 

@@ -11,10 +11,6 @@ elight light 0 prbs 0 {ipp/0.25m}
 
 .control
 set num_threads=1
-* Set trtol back to its default of 7, since ngspice lowers it to 1 in any deck with XSPICE devices. Here 7 took
-* 27 to 33% fewer iterations and moved no eye width of twelve link runs (tt, ss_cold and ff_hot) by more than
-* 0.0018 UI, and no eye height by more than 0.06 mV.
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(vdd) v(rst_n) v(cal_done) i(vsupply)
@@ -25,12 +21,9 @@ else
   echo 150e6 > bitrate.txt
 end
 
-* The print step caps the time step. At trtol 1, 400 ps moved no eye width of six link runs (tt, ss_cold and
-* ff_hot, both modes) by more than 0.0004 UI from 200 ps and took a fifth to a quarter less time. 200 ps moved no
-* figure of the tt link run by more than 0.0003 UI or 0.05% from 100 ps, and 100 ps none by more than 0.0012 UI
-* from 20 ps. At trtol 7, 400 ps puts the tt eye width at 250 Mb/s 0.0014 UI from 200 ps at trtol 1. 200 ps at
-* trtol 7 left rows under 10 fs apart after a light edge in that run, which wrdata prints as one time, so the eye
-* measurement rejected the table.
+* The print step caps the time step. 400 ps moved no eye width of six link runs (tt, ss_cold and ff_hot, both
+* modes) by more than 0.0004 UI from 200 ps and took a fifth to a quarter less time. 200 ps moved no figure of
+* the tt link run by more than 0.0003 UI or 0.05% from 100 ps, and 100 ps none by more than 0.0012 UI from 20 ps.
 tran 400p 2.5u
 
 * power over the eye window, calibration time from reset release

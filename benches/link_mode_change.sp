@@ -12,9 +12,6 @@ blight light 0 v={ipp/0.25m}*(v(prbs_slow)+v(prbs_fast))
 
 .control
 set num_threads=1
-* Set trtol back to its default of 7, since ngspice lowers it to 1 in any deck with XSPICE devices. Here 7
-* took 30% fewer time steps and moved the eye width by 0.0011 UI and the eye height by 0.04 mV.
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(rst_n) v(cal_done)

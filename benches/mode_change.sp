@@ -19,20 +19,15 @@ rtest pda 0 10meg
 
 .control
 set num_threads=1
-* Set trtol back to its default of 7, since ngspice lowers it to 1 in any deck with XSPICE devices. Here 7 with
-* the 500 ps print step below took 18% fewer iterations than 1 at 1 ns, and moved no residual of eighteen runs
-* (three seeds of each row at tt and ss_hot) by more than 0.001 uA, and no final code.
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(xdut.xcore.vtia) v(xdut.xcore.vref) v(tri) v(cal_done) v(vdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * The first mode runs at mid-code in override from the first release, with the AGC on. RATE moves 10 ns before
 * the second reset, which lasts 100 ns from 0.9 us, and the triangle reads the residual from 1.75 to 1.95 us,
-* after CAL_DONE. The print step caps the time step. At trtol 1, 1 ns moved the residuals of two ss_hot seeds by
-* under 0.002 uA from 250 ps and took a fifth less time. At trtol 7, 1 ns moved the residual of tt seed 2 by
-* 0.0065 uA from 250 ps at trtol 1, and 500 ps by 0.002 uA, as 1 ns did at trtol 1.
-tran 500p 1.95u
+* after CAL_DONE. The print step caps the time step. 1 ns moved the residuals of two ss_hot seeds by under
+* 0.002 uA from 250 ps and took a fifth less time.
+tran 1n 1.95u
 meas tran done_level find v(cal_done) at=1.75u
 let i_test = v(tri) * 1u
 wrdata offset.dat v(outp) v(outn) v(xdut.xcore.vtia) v(xdut.xcore.vref) i_test v(vdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

@@ -13,20 +13,15 @@ rtest pda 0 10meg
 
 .control
 set num_threads=1
-* Set trtol back to its default of 7, since ngspice lowers it to 1 in any deck with XSPICE devices. Here 7 took
-* 24% fewer iterations and moved no reading of twelve runs (three seeds in each mode at tt and ss_hot) by more
-* than 0.0018 uA, and no final code.
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(xdut.xcore.vtia) v(xdut.xcore.vref) v(tri) v(cal_done) v(vdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * one run, as the logic image runs once: untrimmed at mid-code in override from 0.1 to 0.3 us, then a
 * second reset starts the calibration, and the trimmed triangle runs from 1.15 to 1.35 us, after CAL_DONE. Two periods read the
-* offsets of the 40 CI samples within 0.021 uA of three. The print step caps the time step. At trtol 1, 500 ps
-* moved the readings of two fast-range seeds at ss_hot by 0.002 uA from 250 ps and took a quarter less time, and
-* 250 ps moved neither reading by more than 0.001 uA from 200 ps at tt. At trtol 7, 500 ps puts the residual of
-* the fast-range tt seed 2 0.0025 uA from 250 ps at trtol 1.
+* offsets of the 40 CI samples within 0.021 uA of three. The print step caps the time step. 500 ps moved the
+* readings of two fast-range seeds at ss_hot by 0.002 uA from 250 ps and took a quarter less time, and 250 ps
+* moved neither reading by more than 0.001 uA from 200 ps at tt.
 tran 500p 1.35u
 meas tran done_level find v(cal_done) at=1.15u
 let i_test = v(tri) * 1u

@@ -11,10 +11,6 @@ elight light 0 prbs 0 {ipp/0.25m}
 
 .control
 set num_threads=1
-* Set trtol back to its default of 7, since ngspice lowers it to 1 in any deck with XSPICE devices. Here 7 took
-* 31% fewer iterations and moved the pulse-width distortion of six overload runs (tt, ss_cold and ff_hot, both
-* modes) by no more than 0.00052 UI.
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
@@ -25,11 +21,9 @@ else
   echo 150e6 > bitrate.txt
 end
 
-* The print step caps the time step. At trtol 1, 400 ps moved no eye width of six overload runs (tt, ss_cold and
-* ff_hot, both modes) by more than 0.0004 UI from 200 ps and took a fifth to a quarter less time. 200 ps moved no
-* figure of the tt link run by more than 0.0003 UI or 0.05% from 100 ps, and 100 ps none by more than 0.0012 UI
-* from 20 ps. At trtol 7, 400 ps puts the tt pulse-width distortion 0.0006 UI from 200 ps at trtol 1, and 200 ps
-* still 0.0004 UI.
+* The print step caps the time step. 400 ps moved no eye width of six overload runs (tt, ss_cold and ff_hot, both
+* modes) by more than 0.0004 UI from 200 ps and took a fifth to a quarter less time. 200 ps moved no figure of
+* the tt link run by more than 0.0003 UI or 0.05% from 100 ps, and 100 ps none by more than 0.0012 UI from 20 ps.
 tran 400p 2.5u
 wrdata overload.dat v(outp) v(outn)
 .endc

@@ -12,9 +12,6 @@ rtest pda 0 10meg
 
 .control
 set num_threads=1
-* Set trtol back to its default of 7, since ngspice lowers it to 1 in any deck with XSPICE devices. Here 7
-* took 15% fewer iterations and moved neither ss_cold residual by more than 1e-6 uA, nor either code.
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(xdut.xcore.vtia) v(xdut.xcore.vref) v(tri) v(cal_done) v(vdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

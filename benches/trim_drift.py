@@ -27,9 +27,6 @@ rtest pda 0 10meg
 
 .control
 set num_threads=1
-* Set trtol back to its default of 7, since ngspice lowers it to 1 in any deck with XSPICE devices. Here 7 took
-* 12% fewer time steps and moved no hot residual of four tt runs by more than 1e-6 uA.
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(xdut.xcore.vtia) v(xdut.xcore.vref) v(tri) v(vdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

@@ -324,41 +324,12 @@ through benches/trim_fixed.spice instead.
 ## Run times
 
 Each time below is from one run on the 8-core machine. The print step caps ngspice's time step, so each transient
-bench has its own: link and overload at 400 ps, the offset and mode_change runs at 500 ps, start-up and acquisition
-at 200 ps. With trtol at 1, 400 ps moved no eye width of six link and six overload runs (tt, ss_cold and ff_hot in
-both modes) by more than 0.0004 UI from 200 ps, 500 ps moved the offset readings of two fast-range seeds at ss_hot
+bench has its own: link and overload at 400 ps, the offset runs at 500 ps, the mode_change runs at 1 ns, start-up
+and acquisition at 200 ps. 400 ps moved no eye width of six link and six overload runs (tt, ss_cold and ff_hot in
+both modes) by more than 0.0004 UI from 200 ps. 500 ps moved the offset readings of two fast-range seeds at ss_hot
 by 0.002 uA from 250 ps, and 1 ns the mode_change residuals of two seeds at ss_hot by under 0.002 uA from 250 ps.
 The offset run reads two triangle periods on each side, which on the 40 CI samples read both offsets within
 0.021 uA of three.
-
-ngspice lowers its truncation-error tolerance trtol from the default of 7 to 1 in any deck with XSPICE devices.
-Every deck that runs the logic through d_cosim, and the comparator_offset deck, sets the control variable xtrtol
-to 7, which restores the default. The print step still caps the time step where the signals rest, and where
-they move the steps are longer than at trtol 1. The table gives the Newton iterations of one run at each trtol
-(from ngspice's `rusage`, or the time steps that the deck wrote where noted) and the largest change of a figure
-between the two, on the same corners and seeds. The mode_change runs went from a 1 ns to a 500 ps print step at the same time, because at 1 ns
-the higher trtol moved the residual of tt seed 2 by 0.0046 uA.
-
-| Bench | trtol 1 | trtol 7 | Runs compared | Largest change |
-|---|---|---|---|---|
-| mode_change | 30,835 at 1 ns | 25,244 at 500 ps | 18: three seeds of each row at tt and ss_hot | 0.00094 uA (0.31% of the limit), no code |
-| offset | 18,134 | 13,862 | 12: three seeds in each mode at tt and ss_hot | 0.0018 uA (0.61%), no code |
-| link | 57,321 | 41,921 | 12: tt, ss_cold and ff_hot, each plain, at 4 uA, at 250 Mb/s and at 85 C | 0.0018 UI of eye width (0.36%) |
-| overload | 76,705 | 53,031 | 6: tt, ss_cold and ff_hot in both modes | 0.00052 UI of pulse-width distortion (0.26%) |
-| link_mode_change | 30,205 steps | 21,146 steps | 1: tt | 0.0011 UI of eye width (0.22%) |
-| model | 36,579 steps | 24,979 steps | 2: tt in both modes | 0.0011 UI of eye-width error (1.1%) |
-| reset_offset | 32,200 | 27,433 | 2: ss_cold | 4e-7 uA, no code |
-| comparator_offset | 136,191 | 96,942 | 10: tt | 0.00006 mV |
-| trim_drift | 40,615 steps | 35,594 steps | 4: tt in both modes | 1e-6 uA |
-
-Against runs at trtol 1 with half the print step, trtol 7 puts the tt eye width at 250 Mb/s 0.0014 UI away (0.0003
-UI at trtol 1), the tt pulse-width distortion 0.0006 UI (0.00005 UI), the residual of fast-range tt offset seed 2
-0.0025 uA (0.0006 uA) and that of mode_change tt seed 2 0.0021 uA (0.0019 uA at 1 ns). A 200 ps print step at
-trtol 7 left rows under 10 fs apart after a light edge in the tt link run at 250 Mb/s, which wrdata prints as one
-time, so the eye measurement rejected the table. The start-up deck keeps trtol at 1, because 7 saved it 1.4% of
-its iterations. Scaled by the iterations above, the per-bench times of the clean-clone run of 99986cf give an
-expected saving of about 41 core-minutes: 11 in mode_change, 9 in offset, 8 each in link and overload, 3 in the
-model bench and 2 in the other four. CI has not been run with these decks.
 
 | Run | Time | Budget |
 |---|---|---|
