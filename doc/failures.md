@@ -446,3 +446,10 @@ steps through the data and the reset were no longer held by the 1 ns cap. A 500 
 steps under 10 fs after a light edge, which wrdata printed as equal times, and measure.eye refused the table, so
 the link bench keeps 400 ps. Driving CLK from a d_source clock instead of the analog pulse saved 7.7% of time
 points and raised time-reversal errors in the Icarus shim, and was not kept.
+
+## CI time: trtol 7 broke two runs
+The clean-clone CI run of f39162e, with xtrtol set to 7 in the decks that run the logic through d_cosim, took
+24:58 on 8 cores and 181 core-minutes (10734 s user, 124 s system), but two runs stopped with "Timestep too small":
+the offset bench at ff_hot sample 6 (at 1.072 us) and the mode_change bench at tt, 150 to 250 Mb/s, sample 4 (at
+1.589 us). The offset run at ff_hot sample 6 fails again with trtol 7 and passes with trtol 1 (0.172 uA at worst of
+six samples), so the trtol change was reverted. The cause inside the step control was not analysed.
