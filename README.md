@@ -138,15 +138,22 @@ Rows of the 250 Mb/s mode, with RATE high:
 
 <!-- end of results table -->
 
-The Margin column is the room from the worst value to a one-sided limit, as a share of the limit. In the
-150 Mb/s mode every analog row keeps at least 10% at the five corners except agc_acquire_time, which keeps 3%
-(0.338 us at ff_hot), where the swing's pattern ripple lies close to the 10% tolerance. Since the TIA's segments
-stay on in both modes, bandwidth keeps 20% (120.2 MHz at ss_hot, against 106.7 MHz before) and agc_gate_margin
-43% (71.5 mV at ss_cold, against 53.6 mV), while power keeps 12% (22.09 mW at tt, against 19.13 mW) and startup 12%
-(879 ns at ss_hot). reset_residual reads 0.178 uA at ss_cold, against 0.082 uA before the segments and the stronger
-reference switch. The cause was not analysed. The sensitivity stretch row is missed at ff_hot (-25.47 dBm against
--26 dBm) and at tt (-25.996 dBm), where it was met at -26.22 dBm before the segments stayed on. In the 250 Mb/s mode every row keeps at least 10%, the closest being noise_250 (134.1 nA at ff_hot) and
-agc_acquire_time_250 (0.316 us at ff_cold). The recalibration rows keep 54% or more.
+The Margin column is the room from the worst value to a one-sided limit, as a share of the limit. The table above
+is still that of the clean-clone CI run of ede0747, before the five-transistor AGC amplifier and the limiter's
+higher gain. The CI run of f39162e on the new circuits stopped two runs (doc/failures.md, CI time: trtol 7 broke two
+runs), and the run of the reverted decks was started but had not finished when this was written, so no table was
+generated from it. From `signoff sim` runs on the new circuits: agc_acquire_time reads 0.292 us at worst (ss_hot,
+17%) and 0.285 us at fast MOS, 85 C and 1.32 V, agc_acquire_time_250 0.312 us at the five corners (11%), the
+bandwidth at ss_hot 119.2 MHz (19%) and bandwidth_250 184.8 MHz (11%), and eye_height_4ua_250 234.0 mV at ff_hot
+(17%). Two rows keep less than 10% at a crossing, with their attempts in doc/failures.md: agc_acquire_time_250 at
+slow MOS, 85 C, 1.08 V and bcs passives (0.3155 us, 9.9%; Five-transistor error amplifier: acquisition over
+corners) and noise_250 there (135.2 nA, 9.9%; Sensitivity at the fifth corner). The 250 Mb/s eye at 5 uA there is
+218.9 mV (9.5%). The sensitivity stretch row stays missed at ff_hot.
+
+The offset rows were run on a seed that CI does not use after the limiter's change (`signoff sim
+signoff/hubward_rx.toml offset --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at rate=0,1 --samples 2 --seed 7919`):
+0.170 uA at worst (ff_cold), and the mode_change rows on seed 4409 (2 samples at each corner in both directions):
+0.166 uA at worst (ff_cold).
 
 The mode_change rows were also run outside CI on a seed that CI does not use, 3 samples at each corner in both
 directions and with the rate held in both modes (`signoff sim signoff/hubward_rx.toml mode_change --corner
