@@ -364,6 +364,8 @@ The clean-clone CI run of f39162e, on the five-transistor AGC amplifier, the lim
 xtrtol at 7, took 24:58 on 8 cores and 181 core-minutes (10734 s user, 124 s system) and ended SIGNOFF FAIL for
 hubward_rx: 55 of 57 spec items passed, because the offset run at ff_hot sample 6 and the mode_change run at tt
 sample 4 stopped with "Timestep too small". tia_core ended SIGNOFF PASS and 102 tests passed. The decks are back at
-trtol 1, and a clean-clone run of 06153b9 was started at 11:38 and had not finished when this was written. Without
+trtol 1, and the clean-clone run of 06153b9 returned rc 0 with both sign-off runs at SIGNOFF PASS, in 30:49 on 8
+cores (49 s over the 30-minute budget) and 13276 s user and 133.86 s system, about 223 core-minutes. Its results were
+not yet put into the tables above. Without
 the trtol change CI is expected near its earlier 214 core-minutes plus about 10 for the new rows, over the
 200 core-minute budget.
