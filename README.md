@@ -141,8 +141,8 @@ Rows of the 250 Mb/s mode, with RATE high:
 The Margin column is the room from the worst value to a one-sided limit, as a share of the limit. The table above
 is still that of the clean-clone CI run of ede0747, before the five-transistor AGC amplifier and the limiter's
 higher gain. The CI run of f39162e on the new circuits stopped two runs (doc/failures.md, CI time: trtol 7 broke two
-runs), and the run of the reverted decks was started but had not finished when this was written, so no table was
-generated from it. From `signoff sim` runs on the new circuits: agc_acquire_time reads 0.292 us at worst (ss_hot,
+runs). The run of the reverted decks (06153b9) ended SIGNOFF PASS, but its figures were not yet put into the
+table. From `signoff sim` runs on the new circuits: agc_acquire_time reads 0.292 us at worst (ss_hot,
 17%) and 0.285 us at fast MOS, 85 C and 1.32 V, agc_acquire_time_250 0.312 us at the five corners (11%), the
 bandwidth at ss_hot 119.2 MHz (19%) and bandwidth_250 184.8 MHz (11%), and eye_height_4ua_250 234.0 mV at ff_hot
 (17%). Two rows keep less than 10% at a crossing, with their attempts in doc/failures.md: agc_acquire_time_250 at
