@@ -561,7 +561,7 @@ otherwise, and the rows' worst figures are from the sign-off run named in the RE
    * - A3
      - Bandwidth at ss_hot, acquisition at ff_hot and gate margin at ss_cold kept less than 10% of margin.
      - medium
-     - The bandwidth and the gate margin were repaired by M1 (120.2 MHz and 71.5 mV, and 119.2 MHz after A4). The acquisition at ff_hot
+     - The bandwidth and the gate margin were repaired by M1 (120.2 MHz and 71.5 mV; 118.0 MHz and 71.4 mV after A4 in the CI run of 06153b9). The acquisition at ff_hot
        is repaired by A1. The fast range's acquisition at slow MOS, 85 C, 1.08 V and bcs passives reads
        0.3155 us, 9.9% inside the limit, and noise_250 reads 135.2 nA there, 9.9% inside. Both are named in the
        README with their attempts.

@@ -124,21 +124,21 @@ other than the TIA core are schematics there.
 |---|---|---|---|---|---|---|---|
 | function_typical | at most 0 | 0 | 0 |  | tt | extracted core | met on the schematic |
 | function | at most 0 | 0 | 0 |  | tt | extracted core | met on the schematic |
-| eye_width | at least 0.5 UI | 0.915 | 0.9007 | 80% | ff_hot | extracted core | met on the schematic |
-| eye_height | at least 200 mV | 325.3 | 279.2 | 40% | ss_cold | extracted core | met on the schematic |
-| power | at most 25 mW | 22.09 | 22.09 | 12% | tt | extracted core | met on the schematic |
+| eye_width | at least 0.5 UI | 0.9147 | 0.9004 | 80% | ff_hot | extracted core | met on the schematic |
+| eye_height | at least 200 mV | 325.8 | 279.7 | 40% | ss_cold | extracted core | met on the schematic |
+| power | at most 25 mW | 22.16 | 22.16 | 11% | tt | extracted core | met on the schematic |
 | cal_time (stretch) | at most 1.0 us | 0.6804 | 0.6804 | 32% | ff_cold | extracted core | met on the schematic (stretch) |
-| pwd | at most 0.2 UI | 0.02786 | 0.03188 | 84% | ff_hot | extracted core | met on the schematic |
-| bandwidth | at least 100 MHz | 139.6 | 120.2 | 20% | ss_hot | extracted core | met on the schematic |
-| noise | at most 150 nA | 59.49 | 67.25 | 55% | ff_hot | extracted core | met on the schematic |
-| sensitivity (stretch) | at most -26 dBm | -26 | -25.47 | -2% | ff_hot | extracted core | missed on the schematic (stretch) |
-| supply_sensitivity | at most 50 uA/V | 19.75 | 31.51 | 37% | ff_cold | extracted core | met on the schematic |
-| offset_trimmed | at most 0.3 uA | 0.07725 | 0.1232 | 59% | ff_cold sample 10 | extracted core | met on the schematic |
-| offset_untrimmed (stretch) | printed | 0.7186 | 0.7732 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
-| tia_stability | at least 45 deg | 75.68 | 75.68 | 68% | tt | extracted core | met on the schematic |
-| agc_stability | at least 45 deg | 74.75 | 70.36 | 56% | ss_cold | extracted core | met on the schematic |
-| startup | at most 1000 ns | 808.6 | 879.2 | 12% | ss_hot | extracted core | met on the schematic |
-| model_agreement | at most 0.1 UI | 0.004864 | 0.0085 | 91% | ff_cold | model and extracted core | met on the schematic |
+| pwd | at most 0.2 UI | 0.02773 | 0.03087 | 85% | ss_hot | extracted core | met on the schematic |
+| bandwidth | at least 100 MHz | 138.7 | 118 | 18% | ss_hot | extracted core | met on the schematic |
+| noise | at most 150 nA | 59.53 | 67.35 | 55% | ff_hot | extracted core | met on the schematic |
+| sensitivity (stretch) | at most -26 dBm | -26.09 | -25.57 | -2% | ff_hot | extracted core | missed on the schematic (stretch) |
+| supply_sensitivity | at most 50 uA/V | 18.3 | 30.13 | 40% | ff_hot | extracted core | met on the schematic |
+| offset_trimmed | at most 0.3 uA | 0.1184 | 0.1719 | 43% | ff_hot sample 5 | extracted core | met on the schematic |
+| offset_untrimmed (stretch) | printed | 0.9902 | 1.07 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
+| tia_stability | at least 45 deg | 75.61 | 75.61 | 68% | tt | extracted core | met on the schematic |
+| agc_stability | at least 45 deg | 75.96 | 71.78 | 60% | ss_cold | extracted core | met on the schematic |
+| startup | at most 1000 ns | 808.6 | 879.3 | 12% | ss_hot | extracted core | met on the schematic |
+| model_agreement | at most 0.1 UI | 0.004324 | 0.008474 | 92% | ff_hot | model and extracted core | met on the schematic |
 | logic_bench | at most 0 | 0 | 0 |  | tt | logic in Icarus, with the model | met |
 | logic_reset | at most 0 | 0 | 0 |  | tt | logic in Icarus, with the model | met |
 | logic_setup | at least 0 ns | 8.795 | 8.795 |  | tt | routed logic | met |
@@ -147,51 +147,53 @@ other than the TIA core are schematics there.
 | cal_strobes | 6 | 6 | 6 |  | tt | logic in d_cosim | met |
 | cal_search_error | 0 | 0 | 0 |  | tt | logic in d_cosim | met |
 | cal_done_time | 0.66 to 0.74 us | 0.7003 | 0.7004 |  | ff_cold | logic in d_cosim | met |
-| cal_code_error | at most 1 | 0.3785 | 0.3785 | 62% | tt sample 2 | extracted core | met on the schematic |
+| cal_code_error | at most 1 | 0.5137 | 0.5137 | 49% | tt sample 9 | extracted core | met on the schematic |
 | comparator_offset | at most 2 mV | 1.753 | 1.753 | 12% | tt, sigma of 10 samples | schematic | met on the schematic |
-| reset_residual | at most 0.3 uA |  | 0.1781 | 41% | ss_cold sample 1 | extracted core | met on the schematic |
-| trim_drift_residual | at most 0.3 uA | 0.09992 | 0.09992 | 67% | tt sample 2 | extracted core | met on the schematic |
+| reset_residual | at most 0.3 uA |  | 0.0409 | 86% | ss_cold sample 2 | extracted core | met on the schematic |
+| trim_drift_residual | at most 0.3 uA | 0.04618 | 0.04618 | 85% | tt sample 1 | extracted core | met on the schematic |
 | bias_gm_spread | at most 0.02 | 0.01207 | 0.01207 | 40% | tt, sigma/mean of 10 samples | schematic | met on the schematic |
-| agc_acquire_time | at most 0.35 us | 0.2515 | 0.3382 | 3% | ff_hot | extracted core | met on the schematic |
-| agc_gate_margin | at least 50 mV | 89.56 | 71.48 | 43% | ss_cold | extracted core | met on the schematic |
-| agc_tail_headroom | at least 150 mV | 360.5 | 326.4 | 118% | ss_cold | extracted core | met on the schematic |
-| agc_dark_zt | at most 0.5 dB | 0.1428 | 0.3005 | 40% | ff_hot | extracted core | met on the schematic |
-| eye_height_4ua | at least 200 mV | 298.4 | 230.9 | 15% | ff_hot ipp=4u | extracted core | met on the schematic |
-| eye_height_ff_hot_high | at least 200 mV |  | 358.8 | 79% | ff_cold temp=85 | extracted core | met on the schematic |
+| agc_acquire_time | at most 0.35 us | 0.1848 | 0.2915 | 17% | ss_hot | extracted core | met on the schematic |
+| agc_gate_margin | at least 50 mV | 89.43 | 71.42 | 43% | ss_cold | extracted core | met on the schematic |
+| agc_tail_headroom | at least 150 mV | 406.1 | 248.3 | 66% | ss_cold | extracted core | met on the schematic |
+| agc_acquire_time_ff_hot_high | at most 0.35 us |  | 0.2848 | 19% | ff_cold temp=85 | extracted core | met on the schematic |
+| agc_dark_zt | at most 0.5 dB | 0.1431 | 0.3011 | 40% | ff_hot | extracted core | met on the schematic |
+| eye_height_4ua | at least 200 mV | 303.9 | 264.3 | 32% | ss_cold ipp=4u | extracted core | met on the schematic |
+| eye_height_ff_hot_high | at least 200 mV |  | 359.2 | 80% | ff_cold temp=85 | extracted core | met on the schematic |
 
 Rows of the 250 Mb/s mode, with RATE high:
 
 | Row | Limit | tt | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
 | function_250 | at most 0 | 0 | 0 |  | tt rate=1 | extracted core | met on the schematic |
-| eye_width_250 | at least 0.5 UI | 0.9308 | 0.9198 | 84% | ff_hot rate=1 | extracted core | met on the schematic |
-| eye_height_250 | at least 200 mV | 324.5 | 279.5 | 40% | ss_cold rate=1 | extracted core | met on the schematic |
-| power_250 | at most 25 mW | 21.92 | 21.92 | 12% | tt rate=1 | extracted core | met on the schematic |
-| pwd_250 | at most 0.2 UI | 0.01968 | 0.02657 | 87% | ff_hot rate=1 | extracted core | met on the schematic |
-| bandwidth_250 | at least 167 MHz | 211.6 | 187.6 | 12% | ss_hot rate=1 | extracted core | met on the schematic |
-| noise_250 | at most 150 nA | 118.1 | 134.1 | 11% | ff_hot rate=1 | extracted core | met on the schematic |
-| sensitivity_250 (stretch) | printed | -23.5 | -22.94 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
-| offset_trimmed_250 | at most 0.3 uA | 0.1379 | 0.1379 | 54% | tt rate=1 sample 2 | extracted core | met on the schematic |
-| offset_trimmed_250_corners | at most 0.3 uA |  | 0.1191 | 60% | ff_hot rate=1 sample 1 | extracted core | met on the schematic |
-| supply_sensitivity_250 | at most 50 uA/V | 25.43 | 31.36 | 37% | ff_hot rate=1 | extracted core | met on the schematic |
-| tia_stability_250 | at least 45 deg | 74 | 72.74 | 62% | ss_cold rate=1 | extracted core | met on the schematic |
-| agc_stability_250 | at least 45 deg | 77.2 | 71.58 | 59% | ss_cold rate=1 | extracted core | met on the schematic |
-| agc_acquire_time_250 | at most 0.35 us | 0.2675 | 0.3155 | 10% | ff_cold rate=1 | extracted core | met on the schematic |
-| trim_drift_250 (stretch) | printed | 0.1735 | 0.1735 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
-| model_agreement_250 | at most 0.1 UI | 0.002049 | 0.002049 | 98% | tt rate=1 | model and extracted core | met on the schematic |
+| eye_width_250 | at least 0.5 UI | 0.9301 | 0.9183 | 84% | ff_cold rate=1 | extracted core | met on the schematic |
+| eye_height_250 | at least 200 mV | 326 | 281.1 | 41% | ss_cold rate=1 | extracted core | met on the schematic |
+| eye_height_4ua_250 | at least 200 mV | 288.5 | 234.2 | 17% | ff_hot ipp=4u rate=1 | extracted core | met on the schematic |
+| power_250 | at most 25 mW | 21.98 | 21.98 | 12% | tt rate=1 | extracted core | met on the schematic |
+| pwd_250 | at most 0.2 UI | 0.01686 | 0.02122 | 89% | ff_hot rate=1 | extracted core | met on the schematic |
+| bandwidth_250 | at least 167 MHz | 208.5 | 184.1 | 10% | ss_hot rate=1 | extracted core | met on the schematic |
+| noise_250 | at most 150 nA | 118.1 | 134.2 | 11% | ff_hot rate=1 | extracted core | met on the schematic |
+| sensitivity_250 (stretch) | printed | -23.63 | -23.06 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
+| offset_trimmed_250 | at most 0.3 uA | 0.09717 | 0.09717 | 68% | tt rate=1 sample 7 | extracted core | met on the schematic |
+| offset_trimmed_250_corners | at most 0.3 uA |  | 0.1268 | 58% | ff_hot rate=1 sample 1 | extracted core | met on the schematic |
+| supply_sensitivity_250 | at most 50 uA/V | 23.5 | 40.01 | 20% | ff_cold rate=1 | extracted core | met on the schematic |
+| tia_stability_250 | at least 45 deg | 73.91 | 72.87 | 62% | ss_cold rate=1 | extracted core | met on the schematic |
+| agc_stability_250 | at least 45 deg | 80.79 | 76.65 | 70% | ss_cold rate=1 | extracted core | met on the schematic |
+| agc_acquire_time_250 | at most 0.35 us | 0.2795 | 0.3115 | 11% | ss_hot rate=1 | extracted core | met on the schematic |
+| trim_drift_250 (stretch) | printed | 0.201 | 0.201 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
+| model_agreement_250 | at most 0.1 UI | 0.001353 | 0.001353 | 99% | tt rate=1 | model and extracted core | met on the schematic |
 
 Rows of the recalibration after data, with and without a change of mode:
 
 | Row | Limit | tt | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| mode_change_to_250 | at most 0.3 uA | 0.1389 | 0.1389 | 54% | tt rate=0 rate_change=1 sample 2 | extracted core | met on the schematic |
-| mode_change_to_250_corners | at most 0.3 uA |  | 0.1203 | 60% | ff_hot rate=0 rate_change=1 sample 1 | extracted core | met on the schematic |
-| mode_change_to_150 | at most 0.3 uA | 0.07939 | 0.07939 | 74% | tt rate=1 rate_change=1 sample 10 | extracted core | met on the schematic |
-| mode_change_to_150_corners | at most 0.3 uA |  | 0.1024 | 66% | ff_cold rate=1 rate_change=1 sample 2 | extracted core | met on the schematic |
-| recalibration_from_light_250 | at most 0.3 uA | 0.1389 | 0.1389 | 54% | tt rate=1 rate_change=0 sample 2 | extracted core | met on the schematic |
+| mode_change_to_250 | at most 0.3 uA | 0.0971 | 0.0971 | 68% | tt rate=0 rate_change=1 sample 7 | extracted core | met on the schematic |
+| mode_change_to_250_corners | at most 0.3 uA |  | 0.128 | 57% | ff_hot rate=0 rate_change=1 sample 1 | extracted core | met on the schematic |
+| mode_change_to_150 | at most 0.3 uA | 0.1208 | 0.1208 | 60% | tt rate=1 rate_change=1 sample 5 | extracted core | met on the schematic |
+| mode_change_to_150_corners | at most 0.3 uA |  | 0.09319 | 69% | ss_hot rate=1 rate_change=1 sample 2 | extracted core | met on the schematic |
+| recalibration_from_light_250 | at most 0.3 uA | 0.08315 | 0.1281 | 57% | ff_hot rate=1 rate_change=0 sample 1 | extracted core | met on the schematic |
 | mode_change_link_errors | at most 0 | 0 | 0 |  | tt | extracted core | met on the schematic |
-| mode_change_link_eye_width | at least 0.5 UI | 0.9308 | 0.9308 | 86% | tt | extracted core | met on the schematic |
-| mode_change_link_eye_height | at least 200 mV | 324.5 | 324.5 | 62% | tt | extracted core | met on the schematic |
+| mode_change_link_eye_width | at least 0.5 UI | 0.9301 | 0.9301 | 86% | tt | extracted core | met on the schematic |
+| mode_change_link_eye_height | at least 200 mV | 326 | 326 | 63% | tt | extracted core | met on the schematic |
 
 
 | Row | Limit | tt | Worst | Margin | Where | Source | Status |
