@@ -13,9 +13,22 @@ xmtef tail_fast ib vss vss sg13_lv_nmos w=2u l=2u ng=2                  $ 2 uA m
 xmtd detector_tail ib vss vss sg13_lv_nmos w=10u l=2u ng=10             $ 10 uA, detector fast against a bit
 xmpd detector_out ib vss vss sg13_lv_nmos w=2u l=2u ng=2                $ 2 uA, turns the discharge off
 xmlim attack ib vss vss sg13_lv_nmos w=20u l=2u ng=20                   $ caps the attack at 20 uA
-xmsk step_bias ib vss vss sg13_lv_nmos w=2u l=2u ng=2                   $ 2 uA into the PMOS mirror
+
+* step mirror
+* It feeds the step alone, its input sink is cascoded and its gate is held to VDD. With light the loop turns
+* any supply ripple on the step into ripple at vtia, which the dark replica does not make. xmst is 1.3 um
+* because the cascode took away about 13% of current that the sink's drain conductance had added.
+xmsk step_cascode ib vss vss sg13_lv_nmos w=2u l=2u ng=2                $ 2 uA into the PMOS mirror
+xmskc step_bias vrep step_cascode vss sg13_lv_nmos w=2u l=0.5u ng=1     $ gate on the dark level leaves xmsk 0.2 V
 xmsp step_bias step_bias vdd vdd sg13_lv_pmos w=2u l=2u ng=2            $ PMOS mirror input
-xmst threshold step_bias vdd vdd sg13_lv_pmos w=1.15u l=2u ng=1         $ 1.15 uA step and droop current
+xmst threshold step_bias vdd vdd sg13_lv_pmos w=1.3u l=2u ng=1          $ about 1.2 uA step and droop current
+xcsb step_bias vdd cap_cmim w=20u l=20u                                 $ 0.6 pF
+
+* assist and rest mirror
+* The assist tail's 20 um gate sits in triode at the regulated level and carried supply ripple into the step
+* when both shared one mirror.
+xmak aux_bias ib vss vss sg13_lv_nmos w=2u l=2u ng=2                    $ 2 uA
+xmap aux_bias aux_bias vdd vdd sg13_lv_pmos w=2u l=2u ng=2              $ PMOS mirror input
 
 * negative peak detector
 xmd1 detector_mirror hold detector_tail vss sg13_lv_nmos w=20u l=0.5u ng=4   $ weak inversion, works down to the ones level
@@ -26,7 +39,7 @@ xmd4 detector_out detector_mirror vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1     $ sa
 * where a 2 um switch leaked more than the droop and held the detector 80 mV below the ones. A longer
 * switch leaks more there, because the kit's threshold falls with length.
 xmdis hold detector_out attack vss sg13_lv_nmos w=1u l=0.13u ng=1            $ switch in series with the attack limit
-* The droop of 1.15 uA into 1.35 pF (0.85 mV/ns) lets the held level follow the ones up during acquisition. A
+* The droop of about 1.2 uA into 1.35 pF (0.9 mV/ns) lets the held level follow the ones up during acquisition. A
 * slower droop lets the gate overshoot its setting, and a faster one moves the gate during runs of zeros.
 xchold hold vss cap_cmim w=30u l=30u                                         $ 1.35 pF
 * Zero runs are shorter in the fast range, so the held level may droop faster there for the same ripple, and it
@@ -38,7 +51,7 @@ xmdbf droop_fast ib vss vss sg13_lv_nmos w=1u l=2u ng=1                      $ 1
 xmdbc hold droop_bias vdd vdd sg13_lv_pmos w=1u l=2u ng=1                    $ 1 uA more droop in the fast range
 
 * threshold step
-* The step is 1.15 uA from IREF through rppd, so it tracks Rf and the loop engages near 75 uA over corners.
+* The step is about 1.2 uA from IREF through rppd, so it tracks Rf and the loop engages near 75 uA over corners.
 xrstep threshold hold vss rppd w=0.5u l=221u b=0                             $ about 115 kOhm, a swing near 150 mV at 300 uA
 
 * error amplifier
@@ -69,7 +82,7 @@ xcc vagc vss cap_cmim w=50u l=50u                                            $ 3
 * detector meanwhile, so that the held level never falls below the ones it will have to follow back up.
 xrsh vrep assist_ref vss rppd w=0.5u l=192u b=0                              $ 200 mV below vrep at 2 uA
 xmsh assist_ref ib vss vss sg13_lv_nmos w=2u l=2u ng=2                       $ 2 uA
-xmtb assist_tail step_bias vdd vdd sg13_lv_pmos w=20u l=2u ng=20             $ 20 uA
+xmtb assist_tail aux_bias vdd vdd sg13_lv_pmos w=20u l=2u ng=20              $ 20 uA
 xma1 assist vtia assist_tail assist_tail sg13_lv_pmos w=20u l=0.5u ng=4      $ PMOS pair: vtia clips near 0.12 V
 xma2 vss assist_ref assist_tail assist_tail sg13_lv_pmos w=20u l=0.5u ng=4   $ same as xma1
 * Take the first 10 uA before the mirror, so the assist is dead at the regulated ones level at every corner. The
@@ -84,12 +97,12 @@ xmn3 detector_out assist vss vss sg13_lv_nmos w=6u l=0.13u ng=1              $ 3
 * A copy of Mf's kind and length senses the gate against the dark level, so that the rest follows Mf's own
 * threshold over process and temperature. Below the rest the copy carries more than its 1 uA reference and
 * the pull-down is off; above it the pull-down sinks up to 6 uA against the amplifier's 2 uA.
-xmrs rest_source step_bias vdd vdd sg13_lv_pmos w=4u l=2u ng=4              $ 4 uA lifts the copy's source
+xmrs rest_source aux_bias vdd vdd sg13_lv_pmos w=4u l=2u ng=4               $ 4 uA lifts the copy's source
 xrrs rest_source vrep vss rppd w=0.5u l=52u b=0                              $ 27 kOhm, about 0.09 V above the dark level
 xmr rest_sense vagc rest_source rest_source sg13_lv_pmos w=60u l=0.13u ng=12  $ Mf's finger and length, 3/16 of its width
 xmrk rest_sense rest_sense vss vss sg13_lv_nmos w=1u l=1u ng=1               $ mirror input
 xmrm rest_node rest_sense vss vss sg13_lv_nmos w=1u l=1u ng=1                $ 1:1 copy of the sense current
-xmri rest_node step_bias vdd vdd sg13_lv_pmos w=1u l=2u ng=1                 $ 1 uA reference
+xmri rest_node aux_bias vdd vdd sg13_lv_pmos w=1u l=2u ng=1                  $ 1 uA reference
 xmrj rest_node rest_node vss vss sg13_lv_nmos w=1u l=1u ng=1                 $ takes the reference less the copy
 xmrp vagc rest_node clamp vss sg13_lv_nmos w=6u l=1u ng=6                    $ 6 x: brings the gate down from VDD in 0.6 us
 xmcs clamp run vss vss sg13_lv_nmos w=4u l=0.13u ng=1                        $ opens while run is low
@@ -121,5 +134,7 @@ cw_rest_source rest_source vss 3f
 cw_rest_sense rest_sense vss 2f
 cw_rest_node rest_node vss 2f
 cw_vagc vagc vss 10f
+cw_step_cascode step_cascode vss 1f
+cw_aux_bias aux_bias vss 3f
 
 .ends agc

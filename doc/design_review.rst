@@ -599,3 +599,8 @@ otherwise, and the rows' worst figures are from the sign-off run named in the RE
      - The overload bench runs at the four crossings in both modes.
      - doc/crossings.md: 0 bit errors and a PWD of 0.033 UI at most (slow MOS, 85 C, 1.08 V and bcs passives in
        the 150 Mb/s mode).
+   * - A8
+     - With 300 uA of steady light the AGC's ripple and Mf's reached vtia: 373 uA/V at ss_cold.
+     - high
+     - Step mirror split and cascoded (172 uA/V). The rest needs a replica carrying light.
+     - Rows supply_sensitivity_light and _250, open.

@@ -174,10 +174,10 @@ eye_height_5ua_250_ss_bcs of benches/extra.toml hold it in `make crossings`. The
 photocurrent. Every run gave its figures, since the small-signal benches start the comparator's tail near its
 inputs. The overload bench gave no bit errors and a PWD of 0.033 UI at most at the four crossings.
 
-`make agc-step` and `make agc-step-250` ran at the five corners on the five-transistor error amplifier. In the
+`make agc-step` and `make agc-step-250` ran at the five corners on the AGC with its split and cascoded step mirror. In the
 150 Mb/s range the responses to steps of +-5 and +-10 mV of the AGC's reference agree within 2.7% (doc/agc_step.md).
-In the 250 Mb/s range (doc/agc_step_250.md) they agree within 4.4% at every corner, but at ss_cold and ff_cold the
-mean Mf gate moved 2.46 and 3.44 mV between the two halves of the 0.3 us before the step, over the check's 2 mV, so
+In the 250 Mb/s range (doc/agc_step_250.md) they agree within 3.8% at every corner, but at ss_cold and ff_cold the
+mean Mf gate moved 2.62 and 3.27 mV between the two halves of the 0.3 us before the step, over the check's 2 mV, so
 the check rates those corners not settled and the target exits with an error. It stands in signoff/pending.
 Whether the loop was still moving or the 250 Mb/s pattern's mean differs between the two 150 ns halves was not
 analysed. `make prbs-long` and `make sweep` ran the model in both modes for 10,000 bits of PRBS7 and PRBS15 and
@@ -240,7 +240,7 @@ because the kit divides the outer fringe capacitance by ng, and it gave 4% more 
 ## The model
 
 rtl/model/ holds a real-number SystemVerilog model of the receiver in Icarus. Its blocks are a two-pole
-transimpedance, the AGC law (transimpedance against peak-to-peak photocurrent, engaging near 86 uA) with one time
+transimpedance, the AGC law (transimpedance against peak-to-peak photocurrent, engaging near 84 uA) with one time
 constant, the reference RC, three limiter stages and the buffer as a gain with tanh clipping and one pole each, the
 input offset and the DAC step with its half step, and a white input noise from a fixed seed. It takes TRIM, HALF,
 the comparator clock and CAL_DONE from the same rtl/cal_sar.sv that the transistors run through d_cosim.

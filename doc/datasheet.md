@@ -84,7 +84,7 @@ transimpedance and raises the bandwidth. M1 and its load carry segments of half 
 modes, so the switch carries no DC current in the dark and a change of mode leaves the TIA's dark level where it
 was (it moved 0.04 mV at the switch in an offset run at tt, extracted core). The DAC's reference current halves, so that its
 step referred to the input stays near 0.25 uA. The limiter, the buffer, the reference and the AGC are shared with
-the 150 Mb/s mode. The AGC engages at 135 to 170 uA of photocurrent in the fast range instead of 60 to 85 uA.
+the 150 Mb/s mode. The AGC engages at 150 to 170 uA of photocurrent in the fast range instead of 70 to 85 uA.
 
 Because the transimpedance halves, the limiter sees half the signal, and the lowest photocurrent is 5 uA instead
 of 4 uA. At 4 uA the eye is 200 mV or more at the five sign-off corners (row eye_height_4ua_250), but at slow MOS,

@@ -453,3 +453,37 @@ The clean-clone CI run of f39162e, with xtrtol set to 7 in the decks that run th
 the offset bench at ff_hot sample 6 (at 1.072 us) and the mode_change bench at tt, 150 to 250 Mb/s, sample 4 (at
 1.589 us). The offset run at ff_hot sample 6 fails again with trtol 7 and passes with trtol 1 (0.172 uA at worst of
 six samples), so the trtol change was reverted. The cause inside the step control was not analysed.
+
+## Supply sensitivity with the AGC acting
+With the AGC loop closed on 150 and 300 uA of steady light (psr_agc bench, five corners, both modes) the supply
+sensitivity reached 372.7 uA/V at ss_cold and 159.9 uA/V at tt in the 150 Mb/s mode and 375.6 uA/V in the fast
+range, where the dark psr bench gives 17 to 40 uA/V. Two paths add. Below the AGC's crossover, near 3 MHz, the
+loop turns supply ripple inside the AGC into ripple at vtia, and the loop also compresses the transimpedance that
+refers it, so the figure peaks at 1 MHz. Most of it came from the step mirror: its input sink's drain followed
+VDD, and the assist tail's 20 um gate, in triode at the regulated level, hung on the mirror's gate. Above the
+crossover, Mf carries the ones' current near saturation, so ripple between its source (the TIA input) and its gate
+becomes a current at vtia, and its small-signal conductance is a fraction of the replica's, whose Mf carries none.
+
+Attempts, each run with `signoff sim ... psr_agc --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at rate=0,1` and the
+AGC rows' benches:
+1. The assist tail and the rest clamp on a mirror of their own, and 0.6 pF from the step mirror's gate to VDD:
+   271.4 uA/V at worst (ff_cold) and 242.0 uA/V in the fast range. Kept.
+2. With attempt 3 in place, the AGC's 3.7 pF returned to an NMOS follower of PDA (20u/2u, about 50 uA), so that
+   the Mf gate takes the input's ripple: 180.6 uA/V at worst, 112.1 at tt. The follower's gate capacitance carried
+   its own ripple into the TIA input, so the dark psr bench read 162 to 265 uA/V at every gate setting, noise_250
+   rose to 137.3 nA at ff_hot, and the acquisition took 0.99 us at ss_cold. Not kept.
+3. The step mirror's input sink cascoded, with its gate on vrep: 172.0 uA/V at worst (ff_cold, 150 MHz) and
+   229.2 uA/V in the fast range, and ss_cold from 244.1 to 97.4 uA/V. With xmst kept at 1.15 um the regulated
+   swing fell 13% and the fast range's acquisition took 0.61 us at ff_cold, because the uncascoded sink's drain
+   conductance had added that much current. At 1.3 um every AGC row holds. Kept.
+A resistor of 50 kOhm in each core's Mf gate, so that above 7 MHz the gate follows its source through Mf's own
+gate capacitance, gave 101 uA/V at worst, but the assist's 60 uA could no longer pull the gate (acquisition 0.99 us
+at every corner), the AGC's phase margin fell to 44 deg at ss_cold, and the floating gate added feedback
+capacitance (bandwidth 110.9 MHz at ss_hot). Not kept.
+
+What remains is out of reach with a dark replica. Hand runs on copies of the deck, with the AGC loop opened at its
+setting and the Mf gates driven by an ideal source, gave 100.6 uA/V at tt and 150 uA with the gate held still. A
+gate that follows PDA exactly left 55 to 72 uA/V at 150 MHz at the five corners in the 150 Mb/s mode, and 110 to
+180 uA/V in the fast range. 300 uA injected into the replica's input, so that the replica carries the signal core's
+current, left 11.7 uA/V at ss_cold. A replica that carries the photocurrent cannot also be the AGC's dark
+reference, so the rows supply_sensitivity_light and supply_sensitivity_light_250 stay open.
