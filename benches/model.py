@@ -30,8 +30,10 @@ AGC_LARGEST = 300e-6
 AGC_FIRST_BIT = 1.0e-6
 AGC_SETTLED = 0.35e-6
 AGC_STOP = 1.55e-6
-# The law's line is fitted over steady light from half the largest peak up
+# The law's line is fitted over steady light from half the largest peak up, where the AGC holds the swing under
+# ENGAGED times the unregulated one. The fast range engages near 170 uA at ss_hot, inside the upper half.
 LAW_FROM = 0.5
+ENGAGED = 0.8
 MID_CODE = 32
 CODE_STEP = 8
 # Parameters that the feedback range sets, written with _fast in the 250 Mb/s mode
@@ -149,7 +151,7 @@ rref vref_src vref 1k
 rtia_out vtia_src vtia 1k
 
 xbias iref ibp_tia ibp_rep ib_agc ib_lim1 ib_lim2 ib_lim3 ib_dac ib_cml fast vdd 0 bias
-xlim1 vref vtia lim1p lim1n ib_lim1 vdd 0 limiter_first
+xlim1 vref vtia lim1p lim1n ib_lim1 rstb vdd 0 limiter_first
 xdac lim1p lim1n d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b d5 d5b hs hsb ib_dac vdd 0 offset_dac
 xlim2 lim1p lim1n lim2p lim2n ib_lim2 vdd 0 limiter_stage
 xlim3 lim2p lim2n lim3p lim3n ib_lim3 vdd 0 limiter_stage
@@ -403,7 +405,9 @@ def agc(law, acquire, zt, unit):
     """Swing law from steady light, scaled to the swing with data, and the acquisition time constant."""
     light, swing = read(law / "law.dat", 3, least_rows=20)[:2]
     current = light * RESPONSIVITY
-    keep = current >= LAW_FROM * AGC_LARGEST
+    keep = (current >= LAW_FROM * AGC_LARGEST) & (swing < ENGAGED * zt * current)
+    if keep.sum() < 5:
+        raise MeasureError(f"the AGC holds the swing at only {keep.sum()} steps of light")
     slope, intercept = np.polyfit(current[keep], swing[keep], 1)
     if intercept <= 0 or slope >= zt / 10:
         raise MeasureError(f"the AGC swing does not level off ({intercept * 1e3:.3g} mV + {slope:.3g} ohm x ipp)")

@@ -28,7 +28,7 @@ xagc vtia vrep agc_out run runb ib_agc fast vdd vss agc
 xref vtia vref vrep rst rstb vdd vss ref_filter
 
 * limiter with the offset DAC on stage 1
-xlim1 vref vtia lim1p lim1n ib_lim1 vdd vss limiter_first
+xlim1 vref vtia lim1p lim1n ib_lim1 rstb vdd vss limiter_first
 xdac lim1p lim1n d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b d5 d5b hs hsb ib_dac vdd vss offset_dac
 xlim2 lim1p lim1n lim2p lim2n ib_lim2 vdd vss limiter_stage
 xlim3 lim2p lim2n lim3p lim3n ib_lim3 vdd vss limiter_stage

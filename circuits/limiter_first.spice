@@ -4,7 +4,7 @@
 * inversion and no cross-coupled pair.
 * A cascode keeps the pair's drain capacitance and the Miller load on vtia off the output node. Its
 * source sits one Vgs below VDD, which leaves the pair 0.17 V at ss_hot.
-.subckt limiter_first inp inn outp outn ib vdd vss
+.subckt limiter_first inp inn outp outn ib rstb vdd vss
 
 * Loads
 * Their mismatch times the tail current over gm is an offset that rises with the constant-gm tail from cold to
@@ -23,13 +23,16 @@ xmt tail ib vss vss sg13_lv_nmos w=752u l=2u ng=94        $ 47 x ib, 8 um finger
 * Cascode
 * Its gate is VDD through an RC low-pass. A gate on VDD itself moved the pair's drains with the supply,
 * and through the pair's output conductance the tail and both inputs, which doubled the supply
-* sensitivity at full AGC. The PMOS diode charges the gate at power-up, so that after a supply ramp it
-* is within 60 mV of VDD when RST_N is released 1 us later and within 14 mV when CAL_DONE rises.
+* sensitivity at full AGC. The PMOS diode charges the gate at power-up, and the switch holds it at VDD
+* while RST_N is low. Without the switch the gate still rose 46 mV through the search after a supply ramp,
+* and the pair's gate-drain capacitance carried that into vref: at ss_cold the search ended a step off
+* (0.24 uA) with no mismatch at all.
 xm3 outn cg dn vss sg13_lv_nmos w=40u l=0.13u ng=8        $ narrow enough to stay saturated at ss_hot, 15 mV short of it at ff_hot
 xm4 outp cg dp vss sg13_lv_nmos w=40u l=0.13u ng=8
 xrcg vdd cg vss rppd w=0.5u l=250u b=0                    $ 130 kOhm, 0.4 us with ccg
 xccg cg vss cap_cmim w=45u l=45u                          $ 3 pF
 xmcl cg cg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2         $ clamp at power-up
+xmcr cg rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1        $ on while RST_N is low
 
 * Bias diode
 xmd ib ib vss vss sg13_lv_nmos w=16u l=2u ng=2             $ long L, so the tails follow ib closely over Vds

@@ -48,7 +48,7 @@ rsrc_n inn_src inn 1k
 
 * Stage 1 with the offset DAC and stage 2
 vo_lim1 ib_lim1 lim1_bias 0
-xlim1 inp inn lim1p lim1n lim1_bias vdd 0 limiter_first
+xlim1 inp inn lim1p lim1n lim1_bias vdd vdd 0 limiter_first
 vo_dac ib_dac dac_bias 0
 xdac lim1p lim1n d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b d5 d5b hs hsb dac_bias vdd 0 offset_dac
 xlim2 lim1p lim1n lim2p lim2n ib_lim2 vdd 0 limiter_stage

@@ -487,3 +487,18 @@ gate that follows PDA exactly left 55 to 72 uA/V at 150 MHz at the five corners 
 180 uA/V in the fast range. 300 uA injected into the replica's input, so that the replica carries the signal core's
 current, left 11.7 uA/V at ss_cold. A replica that carries the photocurrent cannot also be the AGC's dark
 reference, so the rows supply_sensitivity_light and supply_sensitivity_light_250 stay open.
+
+## Reset residual after a supply ramp: the stage 1 cascode gate
+The clean-clone CI run of bad97e3 missed reset_residual at ss_cold sample 1 (0.311 uA), because the AGC's new devices
+redrew the mismatch of every instance after them. Without mismatch the same bench already ended a step off at
+ss_cold (code 31, 0.238 uA). After the supply ramp the gate of limiter stage 1's cascode, on VDD through 130 kOhm
+and 3 pF, still rose 46 mV during the search, and the input pair's gate-drain capacitance carried that into vref:
+vtia less vref stood near -0.3 mV from the release to 1.4 us. A PMOS switch now holds the gate at VDD while RST_N
+is low. Without mismatch the search ends at code 32 with 0.041 uA, and 12 samples at ss_cold, tt and ss_hot
+(`signoff sim ... reset_offset --samples 4 --seed 1`) left 0.111 uA at worst.
+
+## Model bench: AGC law in the fast range
+The same run's model bench stopped at ss_hot in the fast range. The AGC law's line, fitted over steady light from
+150 uA, took in lights below the fast range's engagement (near 170 uA there), and its slope of 104 ohm failed the
+bench's own check against a tenth of Zt. The fit now keeps only the lights where the swing is under 0.8 of the
+unregulated one: 19.6 ohm at ss_hot, and the tt fast-range slope went from 58.0 to 16.7 ohm.

@@ -35,7 +35,7 @@ The receiver model runs the sign-off timeline at each peak-to-peak input from 4 
 | 20 | 0.929 | 324 | 0.001 | 0 | met |
 | 50 | 0.930 | 324 | 0.001 | 0 | met |
 | 100 | 0.931 | 324 | 0.002 | 0 | met |
-| 200 | 0.930 | 324 | 0.001 | 0 | met |
+| 200 | 0.931 | 324 | 0.001 | 0 | met |
 | 300 | 0.930 | 324 | 0.001 | 0 | met |
 
 ## 250 Mb/s mode, noise on
@@ -54,4 +54,4 @@ A row is met when it has no bit error, an eye of at least 0.5 UI and 200 mV and 
 
 ![Eye width, eye height and PWD against input in both modes](sweep.png)
 
-You can rerun the sweep with `make sweep`. Each run took 4 to 10 s of one core, with 3 runs side by side.
+You can rerun the sweep with `make sweep`. Each run took 5 to 6 s of one core, with 3 runs side by side.
