@@ -40,10 +40,11 @@ at vtia. The mode_change bench runs this sequence after 300 uA of data, and doc/
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of ede0747 with an empty HOME, on 2026-12-24
-(`signoff run signoff/tia_core.toml` and `signoff run signoff/hubward_rx.toml`, both SIGNOFF PASS). The second
-table holds the 250 Mb/s mode's rows, which the same benches run with the parameter rate at 1, and the third the
-recalibration after data, with and without a change of mode.
+Every figure below is from one run of `.ci/run` on a clean clone of f7725a1 with an empty HOME, on 2026-12-25.
+`signoff run signoff/tia_core.toml` ended SIGNOFF PASS. `signoff run signoff/hubward_rx.toml` ended SIGNOFF OPEN:
+57 of its 59 rows passed, and the two that failed, supply_sensitivity_light and supply_sensitivity_light_250,
+stand in signoff/pending. The second table holds the 250 Mb/s mode's rows, which the same benches run with the
+parameter rate at 1, and the third the recalibration after data, with and without a change of mode.
 tt is the typical corner (1.2 V, 27 C), with the worst of its samples for a row taken over mismatch, and Worst is
 the worst of tt, ss_hot, ss_cold, ff_cold and ff_hot over every sample. The Source column tags the netlist: "extracted core"
 means that both TIA cores are the extracted layout and every other block is its schematic with estimated wire
@@ -60,35 +61,36 @@ verdict SIGNOFF PASS is a sign-off.
 | eye_height | at least 200 mV | 325.8 | 279.7 | 40% | ss_cold | extracted core | met on the schematic |
 | power | at most 25 mW | 22.16 | 22.16 | 11% | tt | extracted core | met on the schematic |
 | cal_time (stretch) | at most 1.0 us | 0.6804 | 0.6804 | 32% | ff_cold | extracted core | met on the schematic (stretch) |
-| pwd | at most 0.2 UI | 0.02773 | 0.03087 | 85% | ss_hot | extracted core | met on the schematic |
-| bandwidth | at least 100 MHz | 138.7 | 118 | 18% | ss_hot | extracted core | met on the schematic |
+| pwd | at most 0.2 UI | 0.02882 | 0.03055 | 85% | ff_cold | extracted core | met on the schematic |
+| bandwidth | at least 100 MHz | 138.7 | 117.9 | 18% | ss_hot | extracted core | met on the schematic |
 | noise | at most 150 nA | 59.53 | 67.35 | 55% | ff_hot | extracted core | met on the schematic |
-| sensitivity (stretch) | at most -26 dBm | -26.09 | -25.57 | -2% | ff_hot | extracted core | missed on the schematic (stretch) |
-| supply_sensitivity | at most 50 uA/V | 18.3 | 30.13 | 40% | ff_hot | extracted core | met on the schematic |
-| offset_trimmed | at most 0.3 uA | 0.1184 | 0.1719 | 43% | ff_hot sample 5 | extracted core | met on the schematic |
-| offset_untrimmed (stretch) | printed | 0.9902 | 1.07 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
+| sensitivity (stretch) | at most -26 dBm | -26.1 | -25.57 | -2% | ff_hot | extracted core | missed on the schematic (stretch) |
+| supply_sensitivity | at most 50 uA/V | 18.3 | 30.3 | 39% | ff_hot | extracted core | met on the schematic |
+| offset_trimmed | at most 0.3 uA | 0.08478 | 0.1181 | 61% | ff_cold sample 7 | extracted core | met on the schematic |
+| offset_untrimmed (stretch) | printed | 0.9848 | 1.085 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
 | tia_stability | at least 45 deg | 75.61 | 75.61 | 68% | tt | extracted core | met on the schematic |
-| agc_stability | at least 45 deg | 75.96 | 71.78 | 60% | ss_cold | extracted core | met on the schematic |
-| startup | at most 1000 ns | 808.6 | 879.3 | 12% | ss_hot | extracted core | met on the schematic |
-| model_agreement | at most 0.1 UI | 0.004324 | 0.008474 | 92% | ff_hot | model and extracted core | met on the schematic |
+| agc_stability | at least 45 deg | 76.18 | 73.51 | 63% | ss_cold | extracted core | met on the schematic |
+| startup | at most 1000 ns | 808.6 | 879.7 | 12% | ss_hot | extracted core | met on the schematic |
+| model_agreement | at most 0.1 UI | 0.004323 | 0.008469 | 92% | ff_hot | model and extracted core | met on the schematic |
 | logic_bench | at most 0 | 0 | 0 |  | tt | logic in Icarus, with the model | met |
 | logic_reset | at most 0 | 0 | 0 |  | tt | logic in Icarus, with the model | met |
 | logic_setup | at least 0 ns | 8.795 | 8.795 |  | tt | routed logic | met |
 | logic_hold | at least 0 ns | 0.1095 | 0.1095 |  | tt | routed logic | met |
 | logic_routing | at most 0 | 0 | 0 |  | tt | routed logic | met |
+| supply_sensitivity_light | at most 50 uA/V | 160.4 | 172 | -244% | ff_cold | extracted core | missed on the schematic |
 | cal_strobes | 6 | 6 | 6 |  | tt | logic in d_cosim | met |
 | cal_search_error | 0 | 0 | 0 |  | tt | logic in d_cosim | met |
 | cal_done_time | 0.66 to 0.74 us | 0.7003 | 0.7004 |  | ff_cold | logic in d_cosim | met |
-| cal_code_error | at most 1 | 0.5137 | 0.5137 | 49% | tt sample 9 | extracted core | met on the schematic |
+| cal_code_error | at most 1 | 0.5036 | 0.5036 | 50% | tt sample 4 | extracted core | met on the schematic |
 | comparator_offset | at most 2 mV | 1.753 | 1.753 | 12% | tt, sigma of 10 samples | schematic | met on the schematic |
-| reset_residual | at most 0.3 uA |  | 0.0409 | 86% | ss_cold sample 2 | extracted core | met on the schematic |
-| trim_drift_residual | at most 0.3 uA | 0.04618 | 0.04618 | 85% | tt sample 1 | extracted core | met on the schematic |
+| reset_residual | at most 0.3 uA |  | 0.08024 | 73% | ss_cold sample 2 | extracted core | met on the schematic |
+| trim_drift_residual | at most 0.3 uA | 0.01141 | 0.01141 | 96% | tt sample 1 | extracted core | met on the schematic |
 | bias_gm_spread | at most 0.02 | 0.01207 | 0.01207 | 40% | tt, sigma/mean of 10 samples | schematic | met on the schematic |
-| agc_acquire_time | at most 0.35 us | 0.1848 | 0.2915 | 17% | ss_hot | extracted core | met on the schematic |
-| agc_gate_margin | at least 50 mV | 89.43 | 71.42 | 43% | ss_cold | extracted core | met on the schematic |
-| agc_tail_headroom | at least 150 mV | 406.1 | 248.3 | 66% | ss_cold | extracted core | met on the schematic |
-| agc_acquire_time_ff_hot_high | at most 0.35 us |  | 0.2848 | 19% | ff_cold temp=85 | extracted core | met on the schematic |
-| agc_dark_zt | at most 0.5 dB | 0.1431 | 0.3011 | 40% | ff_hot | extracted core | met on the schematic |
+| agc_acquire_time | at most 0.35 us | 0.1848 | 0.2848 | 19% | ss_hot | extracted core | met on the schematic |
+| agc_gate_margin | at least 50 mV | 89.25 | 71.45 | 43% | ss_cold | extracted core | met on the schematic |
+| agc_tail_headroom | at least 150 mV | 406.2 | 248.2 | 65% | ss_cold | extracted core | met on the schematic |
+| agc_acquire_time_ff_hot_high | at most 0.35 us |  | 0.2915 | 17% | ff_cold temp=85 | extracted core | met on the schematic |
+| agc_dark_zt | at most 0.5 dB | 0.1439 | 0.3008 | 40% | ff_hot | extracted core | met on the schematic |
 | eye_height_4ua | at least 200 mV | 303.9 | 264.3 | 32% | ss_cold ipp=4u | extracted core | met on the schematic |
 | eye_height_ff_hot_high | at least 200 mV |  | 359.2 | 80% | ff_cold temp=85 | extracted core | met on the schematic |
 
@@ -96,33 +98,34 @@ Rows of the 250 Mb/s mode, with RATE high:
 
 | Row | Limit | tt | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
+| supply_sensitivity_light_250 | at most 50 uA/V | 222.9 | 229.2 | -358% | ff_cold rate=1 | extracted core | missed on the schematic |
 | function_250 | at most 0 | 0 | 0 |  | tt rate=1 | extracted core | met on the schematic |
 | eye_width_250 | at least 0.5 UI | 0.9301 | 0.9183 | 84% | ff_cold rate=1 | extracted core | met on the schematic |
 | eye_height_250 | at least 200 mV | 326 | 281.1 | 41% | ss_cold rate=1 | extracted core | met on the schematic |
 | eye_height_4ua_250 | at least 200 mV | 288.5 | 234.2 | 17% | ff_hot ipp=4u rate=1 | extracted core | met on the schematic |
 | power_250 | at most 25 mW | 21.98 | 21.98 | 12% | tt rate=1 | extracted core | met on the schematic |
-| pwd_250 | at most 0.2 UI | 0.01686 | 0.02122 | 89% | ff_hot rate=1 | extracted core | met on the schematic |
+| pwd_250 | at most 0.2 UI | 0.01865 | 0.02527 | 87% | ff_cold rate=1 | extracted core | met on the schematic |
 | bandwidth_250 | at least 167 MHz | 208.5 | 184.1 | 10% | ss_hot rate=1 | extracted core | met on the schematic |
 | noise_250 | at most 150 nA | 118.1 | 134.2 | 11% | ff_hot rate=1 | extracted core | met on the schematic |
 | sensitivity_250 (stretch) | printed | -23.63 | -23.06 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
-| offset_trimmed_250 | at most 0.3 uA | 0.09717 | 0.09717 | 68% | tt rate=1 sample 7 | extracted core | met on the schematic |
-| offset_trimmed_250_corners | at most 0.3 uA |  | 0.1268 | 58% | ff_hot rate=1 sample 1 | extracted core | met on the schematic |
-| supply_sensitivity_250 | at most 50 uA/V | 23.5 | 40.01 | 20% | ff_cold rate=1 | extracted core | met on the schematic |
+| offset_trimmed_250 | at most 0.3 uA | 0.1334 | 0.1334 | 56% | tt rate=1 sample 8 | extracted core | met on the schematic |
+| offset_trimmed_250_corners | at most 0.3 uA |  | 0.109 | 64% | ff_hot rate=1 sample 1 | extracted core | met on the schematic |
+| supply_sensitivity_250 | at most 50 uA/V | 23.5 | 39.92 | 20% | ff_cold rate=1 | extracted core | met on the schematic |
 | tia_stability_250 | at least 45 deg | 73.91 | 72.87 | 62% | ss_cold rate=1 | extracted core | met on the schematic |
-| agc_stability_250 | at least 45 deg | 80.79 | 76.65 | 70% | ss_cold rate=1 | extracted core | met on the schematic |
-| agc_acquire_time_250 | at most 0.35 us | 0.2795 | 0.3115 | 11% | ss_hot rate=1 | extracted core | met on the schematic |
-| trim_drift_250 (stretch) | printed | 0.201 | 0.201 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
-| model_agreement_250 | at most 0.1 UI | 0.001353 | 0.001353 | 99% | tt rate=1 | model and extracted core | met on the schematic |
+| agc_stability_250 | at least 45 deg | 80.79 | 78.42 | 74% | ss_cold rate=1 | extracted core | met on the schematic |
+| agc_acquire_time_250 | at most 0.35 us | 0.2795 | 0.3115 | 11% | ss_cold rate=1 | extracted core | met on the schematic |
+| trim_drift_250 (stretch) | printed | 0.07597 | 0.07597 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
+| model_agreement_250 | at most 0.1 UI | 0.001347 | 0.001347 | 99% | tt rate=1 | model and extracted core | met on the schematic |
 
 Rows of the recalibration after data, with and without a change of mode:
 
 | Row | Limit | tt | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| mode_change_to_250 | at most 0.3 uA | 0.0971 | 0.0971 | 68% | tt rate=0 rate_change=1 sample 7 | extracted core | met on the schematic |
-| mode_change_to_250_corners | at most 0.3 uA |  | 0.128 | 57% | ff_hot rate=0 rate_change=1 sample 1 | extracted core | met on the schematic |
-| mode_change_to_150 | at most 0.3 uA | 0.1208 | 0.1208 | 60% | tt rate=1 rate_change=1 sample 5 | extracted core | met on the schematic |
-| mode_change_to_150_corners | at most 0.3 uA |  | 0.09319 | 69% | ss_hot rate=1 rate_change=1 sample 2 | extracted core | met on the schematic |
-| recalibration_from_light_250 | at most 0.3 uA | 0.08315 | 0.1281 | 57% | ff_hot rate=1 rate_change=0 sample 1 | extracted core | met on the schematic |
+| mode_change_to_250 | at most 0.3 uA | 0.1171 | 0.1171 | 61% | tt rate=0 rate_change=1 sample 8 | extracted core | met on the schematic |
+| mode_change_to_250_corners | at most 0.3 uA |  | 0.1258 | 58% | ss_cold rate=0 rate_change=1 sample 3 | extracted core | met on the schematic |
+| mode_change_to_150 | at most 0.3 uA | 0.08666 | 0.08666 | 71% | tt rate=1 rate_change=1 sample 4 | extracted core | met on the schematic |
+| mode_change_to_150_corners | at most 0.3 uA |  | 0.08097 | 73% | ss_cold rate=1 rate_change=1 sample 2 | extracted core | met on the schematic |
+| recalibration_from_light_250 | at most 0.3 uA | 0.06812 | 0.1101 | 63% | ff_hot rate=1 rate_change=0 sample 1 | extracted core | met on the schematic |
 | mode_change_link_errors | at most 0 | 0 | 0 |  | tt | extracted core | met on the schematic |
 | mode_change_link_eye_width | at least 0.5 UI | 0.9301 | 0.9301 | 86% | tt | extracted core | met on the schematic |
 | mode_change_link_eye_height | at least 200 mV | 326 | 326 | 63% | tt | extracted core | met on the schematic |
@@ -140,27 +143,27 @@ Rows of the 250 Mb/s mode, with RATE high:
 
 <!-- end of results table -->
 
-The Margin column is the room from the worst value to a one-sided limit, as a share of the limit. The table is
-from the clean-clone CI run of 06153b9. Every analog row keeps at least 10% at the five corners: the closest are
+The Margin column is the room from the worst value to a one-sided limit, as a share of the limit. Every analog
+row except the two of supply sensitivity with light keeps at least 10% at the five corners. The closest are
 bandwidth_250 (184.1 MHz at ss_hot, 10%), noise_250 (134.2 nA at ff_hot, 11%), agc_acquire_time_250 (0.3115 us at
-ss_hot, 11%) and power (22.16 mW at tt, 11%). agc_acquire_time reads 0.2915 us at worst (ss_hot, 17%) and 0.2848 us
-at fast MOS, 85 C and 1.32 V, and eye_height_4ua_250 234.2 mV at ff_hot (17%). Two rows keep less than 10% at a
-crossing, with their attempts in doc/failures.md: agc_acquire_time_250 at slow MOS, 85 C, 1.08 V and bcs passives
-(0.3155 us, 9.9%; Five-transistor error amplifier: acquisition over corners) and noise_250 there (135.2 nA, 9.9%;
-Sensitivity at the fifth corner). The 250 Mb/s eye at 5 uA there is 218.9 mV (9.5%). The sensitivity stretch row
-is missed at ff_hot (-25.57 dBm) and met at tt (-26.09 dBm).
+ss_cold, 11%) and power (22.16 mW at tt, 11%). agc_acquire_time reads 0.2848 us at worst (ss_hot, 19%) and
+0.2915 us at fast MOS, 85 C and 1.32 V (17%), and eye_height_4ua_250 reads 234.2 mV at ff_hot (17%). The
+sensitivity stretch row is missed at ff_hot (-25.57 dBm) and met at tt (-26.10 dBm).
 
-The offset rows were run on a seed that CI does not use after the limiter's change (`signoff sim
-signoff/hubward_rx.toml offset --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at rate=0,1 --samples 2 --seed 7919`):
-0.170 uA at worst (ff_cold), and the mode_change rows on seed 4409 (2 samples at each corner in both directions):
-0.166 uA at worst (ff_cold).
+Supply sensitivity holds in the dark and fails with the AGC acting. The rows supply_sensitivity and
+supply_sensitivity_250 hold Mf's gates from a clean source with the photodiode dark, over the AGC's range of gate
+settings: 30.3 uA/V at worst (ff_hot) and 39.9 uA/V in the 250 Mb/s mode (ff_cold), against 50 uA/V. With the
+AGC loop closed on steady photocurrent of 150 and 300 uA (the psr_agc bench), the rows supply_sensitivity_light
+and supply_sensitivity_light_250 read 172.0 uA/V at worst (ff_cold, at 150 MHz and 300 uA) and 229.2 uA/V in the
+250 Mb/s mode (ff_cold, at 222 MHz), and 160.4 and 222.9 uA/V at tt. With light, Mf carries current and the
+replica's Mf carries none, so the two cores answer supply ripple differently. Three attempts are recorded in
+doc/attempts and doc/failures.md (Supply sensitivity with the AGC acting), and both rows stand in signoff/pending
+as out of reach with this circuit.
 
-The mode_change rows were also run outside CI on a seed that CI does not use, 3 samples at each corner in both
-directions and with the rate held in both modes (`signoff sim signoff/hubward_rx.toml mode_change --corner
-tt,ss_hot,ss_cold,ff_cold,ff_hot --at rate=0,1 --at rate_change=0,1 --samples 3 --seed 4409`, with the bench's
-0.6 us of data before it was cut to 0.35 us): 0.127 uA at worst (ss_hot). The fast-range offset rows were run the
-same way on 8 samples of seed 7919 at each corner: 0.140 uA at worst (ff_cold), where the review had found 0.266 uA
-before the segments stayed on (doc/design_review.rst, M4).
+The sampled rows were run on a seed that CI does not use on the circuits of this run (`signoff sim
+signoff/hubward_rx.toml offset reset_offset mode_change --corner tt,ss_cold --samples 2 --seed 7321`, which takes
+both modes and both mode-change directions): 0.095 uA at worst (tt, in the mode change to 250 Mb/s, the
+recalibration from light and the fast range's offset), against 0.3 uA. The other corners were not run on that seed.
 
 Outside CI, `make crossings` ran the short benches, the link, overload and mode_change benches, with the rows of
 both modes, at four crossings of the specification's ranges that the five corners leave out, and doc/crossings.md
@@ -240,12 +243,13 @@ because the kit divides the outer fringe capacitance by ng, and it gave 4% more 
 ## The model
 
 rtl/model/ holds a real-number SystemVerilog model of the receiver in Icarus. Its blocks are a two-pole
-transimpedance, the AGC law (transimpedance against peak-to-peak photocurrent, engaging near 84 uA) with one time
-constant, the reference RC, three limiter stages and the buffer as a gain with tanh clipping and one pole each, the
-input offset and the DAC step with its half step, and a white input noise from a fixed seed. It takes TRIM, HALF,
-the comparator clock and CAL_DONE from the same rtl/cal_sar.sv that the transistors run through d_cosim.
-The model carries both feedback ranges. The registered rate (rate_q) selects the fast range's transimpedance,
-poles, dark level, input noise, offset, DAC step and AGC law, whose parameter names end in _fast.
+transimpedance, the AGC law (transimpedance against peak-to-peak photocurrent, engaging near 84 uA, and near 179 uA
+in the fast range) with one time constant, the reference RC, three limiter stages and the buffer as a gain with
+tanh clipping and one pole each, the input offset and the DAC step with its half step, and a white input noise from
+a fixed seed. It takes TRIM, HALF, the comparator clock and CAL_DONE from the same rtl/cal_sar.sv that the
+transistors run through d_cosim. The model carries both feedback ranges. The registered rate (rate_q) selects the
+fast range's transimpedance, poles, dark level, input noise, offset, DAC step and AGC law, whose parameter names
+end in _fast.
 
 The model bench (benches/model.py) characterises the blocks at its own corner through signoff's header and
 netlist: .ac, .noise and .op of the receiver with the AGC off, a DC transfer of the limiter, DAC and buffer, a
@@ -341,31 +345,16 @@ The offset run reads two triangle periods on each side, which on the 40 CI sampl
 
 | Run | Time | Budget |
 |---|---|---|
-| one offset seed at ss_hot in the fast range, two runs side by side | 31.0 s (40.6 s at 250 ps) | 1 core-minute |
-| one mode_change run at tt, alone, at its first length of 1.75 us | 62 s, and 34 s with the light off | |
-| `.ci/run` on a clean clone of ede0747 with an empty HOME | 28.7 minutes on 8 cores (209 core-minutes) | 30 minutes on 8 cores and 200 core-minutes |
+| `.ci/run` on a clean clone of f7725a1 with an empty HOME | 56.9 minutes on 8 cores (418 core-minutes) | 30 minutes on 8 cores and 200 core-minutes |
 
 All runs take the extracted core with its fingers merged.
 
-CI is within its wall-time budget, by a minute, and 9 to 14 core-minutes, 5 to 7%, over its CPU budget. `/usr/bin/time` around `.ci/run`
-on a clean clone of ede0747 with an empty HOME gave 1719 s of wall time and 12414 s of user and 130 s of system
-time over all processes, 209 core-minutes. The hubward_rx sign-off's spec check took 1640 s of it. Read from each
-run's files, the runs of the mode_change bench took 53.2 minutes in all, the offset bench 38.4, overload 29.1,
-link 29.0, psr 11.8 and link_mode_change 3.5, with eight runs side by side. On a 2-core machine that is an
-estimated 105 minutes, which was not run, against CI's limit of 120. The clean-clone run of ec13708 before the
-last cuts took 1791 s and 218 core-minutes, with the offset bench already at 500 ps. The cuts after it were the
-link and overload benches' print steps and 0.35 us of data in place of 0.6 us in the mode_change bench. The mode-change and recalibration rows
-take about 57 core-minutes against the 40 that the plan gave them. The previous landing's clean-clone run, of
-c3fad9d, took 22.6 minutes and 162 core-minutes, with the slow mode's TIA segments off and without those rows.
-A last clean-clone run, of 99986cf, whose changes since ede0747 are comments, documents and plots, took 1742 s
-and 214 core-minutes (12700 s user, 134 s system), and both sign-off runs again ended SIGNOFF PASS with 102 tests
-passed.
-
-The clean-clone CI run of f39162e, on the five-transistor AGC amplifier, the limiter's higher gain and decks with
-xtrtol at 7, took 24:58 on 8 cores and 181 core-minutes (10734 s user, 124 s system) and ended SIGNOFF FAIL for
-hubward_rx: 55 of 57 spec items passed, because the offset run at ff_hot sample 6 and the mode_change run at tt
-sample 4 stopped with "Timestep too small". tia_core ended SIGNOFF PASS and 102 tests passed. The decks are back at
-trtol 1, and the clean-clone run of 06153b9 returned rc 0 with both sign-off runs at SIGNOFF PASS, in 30:49 on 8
-cores (49 s over the 30-minute budget) and 13276 s user and 133.86 s system, about 223 core-minutes. Its results were
-put into the tables above. It is over both
-budgets of 30 minutes and 200 core-minutes.
+CI is over both budgets, by about twice. `/usr/bin/time` around `.ci/run` on a clean clone of f7725a1 with an
+empty HOME gave 3415 s of wall time and 24898 s of user and 165 s of system time over all processes, 418
+core-minutes. The hubward_rx sign-off's spec check took 3304 s of it. Read from each run's files, the runs of the
+mode_change bench took 110 minutes in all, link 75, offset 67, overload 55, psr 24, agc_loop 8, link_mode_change 7
+and psr_agc 3, with eight runs side by side. On a 2-core machine that is an estimated 210 minutes, which was not
+run, over CI's limit of 120. The clean-clone run of 06153b9 took 30:49 and about 223 core-minutes on 2026-12-24
+with every bench but psr_agc. On this machine, one link run at tt took 342 s on the circuits of 08e02f5 and
+338 s on those of bad97e3, so the rise does not come from the circuits. The psr_agc bench
+that this release adds took about 3 core-minutes. CI's time stands as an open item in signoff/pending.

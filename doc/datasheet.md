@@ -57,7 +57,7 @@ taken over 10 fixed mismatch seeds at each corner.
 ## Power-up and calibration
 
 Hold RST_N low while VDD ramps, and for at least 1 us after VDD is valid, so that the bias, the TIA and the
-reference have settled before the first decision (879 ns at the slowest corner, ss_hot, extracted core, from the startup
+reference have settled before the first decision (880 ns at the slowest corner, ss_hot, extracted core, from the startup
 row). A later reset with VDD already valid can be as short as 100 ns.
 
 Calibration must run in the dark, with AGC_EN high and TRIM_OVERRIDE low. After the release of RST_N the logic
@@ -128,35 +128,36 @@ other than the TIA core are schematics there.
 | eye_height | at least 200 mV | 325.8 | 279.7 | 40% | ss_cold | extracted core | met on the schematic |
 | power | at most 25 mW | 22.16 | 22.16 | 11% | tt | extracted core | met on the schematic |
 | cal_time (stretch) | at most 1.0 us | 0.6804 | 0.6804 | 32% | ff_cold | extracted core | met on the schematic (stretch) |
-| pwd | at most 0.2 UI | 0.02773 | 0.03087 | 85% | ss_hot | extracted core | met on the schematic |
-| bandwidth | at least 100 MHz | 138.7 | 118 | 18% | ss_hot | extracted core | met on the schematic |
+| pwd | at most 0.2 UI | 0.02882 | 0.03055 | 85% | ff_cold | extracted core | met on the schematic |
+| bandwidth | at least 100 MHz | 138.7 | 117.9 | 18% | ss_hot | extracted core | met on the schematic |
 | noise | at most 150 nA | 59.53 | 67.35 | 55% | ff_hot | extracted core | met on the schematic |
-| sensitivity (stretch) | at most -26 dBm | -26.09 | -25.57 | -2% | ff_hot | extracted core | missed on the schematic (stretch) |
-| supply_sensitivity | at most 50 uA/V | 18.3 | 30.13 | 40% | ff_hot | extracted core | met on the schematic |
-| offset_trimmed | at most 0.3 uA | 0.1184 | 0.1719 | 43% | ff_hot sample 5 | extracted core | met on the schematic |
-| offset_untrimmed (stretch) | printed | 0.9902 | 1.07 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
+| sensitivity (stretch) | at most -26 dBm | -26.1 | -25.57 | -2% | ff_hot | extracted core | missed on the schematic (stretch) |
+| supply_sensitivity | at most 50 uA/V | 18.3 | 30.3 | 39% | ff_hot | extracted core | met on the schematic |
+| offset_trimmed | at most 0.3 uA | 0.08478 | 0.1181 | 61% | ff_cold sample 7 | extracted core | met on the schematic |
+| offset_untrimmed (stretch) | printed | 0.9848 | 1.085 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
 | tia_stability | at least 45 deg | 75.61 | 75.61 | 68% | tt | extracted core | met on the schematic |
-| agc_stability | at least 45 deg | 75.96 | 71.78 | 60% | ss_cold | extracted core | met on the schematic |
-| startup | at most 1000 ns | 808.6 | 879.3 | 12% | ss_hot | extracted core | met on the schematic |
-| model_agreement | at most 0.1 UI | 0.004324 | 0.008474 | 92% | ff_hot | model and extracted core | met on the schematic |
+| agc_stability | at least 45 deg | 76.18 | 73.51 | 63% | ss_cold | extracted core | met on the schematic |
+| startup | at most 1000 ns | 808.6 | 879.7 | 12% | ss_hot | extracted core | met on the schematic |
+| model_agreement | at most 0.1 UI | 0.004323 | 0.008469 | 92% | ff_hot | model and extracted core | met on the schematic |
 | logic_bench | at most 0 | 0 | 0 |  | tt | logic in Icarus, with the model | met |
 | logic_reset | at most 0 | 0 | 0 |  | tt | logic in Icarus, with the model | met |
 | logic_setup | at least 0 ns | 8.795 | 8.795 |  | tt | routed logic | met |
 | logic_hold | at least 0 ns | 0.1095 | 0.1095 |  | tt | routed logic | met |
 | logic_routing | at most 0 | 0 | 0 |  | tt | routed logic | met |
+| supply_sensitivity_light | at most 50 uA/V | 160.4 | 172 | -244% | ff_cold | extracted core | missed on the schematic |
 | cal_strobes | 6 | 6 | 6 |  | tt | logic in d_cosim | met |
 | cal_search_error | 0 | 0 | 0 |  | tt | logic in d_cosim | met |
 | cal_done_time | 0.66 to 0.74 us | 0.7003 | 0.7004 |  | ff_cold | logic in d_cosim | met |
-| cal_code_error | at most 1 | 0.5137 | 0.5137 | 49% | tt sample 9 | extracted core | met on the schematic |
+| cal_code_error | at most 1 | 0.5036 | 0.5036 | 50% | tt sample 4 | extracted core | met on the schematic |
 | comparator_offset | at most 2 mV | 1.753 | 1.753 | 12% | tt, sigma of 10 samples | schematic | met on the schematic |
-| reset_residual | at most 0.3 uA |  | 0.0409 | 86% | ss_cold sample 2 | extracted core | met on the schematic |
-| trim_drift_residual | at most 0.3 uA | 0.04618 | 0.04618 | 85% | tt sample 1 | extracted core | met on the schematic |
+| reset_residual | at most 0.3 uA |  | 0.08024 | 73% | ss_cold sample 2 | extracted core | met on the schematic |
+| trim_drift_residual | at most 0.3 uA | 0.01141 | 0.01141 | 96% | tt sample 1 | extracted core | met on the schematic |
 | bias_gm_spread | at most 0.02 | 0.01207 | 0.01207 | 40% | tt, sigma/mean of 10 samples | schematic | met on the schematic |
-| agc_acquire_time | at most 0.35 us | 0.1848 | 0.2915 | 17% | ss_hot | extracted core | met on the schematic |
-| agc_gate_margin | at least 50 mV | 89.43 | 71.42 | 43% | ss_cold | extracted core | met on the schematic |
-| agc_tail_headroom | at least 150 mV | 406.1 | 248.3 | 66% | ss_cold | extracted core | met on the schematic |
-| agc_acquire_time_ff_hot_high | at most 0.35 us |  | 0.2848 | 19% | ff_cold temp=85 | extracted core | met on the schematic |
-| agc_dark_zt | at most 0.5 dB | 0.1431 | 0.3011 | 40% | ff_hot | extracted core | met on the schematic |
+| agc_acquire_time | at most 0.35 us | 0.1848 | 0.2848 | 19% | ss_hot | extracted core | met on the schematic |
+| agc_gate_margin | at least 50 mV | 89.25 | 71.45 | 43% | ss_cold | extracted core | met on the schematic |
+| agc_tail_headroom | at least 150 mV | 406.2 | 248.2 | 65% | ss_cold | extracted core | met on the schematic |
+| agc_acquire_time_ff_hot_high | at most 0.35 us |  | 0.2915 | 17% | ff_cold temp=85 | extracted core | met on the schematic |
+| agc_dark_zt | at most 0.5 dB | 0.1439 | 0.3008 | 40% | ff_hot | extracted core | met on the schematic |
 | eye_height_4ua | at least 200 mV | 303.9 | 264.3 | 32% | ss_cold ipp=4u | extracted core | met on the schematic |
 | eye_height_ff_hot_high | at least 200 mV |  | 359.2 | 80% | ff_cold temp=85 | extracted core | met on the schematic |
 
@@ -164,33 +165,34 @@ Rows of the 250 Mb/s mode, with RATE high:
 
 | Row | Limit | tt | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
+| supply_sensitivity_light_250 | at most 50 uA/V | 222.9 | 229.2 | -358% | ff_cold rate=1 | extracted core | missed on the schematic |
 | function_250 | at most 0 | 0 | 0 |  | tt rate=1 | extracted core | met on the schematic |
 | eye_width_250 | at least 0.5 UI | 0.9301 | 0.9183 | 84% | ff_cold rate=1 | extracted core | met on the schematic |
 | eye_height_250 | at least 200 mV | 326 | 281.1 | 41% | ss_cold rate=1 | extracted core | met on the schematic |
 | eye_height_4ua_250 | at least 200 mV | 288.5 | 234.2 | 17% | ff_hot ipp=4u rate=1 | extracted core | met on the schematic |
 | power_250 | at most 25 mW | 21.98 | 21.98 | 12% | tt rate=1 | extracted core | met on the schematic |
-| pwd_250 | at most 0.2 UI | 0.01686 | 0.02122 | 89% | ff_hot rate=1 | extracted core | met on the schematic |
+| pwd_250 | at most 0.2 UI | 0.01865 | 0.02527 | 87% | ff_cold rate=1 | extracted core | met on the schematic |
 | bandwidth_250 | at least 167 MHz | 208.5 | 184.1 | 10% | ss_hot rate=1 | extracted core | met on the schematic |
 | noise_250 | at most 150 nA | 118.1 | 134.2 | 11% | ff_hot rate=1 | extracted core | met on the schematic |
 | sensitivity_250 (stretch) | printed | -23.63 | -23.06 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
-| offset_trimmed_250 | at most 0.3 uA | 0.09717 | 0.09717 | 68% | tt rate=1 sample 7 | extracted core | met on the schematic |
-| offset_trimmed_250_corners | at most 0.3 uA |  | 0.1268 | 58% | ff_hot rate=1 sample 1 | extracted core | met on the schematic |
-| supply_sensitivity_250 | at most 50 uA/V | 23.5 | 40.01 | 20% | ff_cold rate=1 | extracted core | met on the schematic |
+| offset_trimmed_250 | at most 0.3 uA | 0.1334 | 0.1334 | 56% | tt rate=1 sample 8 | extracted core | met on the schematic |
+| offset_trimmed_250_corners | at most 0.3 uA |  | 0.109 | 64% | ff_hot rate=1 sample 1 | extracted core | met on the schematic |
+| supply_sensitivity_250 | at most 50 uA/V | 23.5 | 39.92 | 20% | ff_cold rate=1 | extracted core | met on the schematic |
 | tia_stability_250 | at least 45 deg | 73.91 | 72.87 | 62% | ss_cold rate=1 | extracted core | met on the schematic |
-| agc_stability_250 | at least 45 deg | 80.79 | 76.65 | 70% | ss_cold rate=1 | extracted core | met on the schematic |
-| agc_acquire_time_250 | at most 0.35 us | 0.2795 | 0.3115 | 11% | ss_hot rate=1 | extracted core | met on the schematic |
-| trim_drift_250 (stretch) | printed | 0.201 | 0.201 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
-| model_agreement_250 | at most 0.1 UI | 0.001353 | 0.001353 | 99% | tt rate=1 | model and extracted core | met on the schematic |
+| agc_stability_250 | at least 45 deg | 80.79 | 78.42 | 74% | ss_cold rate=1 | extracted core | met on the schematic |
+| agc_acquire_time_250 | at most 0.35 us | 0.2795 | 0.3115 | 11% | ss_cold rate=1 | extracted core | met on the schematic |
+| trim_drift_250 (stretch) | printed | 0.07597 | 0.07597 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
+| model_agreement_250 | at most 0.1 UI | 0.001347 | 0.001347 | 99% | tt rate=1 | model and extracted core | met on the schematic |
 
 Rows of the recalibration after data, with and without a change of mode:
 
 | Row | Limit | tt | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| mode_change_to_250 | at most 0.3 uA | 0.0971 | 0.0971 | 68% | tt rate=0 rate_change=1 sample 7 | extracted core | met on the schematic |
-| mode_change_to_250_corners | at most 0.3 uA |  | 0.128 | 57% | ff_hot rate=0 rate_change=1 sample 1 | extracted core | met on the schematic |
-| mode_change_to_150 | at most 0.3 uA | 0.1208 | 0.1208 | 60% | tt rate=1 rate_change=1 sample 5 | extracted core | met on the schematic |
-| mode_change_to_150_corners | at most 0.3 uA |  | 0.09319 | 69% | ss_hot rate=1 rate_change=1 sample 2 | extracted core | met on the schematic |
-| recalibration_from_light_250 | at most 0.3 uA | 0.08315 | 0.1281 | 57% | ff_hot rate=1 rate_change=0 sample 1 | extracted core | met on the schematic |
+| mode_change_to_250 | at most 0.3 uA | 0.1171 | 0.1171 | 61% | tt rate=0 rate_change=1 sample 8 | extracted core | met on the schematic |
+| mode_change_to_250_corners | at most 0.3 uA |  | 0.1258 | 58% | ss_cold rate=0 rate_change=1 sample 3 | extracted core | met on the schematic |
+| mode_change_to_150 | at most 0.3 uA | 0.08666 | 0.08666 | 71% | tt rate=1 rate_change=1 sample 4 | extracted core | met on the schematic |
+| mode_change_to_150_corners | at most 0.3 uA |  | 0.08097 | 73% | ss_cold rate=1 rate_change=1 sample 2 | extracted core | met on the schematic |
+| recalibration_from_light_250 | at most 0.3 uA | 0.06812 | 0.1101 | 63% | ff_hot rate=1 rate_change=0 sample 1 | extracted core | met on the schematic |
 | mode_change_link_errors | at most 0 | 0 | 0 |  | tt | extracted core | met on the schematic |
 | mode_change_link_eye_width | at least 0.5 UI | 0.9301 | 0.9301 | 86% | tt | extracted core | met on the schematic |
 | mode_change_link_eye_height | at least 200 mV | 326 | 326 | 63% | tt | extracted core | met on the schematic |
@@ -208,12 +210,13 @@ Rows of the 250 Mb/s mode, with RATE high:
 
 <!-- end of results table -->
 
-The tables come from `.ci/run` on a clean clone of ede0747 with an empty HOME on 2026-12-24, whose two sign-off
-runs ended SIGNOFF PASS (tia_core and hubward_rx). The second table holds the 250 Mb/s mode's rows, and the third
+The tables come from `.ci/run` on a clean clone of f7725a1 with an empty HOME on 2026-12-25. Its tia_core
+sign-off ended SIGNOFF PASS, and its hubward_rx sign-off SIGNOFF OPEN, because the two rows of supply sensitivity
+with light fail and stand on the open list. The second table holds the 250 Mb/s mode's rows, and the third
 the recalibration after 300 uA data, with and without a change of mode, and the link across a change of mode. The
 Margin column is the room from the worst value to a one-sided limit, as a share of the limit. The sensitivity row
-is a stretch goal, printed, and met at ss_hot, ss_cold and ff_cold but missed at tt (-25.996 dBm) and ff_hot
-(-25.47 dBm) against -26 dBm. The eye_height_4ua row holds the eye at the low end of the input range, and
+is a stretch goal, printed, and met at tt (-26.10 dBm), ss_hot, ss_cold and ff_cold but missed at ff_hot
+(-25.57 dBm) against -26 dBm. The eye_height_4ua row holds the eye at the low end of the input range, and
 eye_height_ff_hot_high the crossing of fast MOS, 85 C and 1.32 V. agc_dark_zt is the dark transimpedance lost
 with the AGC enabled, with its device's gate on its rest.
 
@@ -221,19 +224,29 @@ Rows with no process corner (the logic and flow rows) show tt. The model_agreeme
 width with the transistors' at 20 uA on the same 2.5 us timeline, at every corner, with parameters that the model
 bench took from block runs at that corner.
 
+## Supply sensitivity
+
+Ripple on VDD, referred to the input, worst from 1 to 150 MHz (250 MHz with RATE high), extracted core, from the
+same CI run. In the dark, with Mf's gate held anywhere in the AGC's range, it is 18.3 uA/V at tt and 30.3 uA/V at
+worst (ff_hot), and 39.9 uA/V at worst with RATE high (ff_cold), within the specification's 50 uA/V. With the AGC
+acting on steady photocurrent of 150 and 300 uA it fails: 160.4 uA/V at tt and 172.0 uA/V at worst (ff_cold, at
+150 MHz and 300 uA), and 229.2 uA/V at worst with RATE high (ff_cold, at 222 MHz). With light, Mf carries current
+and the replica's Mf carries none, so the two TIA cores answer the ripple differently. At ff_cold, 10 mV of ripple
+at 150 MHz is then 1.7 uA at the input, against 300 uA peak-to-peak of signal.
+
 ## Power
 
 The power drawn from VDD at 20 uA, over the eye window of the link bench, extracted core. The five corners are from
-the clean-clone CI run of ede0747, and the four crossings from the run of `make crossings` on the same circuits
+the clean-clone CI run of f7725a1, and the four crossings from the run of `make crossings` on the same circuits
 (doc/crossings.md). The specification holds the power at tt and 1.2 V only (the power rows above).
 
 | Corner or crossing | MOS, supply, temperature, passives | 150 Mb/s | 250 Mb/s |
 |---|---|---|---|
-| tt | typical, 1.2 V, 27 C | 22.09 mW | 21.92 mW |
-| ss_hot | slow, 1.08 V, 85 C, wcs | 18.78 mW | 18.63 mW |
-| ss_cold | slow, 1.08 V, -40 C, wcs | 17.23 mW | 17.10 mW |
-| ff_cold | fast, 1.32 V, -40 C, bcs | 25.46 mW | 25.27 mW |
-| ff_hot | fast, 1.08 V, 85 C, bcs | 20.79 mW | 20.60 mW |
+| tt | typical, 1.2 V, 27 C | 22.16 mW | 21.98 mW |
+| ss_hot | slow, 1.08 V, 85 C, wcs | 18.84 mW | 18.68 mW |
+| ss_cold | slow, 1.08 V, -40 C, wcs | 17.30 mW | 17.16 mW |
+| ff_cold | fast, 1.32 V, -40 C, bcs | 25.53 mW | 25.34 mW |
+| ff_hot | fast, 1.08 V, 85 C, bcs | 20.85 mW | 20.65 mW |
 | ss_cold_high | slow, 1.32 V, -40 C, wcs | 23.24 mW | 23.09 mW |
 | ff_hot_high | fast, 1.32 V, 85 C, bcs | 27.35 mW | 27.13 mW |
 | ss_bcs | slow, 1.08 V, 85 C, bcs | 19.20 mW | 19.01 mW |
@@ -250,8 +263,7 @@ runs, and 0.74 UI with PRBS15, because its runs of 15 equal bits let the referen
 at 20 uA, about 11 uA at the input. The sweep of `make sweep` (doc/sweep.md) gives an eye width of 0.91 UI and a PWD
 of 0.002 UI or less from 4 to 300 uA in the 150 Mb/s mode. The eye height is 324 mV from 8 uA up and 320 mV at
 4 uA, and 288 mV at 4 uA in the 250 Mb/s mode, where the limiter is not fully switched. These model runs use the tt
-parameters that `make model-params` took from the extracted core with the five-transistor AGC amplifier and the
-limiter's present gain.
+parameters that `make model-params` took from the extracted core with the present AGC and limiter.
 
 The model has no compression asymmetry in the AGC, so its PWD at 300 uA (0.001 UI) is lower than the transistors'
 (the pwd row above). It also leaves out the change of the TIA's poles as the AGC device opens and the peak
@@ -271,23 +283,23 @@ with a 5% derate, and the logic_setup, logic_hold and logic_routing rows above c
 ![Eye at tt and at ss_cold](eye.png)
 
 The eye at 20 uA peak-to-peak, extracted core, at tt and at ss_cold, where the eye height is lowest. `make plots`
-made it from its own runs of the link bench, on the circuits of ede0747.
+made it from its own runs of the link bench, on the circuits of bdf3d6d.
 
 ![Transimpedance](transimpedance.png)
 
 Transimpedance from the photocurrent to OUTP minus OUTN with the AGC off, extracted core, at tt and at ss_hot,
 where the bandwidth is lowest. The fall below 1 MHz is the reference RC, which follows the mean of the TIA output.
-`make plots` made it from its own runs of the noise bench, on the circuits of ede0747.
+`make plots` made it from its own runs of the noise bench, on the circuits of bdf3d6d.
 
 ![Eye at 250 Mb/s](eye_250.png)
 
 The eye at 20 uA peak-to-peak in the 250 Mb/s mode, extracted core, at tt and at ss_hot, from runs of the link
-bench with RATE high that `make plots-250` ran on the circuits of ede0747.
+bench with RATE high that `make plots-250` ran on the circuits of bdf3d6d.
 
 ![Transimpedance in the fast range](transimpedance_250.png)
 
 Transimpedance with the AGC off in the fast range, extracted core, at tt and at ss_hot, where the bandwidth is
-lowest, from runs of the noise bench with RATE high by `make plots-250` on the circuits of ede0747.
+lowest, from runs of the noise bench with RATE high by `make plots-250` on the circuits of bdf3d6d.
 
 ![Input noise density](noise_density.png)
 
