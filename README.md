@@ -167,15 +167,19 @@ recalibration from light and the fast range's offset), against 0.3 uA. The other
 
 Outside CI, `make crossings` ran the short benches, the link, overload and mode_change benches, with the rows of
 both modes, at four crossings of the specification's ranges that the five corners leave out, and doc/crossings.md
-holds its results from a run on the circuits of f39162e, with the decks at trtol 7 as they were then and before
-the row eye_height_5ua_250_ss_bcs was added, whose figure is from a `signoff sim` run. Two crossings are kept as rows of their own. Fast
-MOS at 85 C and 1.32 V, where the first AGC rest gave 146 mV of eye and the loop once overshot, holds the rows
+holds its results from a run on 2026-12-25 on the circuits of f7725a1. Two crossings are kept as rows of their own.
+Fast MOS at 85 C and 1.32 V, where the first AGC rest gave 146 mV of eye and the loop once overshot, holds the rows
 eye_height_ff_hot_high and agc_acquire_time_ff_hot_high in CI (ff_cold at 85 C). Slow MOS at 85 C, 1.08 V and bcs
 passives needs the bcs passives, which signoff's `at` cannot set, so the rows eye_height_4ua_ss_bcs and
 eye_height_5ua_250_ss_bcs of benches/extra.toml hold it in `make crossings`. The fast mode's 4 uA eye misses there
-(192.1 mV against 200 mV) and stands in signoff/pending, and the datasheet gives that mode 5 uA as its lowest
-photocurrent. Every run gave its figures, since the small-signal benches start the comparator's tail near its
-inputs. The overload bench gave no bit errors and a PWD of 0.033 UI at most at the four crossings.
+(192.2 mV against 200 mV) and stands in signoff/pending, and the datasheet gives that mode 5 uA as its lowest
+photocurrent (218.9 mV there, 9.5% of margin). Two more rows keep less than 10% at a crossing, with their attempts
+in doc/failures.md: agc_acquire_time_250 at fast MOS, 85 C and 1.32 V (0.3155 us, 9.9%; Five-transistor error
+amplifier: acquisition over corners) and noise_250 at slow MOS, 85 C, 1.08 V and bcs passives (135.2 nA, 9.9%;
+Sensitivity at the fifth corner). Every run gave its figures. The overload bench gave no bit errors and a PWD of
+0.032 UI at most. The mode_change bench, with its default change to 250 Mb/s and no mismatch, left 0.068 uA at
+most at three crossings and 0.261 uA at fast MOS, -40 C, 1.32 V and wcs passives (code 31, a step off), against
+0.3 uA; the same run on the circuits of 08e02f5 gave 0.261 uA as well, and the cause was not analysed.
 
 `make agc-step` and `make agc-step-250` ran at the five corners on the AGC with its split and cascoded step mirror. In the
 150 Mb/s range the responses to steps of +-5 and +-10 mV of the AGC's reference agree within 2.7% (doc/agc_step.md).
@@ -319,7 +323,7 @@ gate is not timed. Its register changes on the falling edge of clk, so the enabl
 | measure/ | eye, bit-error, PWD, noise, offset, loop-gain and AGC measurements run by the benches' post scripts |
 | tools/ | the PRBS7 light generator, the finger merge, the plots, the long model runs, and the tables of the make targets outside CI |
 | tests/ | the Python tests, their cases, and the planted faults |
-| doc/ | the datasheet, the design review table, the design failures, and the results of the targets outside CI |
+| doc/ | the datasheet, the design review table, the design failures, the records of the three attempts on the rows out of reach (doc/attempts), and the results of the targets outside CI |
 
 The top hubward_rx closes both feedback loops around hubward_rx_open, which brings them out as ports. The
 stability benches open them there with a Tian probe: tia_loop between M1's gate (pda) and the feedback end of Rf

@@ -88,7 +88,7 @@ the 150 Mb/s mode. The AGC engages at 150 to 170 uA of photocurrent in the fast 
 
 Because the transimpedance halves, the limiter sees half the signal, and the lowest photocurrent is 5 uA instead
 of 4 uA. At 4 uA the eye is 200 mV or more at the five sign-off corners (row eye_height_4ua_250), but at slow MOS,
-85 C, 1.08 V and bcs passives it falls to 192.1 mV (`make crossings`). At 5 uA it is 218.9 mV there
+85 C, 1.08 V and bcs passives it falls to 192.2 mV (`make crossings`). At 5 uA it is 218.9 mV there
 (`signoff sim benches/extra.toml link --corner ss_bcs --at rate=1 --at ipp=5u`, row eye_height_5ua_250_ss_bcs of
 `make crossings`).
 
@@ -247,10 +247,10 @@ the clean-clone CI run of f7725a1, and the four crossings from the run of `make 
 | ss_cold | slow, 1.08 V, -40 C, wcs | 17.30 mW | 17.16 mW |
 | ff_cold | fast, 1.32 V, -40 C, bcs | 25.53 mW | 25.34 mW |
 | ff_hot | fast, 1.08 V, 85 C, bcs | 20.85 mW | 20.65 mW |
-| ss_cold_high | slow, 1.32 V, -40 C, wcs | 23.24 mW | 23.09 mW |
-| ff_hot_high | fast, 1.32 V, 85 C, bcs | 27.35 mW | 27.13 mW |
-| ss_bcs | slow, 1.08 V, 85 C, bcs | 19.20 mW | 19.01 mW |
-| ff_wcs | fast, 1.32 V, -40 C, wcs | 25.03 mW | 24.87 mW |
+| ss_cold_high | slow, 1.32 V, -40 C, wcs | 23.30 mW | 23.15 mW |
+| ff_hot_high | fast, 1.32 V, 85 C, bcs | 27.41 mW | 27.19 mW |
+| ss_bcs | slow, 1.08 V, 85 C, bcs | 19.30 mW | 19.09 mW |
+| ff_wcs | fast, 1.32 V, -40 C, wcs | 24.94 mW | 24.77 mW |
 
 The TIA's segments are on in both modes, so the two modes draw nearly the same. The 250 Mb/s mode adds the AGC's
 second tail and halves the DAC's reference, and draws about 0.2 mW less.
