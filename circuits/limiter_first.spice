@@ -32,7 +32,7 @@ xm4 outp cg dp vss sg13_lv_nmos w=40u l=0.13u ng=8
 xrcg vdd cg vss rppd w=0.5u l=250u b=0                    $ 130 kOhm, 0.4 us with ccg
 xccg cg vss cap_cmim w=45u l=45u                          $ 3 pF
 xmcl cg cg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2         $ clamp at power-up
-xmcr cg rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1        $ on while RST_N is low
+xmcr cg rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1        $ 1.0 to 1.4 kOhm on (tt, ss), 4 ns with ccg against a 100 ns reset; shortest L, its Vds is near 0 when off
 
 * Bias diode
 xmd ib ib vss vss sg13_lv_nmos w=16u l=2u ng=2             $ long L, so the tails follow ib closely over Vds

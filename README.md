@@ -164,6 +164,10 @@ The sampled rows were run on a seed that CI does not use on the circuits of this
 signoff/hubward_rx.toml offset reset_offset mode_change --corner tt,ss_cold --samples 2 --seed 7321`, which takes
 both modes and both mode-change directions): 0.095 uA at worst (tt, in the mode change to 250 Mb/s, the
 recalibration from light and the fast range's offset), against 0.3 uA. The other corners were not run on that seed.
+trim_drift on the same seed (2 samples at tt) left 0.031 uA in the 150 Mb/s mode, and the printed trim_drift_250
+read 0.274 uA, where CI's seeds read 0.076 uA. The recalibration after light with RATE held in the 150 Mb/s mode,
+which has no row in CI, left 0.086 uA on that seed, 2 samples at each of the five corners. The comparator and the
+bias, whose mismatch rows are sampled as well, did not change in this release and were not rerun on a new seed.
 
 Outside CI, `make crossings` ran the short benches, the link, overload and mode_change benches, with the rows of
 both modes, at four crossings of the specification's ranges that the five corners leave out, and doc/crossings.md
@@ -193,7 +197,7 @@ parameters that `make model-params` took from the extracted core with the new AG
 
 ![Eye at tt and at ss_cold](doc/eye.png)
 
-The eyes above, at 20 uA with the extracted core, are from the link runs of `make plots` on the circuits of bdf3d6d.
+The eyes above, at 20 uA with the extracted core, are from the link runs of `make plots` on the circuits of f7725a1.
 
 ## Getting started
 

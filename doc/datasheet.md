@@ -283,23 +283,23 @@ with a 5% derate, and the logic_setup, logic_hold and logic_routing rows above c
 ![Eye at tt and at ss_cold](eye.png)
 
 The eye at 20 uA peak-to-peak, extracted core, at tt and at ss_cold, where the eye height is lowest. `make plots`
-made it from its own runs of the link bench, on the circuits of bdf3d6d.
+made it from its own runs of the link bench, on the circuits of f7725a1.
 
 ![Transimpedance](transimpedance.png)
 
 Transimpedance from the photocurrent to OUTP minus OUTN with the AGC off, extracted core, at tt and at ss_hot,
 where the bandwidth is lowest. The fall below 1 MHz is the reference RC, which follows the mean of the TIA output.
-`make plots` made it from its own runs of the noise bench, on the circuits of bdf3d6d.
+`make plots` made it from its own runs of the noise bench, on the circuits of f7725a1.
 
 ![Eye at 250 Mb/s](eye_250.png)
 
 The eye at 20 uA peak-to-peak in the 250 Mb/s mode, extracted core, at tt and at ss_hot, from runs of the link
-bench with RATE high that `make plots-250` ran on the circuits of bdf3d6d.
+bench with RATE high that `make plots-250` ran on the circuits of f7725a1.
 
 ![Transimpedance in the fast range](transimpedance_250.png)
 
 Transimpedance with the AGC off in the fast range, extracted core, at tt and at ss_hot, where the bandwidth is
-lowest, from runs of the noise bench with RATE high by `make plots-250` on the circuits of bdf3d6d.
+lowest, from runs of the noise bench with RATE high by `make plots-250` on the circuits of f7725a1.
 
 ![Input noise density](noise_density.png)
 
