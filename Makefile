@@ -82,13 +82,18 @@ signoff: build
 CROSSINGS := ss_cold_high,ff_hot_high,ss_bcs,ff_wcs
 CROSSING_BENCHES := ac noise psr tia_loop agc_loop agc_acquire agc_dark startup cal_sequence comparator_offset link \
 	overload mode_change
+# Supply sensitivity with the AGC acting at 1.32 V with slow MOS at -40 C and fast MOS at 85 C
+PSR_CROSSINGS := ss_cold_high,ff_hot_high
 JOBS ?= 8
 
 # A run that fails there is recorded in the table as a failure, so the table is written either way.
 crossings: deps build
 	-signoff sim benches/extra.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 		--out build/crossings > build/crossings.log 2>&1
-	$(PYTHON) tools/crossings_table.py build/crossings/spec/values.csv build/crossings.log doc/crossings.md
+	-signoff sim benches/extra.toml psr_agc --corner $(PSR_CROSSINGS) --samples 0 -j $(JOBS) \
+		--out build/crossings_psr_agc > build/crossings_psr_agc.log 2>&1
+	$(PYTHON) tools/crossings_table.py build/crossings/spec/values.csv build/crossings.log \
+		build/crossings_psr_agc/spec/values.csv build/crossings_psr_agc.log doc/crossings.md
 
 # Step the AGC's reference with data running, in both signs and two sizes, at every sign-off corner
 STEP_CORNERS := tt ss_hot ss_cold ff_cold ff_hot

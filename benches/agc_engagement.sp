@@ -19,7 +19,8 @@ set num_threads=1
 if rate > 0.5
   set lights = ( 0.2 0.4 0.5 0.54 0.58 0.6 0.62 0.64 0.66 0.68 0.7 0.72 0.76 0.8 0.88 1.04 1.2 )
 else
-  set lights = ( 0.1 0.16 0.2 0.24 0.28 0.3 0.32 0.34 0.36 0.38 0.4 0.44 0.5 0.6 1.2 )
+  * 0.48 and 0.52 in place of 0.5, where the operating point at slow MOS and -40 C did not converge
+  set lights = ( 0.1 0.16 0.2 0.24 0.28 0.3 0.32 0.34 0.36 0.38 0.4 0.44 0.48 0.52 0.6 1.2 )
 end
 * engagement: the first step of light over which the gate falls faster than 0.5 V/mW, ten times its drift
 * below the knee

@@ -27,11 +27,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* the peaks of 40, 100, 150 and 300 uA inputs in mW of light, or of 50, 220, 260 and 300 uA in the fast range
-* The fast range engages between 150 uA (ff_hot) and 170 uA (ss_hot) on the engagement bench, so its lights lie
-* below 0.6 or above 1.25 times that at every corner
+* the peaks of 40, 100, 150 and 300 uA inputs in mW of light, or of 50, 240, 270 and 300 uA in the fast range
+* The fast range engages between 170 uA (ff_hot) and 190 uA (ss_hot, ss_cold) on the engagement bench, so its
+* lights lie below 0.6 or above 1.25 times that at every corner
 if rate > 0.5
-  set lights = ( 0.2 0.88 1.04 1.2 )
+  set lights = ( 0.2 0.96 1.08 1.2 )
 else
   set lights = ( 0.16 0.4 0.6 1.2 )
 end

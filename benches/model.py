@@ -31,7 +31,7 @@ AGC_FIRST_BIT = 1.0e-6
 AGC_SETTLED = 0.35e-6
 AGC_STOP = 1.55e-6
 # The law's line is fitted over steady light from half the largest peak up, where the AGC holds the swing under
-# ENGAGED times the unregulated one. The fast range engages near 170 uA at ss_hot, inside the upper half.
+# ENGAGED times the unregulated one. The fast range engages near 190 uA at ss_hot, inside the upper half.
 LAW_FROM = 0.5
 ENGAGED = 0.8
 MID_CODE = 32

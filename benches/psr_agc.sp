@@ -24,10 +24,11 @@ else
 end
 set worst = 0
 set worst_light = none
+set at_100 = 0
 
-* 150 uA, the mean of 300 uA peak-to-peak data, and 300 uA, its peak: the loop holds Mf where a
-* signal of that peak puts it
-foreach light 0.6 1.2
+* 100 uA, light where the loop has just taken Mf into conduction; 150 uA, the mean of 300 uA peak-to-peak data;
+* and 300 uA, its peak: the loop holds Mf where a signal of that peak puts it
+foreach light 0.4 0.6 1.2
   alter vlight dc = $light
   op
   let vsg_mv = 1000 * (v(pda) - v(xdut.vagc))
@@ -52,6 +53,11 @@ foreach light 0.6 1.2
   meas ac light_ua_per_v max referred from=1meg to=$top
   meas ac light_at_hz max_at referred from=1meg to=$top
   echo light $light mW: $&light_ua_per_v uA/V at $&light_at_hz Hz
+  * 100 uA is a row of its own; the worst of 150 and 300 uA is the other
+  if $light = 0.4
+    set at_100 = "$&light_ua_per_v"
+    continue
+  end
   if light_ua_per_v > $worst
     set worst = "$&light_ua_per_v"
     set worst_light = $light
@@ -59,7 +65,9 @@ foreach light 0.6 1.2
 end
 
 let supply_sensitivity_ua_per_v = $worst
-echo worst at $worst_light mW of light
+let supply_sensitivity_100_ua_per_v = $at_100
+echo worst of 150 and 300 uA at $worst_light mW of light
 print supply_sensitivity_ua_per_v
+print supply_sensitivity_100_ua_per_v
 .endc
 .end

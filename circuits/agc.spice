@@ -51,8 +51,10 @@ xmdbf droop_fast ib vss vss sg13_lv_nmos w=1u l=2u ng=1                      $ 1
 xmdbc hold droop_bias vdd vdd sg13_lv_pmos w=1u l=2u ng=1                    $ 1 uA more droop in the fast range
 
 * threshold step
-* The step is about 1.2 uA from IREF through rppd, so it tracks Rf and the loop engages near 75 uA over corners.
-xrstep threshold hold vss rppd w=0.5u l=221u b=0                             $ about 115 kOhm, a swing near 150 mV at 300 uA
+* The step is about 1.2 uA from IREF through rppd, so it tracks Rf and does not move with VDD, and the loop engages
+* at 75 to 90 uA over corners. It is at least 139 mV at 1.32 V (ff_cold): a smaller step opens Mf at lower light,
+* and at 100 uA of steady light the photocurrent that Mf then carries raised the supply sensitivity over 50 uA/V.
+xrstep threshold hold vss rppd w=0.5u l=247u b=0                             $ about 128 kOhm, a swing near 170 mV at 300 uA
 
 * error amplifier
 * A five-transistor amplifier with a PMOS pair. Two matched NMOS followers move vrep and the threshold down by
@@ -75,10 +77,12 @@ xmbs boost mirror vss vss sg13_lv_nmos w=6u l=2u ng=6                        $ 3
 xmbr boost tail_bias vdd vdd sg13_lv_pmos w=4u l=2u ng=4                     $ 2 x the tail
 xmbd boost boost vdd vdd sg13_lv_pmos w=2u l=2u ng=2                         $ diode, takes the excess
 xmbc hold boost vdd vdd sg13_lv_pmos w=2u l=2u ng=2                          $ excess into hold, up to the tail
-xcc vagc vss cap_cmim w=50u l=50u                                            $ 3.7 pF, crossover near 3 MHz at 300 uA, slow against the detector ripple
+* With the larger step 3.7 pF let the gate overshoot during acquisition until 0.34 us at slow MOS, and at 2.6 pF
+* the fast range's swing never settled within 10% at -40 C.
+xcc vagc vss cap_cmim w=47u l=47u                                            $ 3.3 pF, crossover 2 to 4 MHz at 300 uA, slow against the detector ripple
 
 * acquisition assist
-* Pull the gate down while a one lies more than about 50 mV below the regulated ones level, and stop the
+* Pull the gate down while a one lies more than about 30 mV below the regulated ones level, and stop the
 * detector meanwhile, so that the held level never falls below the ones it will have to follow back up.
 xrsh vrep assist_ref vss rppd w=0.5u l=192u b=0                              $ 200 mV below vrep at 2 uA
 xmsh assist_ref ib vss vss sg13_lv_nmos w=2u l=2u ng=2                       $ 2 uA

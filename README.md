@@ -251,7 +251,7 @@ because the kit divides the outer fringe capacitance by ng, and it gave 4% more 
 ## The model
 
 rtl/model/ holds a real-number SystemVerilog model of the receiver in Icarus. Its blocks are a two-pole
-transimpedance, the AGC law (transimpedance against peak-to-peak photocurrent, engaging near 84 uA, and near 179 uA
+transimpedance, the AGC law (transimpedance against peak-to-peak photocurrent, engaging near 94 uA, and near 198 uA
 in the fast range) with one time constant, the reference RC, three limiter stages and the buffer as a gain with
 tanh clipping and one pole each, the input offset and the DAC step with its half step, and a white input noise from
 a fixed seed. It takes TRIM, HALF, the comparator clock and CAL_DONE from the same rtl/cal_sar.sv that the

@@ -4,7 +4,8 @@ hubward-rx is the receiver front end of a 650 nm plastic-optical-fibre link at 1
 1.08 to 1.32 V supply. You connect a large-area photodiode (0.25 A/W, 4.4 pF) to PDA, and the block delivers CML
 into 100 ohm differential for photocurrents of 4 to 300 uA peak-to-peak (5 to 300 uA at 250 Mb/s). A shunt-feedback TIA with a PMOS device
 across its feedback resistor handles the range: an AGC loop opens the PMOS as the signal grows, so that the swing
-at the TIA output stays near 150 mV. An RC low-pass of the TIA output, returned to a replica TIA, is the decision
+at the TIA output stays near 170 mV (144 to 204 mV over the five corners and both modes at 300 uA, agc_acquire
+bench). An RC low-pass of the TIA output, returned to a replica TIA, is the decision
 threshold. A three-stage limiter drives a CML buffer, and a 6-bit offset DAC on the first stage is set after reset
 by a successive-approximation search with a StrongARM comparator on the output.
 
@@ -84,7 +85,8 @@ transimpedance and raises the bandwidth. M1 and its load carry segments of half 
 modes, so the switch carries no DC current in the dark and a change of mode leaves the TIA's dark level where it
 was (it moved 0.04 mV at the switch in an offset run at tt, extracted core). The DAC's reference current halves, so that its
 step referred to the input stays near 0.25 uA. The limiter, the buffer, the reference and the AGC are shared with
-the 150 Mb/s mode. The AGC engages at 150 to 170 uA of photocurrent in the fast range instead of 70 to 85 uA.
+the 150 Mb/s mode. The AGC engages at 170 to 190 uA of photocurrent in the fast range instead of 75 to 90 uA (agc_engagement
+bench, five corners).
 
 Because the transimpedance halves, the limiter sees half the signal, and the lowest photocurrent is 5 uA instead
 of 4 uA. At 4 uA the eye is 200 mV or more at the five sign-off corners (row eye_height_4ua_250), but at slow MOS,

@@ -502,3 +502,42 @@ The same run's model bench stopped at ss_hot in the fast range. The AGC law's li
 150 uA, took in lights below the fast range's engagement (near 170 uA there), and its slope of 104 ohm failed the
 bench's own check against a tenth of Zt. The fit now keeps only the lights where the swing is under 0.8 of the
 unregulated one: 19.6 ohm at ss_hot, and the tt fast-range slope went from 58.0 to 16.7 ohm.
+
+## Supply sensitivity at 100 uA of steady light: the AGC's step at 1.32 V
+With 100 uA of steady light the psr_agc bench read 57.7 uA/V at ff_cold and 54.0 uA/V at fast MOS, 1.32 V, 85 C
+on the circuits of 92d82cf, where 08e02f5 had given 46.2 and 49.2. The AGC regulates vtia's swing to its step,
+xmst's copy of IREF through xrstep. On 08e02f5 the uncascoded step sink's drain followed VDD, so the step grew with
+VDD; the cascode (Supply sensitivity with the AGC acting, attempt 3) removed that growth, and xmst at 1.3 um brought the step back at 1.08 V only.
+At 1.32 V the step was 124.7 mV at ff_cold against 138.1 mV on 08e02f5, the loop opened Mf at lower light, and the
+photocurrent that Mf carried at 100 uA raised the figure. CI had no case at 100 uA, and make crossings did not run
+psr_agc. The bench now runs 100 uA as the row supply_sensitivity_light_100, and make crossings runs psr_agc at
+1.32 V with slow MOS at -40 C and fast MOS at 85 C.
+
+The step is now larger at every supply and still independent of VDD. Each trial ran `signoff sim` with the AGC's
+benches and psr_agc at the five corners and the crossings, no mismatch; the step is threshold less hold in the dark
+(a probe deck outside the repository):
+1. xmst at 1.45 um: 137.0 mV at ff_cold, short of 138.1 mV. Not run further.
+2. xmst at 1.5 um: 141.1 mV at ff_cold, and 43.9 (ff_cold), 41.9 (fast MOS, 1.32 V, 85 C) and 49.2 uA/V (slow MOS,
+   1.32 V, -40 C) at 100 uA, but agc_acquire_time read 0.3515 us at ss_hot, against 0.2848 us. After the first
+   assist the amplifier drove the gate the wrong way while the held level caught up with the ones, a larger step
+   made that excursion larger, the assist engaged again and the gate overshot its setting, and the swing dipped to
+   0.86 of its final value at 0.3 us. Not kept.
+3. xrstep from 221 to 247 um with xmst at 1.3 um, so that the droop stays 1.2 uA: 0.338 us at ss_hot and ss_cold.
+   Moving the assist's reference down with the step (xrsh 206 and 221 um) stopped the assist sooner, and the fast
+   range then took 0.41 to 0.51 us at ss_hot. A 3 uA amplifier tail in the 150 Mb/s range took 0.418 us at ss_hot.
+   Not kept.
+4. xrstep at 247 um with xcc from 3.7 to 3.3 pF: the faster loop recovers from the overshoot before the swing
+   leaves the 10% band. Kept. At 2.6 and 2.4 pF the fast range's swing never settled within 10% at ss_cold and
+   ff_cold (0.66 and 0.61 us). With xrstep at 250 um ss_cold took 0.338 us again, because the dip after the
+   overshoot crossed the band, so the acquisition at ss_cold lies about 1% of step from that edge.
+
+With attempt 4 the step is 139.3 mV at ff_cold, 150.5 at fast MOS, 1.32 V, 85 C, 162.4 at slow MOS, 1.32 V, -40 C
+and 169.7 at fast MOS, 1.32 V, -40 C, wcs (138.1, 142.1, 155.9 and 168.5 on 08e02f5), and 155.6, 168.6, 155.5 and
+147.2 mV at tt, ss_hot, ss_cold and ff_hot. At 100 uA the bench read 45.4 uA/V at ff_cold, 43.7 at fast MOS,
+1.32 V, 85 C and 47.0 at worst over the five corners (ff_hot); slow MOS, 1.32 V, -40 C still reads 52.0 uA/V. The
+larger step raised the 100 uA figure where Mf had been well open at 100 uA (ss_hot 27.7 to 43.3, ss_cold 18.2 to
+36.2 uA/V): the figure is largest where the loop has just opened Mf. The 150 and 300 uA figures fell at every
+corner (ff_cold 172.0 to 163.7 uA/V, fast range 229.2 to 206.1). The AGC now engages at 75 to 90 uA, and at 170
+to 190 uA in the fast range (agc_engagement bench), so the AGC loop bench's fast-range lights moved from 220 and
+260 uA to 240 and 270 uA, above 1.25 times the engagement. `make model-params` refitted the model's AGC law:
+engagement 84.1 to 93.6 uA, and 179.3 to 198.1 uA in the fast range.
