@@ -605,7 +605,7 @@ otherwise, and the rows' worst figures are from the sign-off run named in the RE
      - Step mirror split and cascoded (172 uA/V). The rest needs a replica carrying light.
      - Rows supply_sensitivity_light and _250, open.
    * - A9
-     - The cascode of A8 shrank the AGC's step at 1.32 V: 57.7 uA/V at 100 uA, ff_cold.
+     - A8's cascode shrank the AGC's step at 1.32 V: 57.7 uA/V at 100 uA, ff_cold.
      - medium
      - Step resistor 128 kOhm, AGC capacitor 3.3 pF.
-     - Row supply_sensitivity_light_100, met; make crossings.
+     - CI of b21f84f: 45.4 uA/V at ff_cold; crossings: 43.7 at fast MOS, 85 C.

@@ -40,9 +40,9 @@ at vtia. The mode_change bench runs this sequence after 300 uA of data, and doc/
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of f7725a1 with an empty HOME, on 2026-12-25.
+Every figure below is from one run of `.ci/run` on a clean clone of b21f84f with an empty HOME, on 2026-12-25.
 `signoff run signoff/tia_core.toml` ended SIGNOFF PASS. `signoff run signoff/hubward_rx.toml` ended SIGNOFF OPEN:
-57 of its 59 rows passed, and the two that failed, supply_sensitivity_light and supply_sensitivity_light_250,
+58 of its 60 rows passed, and the two that failed, supply_sensitivity_light and supply_sensitivity_light_250,
 stand in signoff/pending. The second table holds the 250 Mb/s mode's rows, which the same benches run with the
 parameter rate at 1, and the third the recalibration after data, with and without a change of mode.
 tt is the typical corner (1.2 V, 27 C), with the worst of its samples for a row taken over mismatch, and Worst is
@@ -57,75 +57,76 @@ verdict SIGNOFF PASS is a sign-off.
 |---|---|---|---|---|---|---|---|
 | function_typical | at most 0 | 0 | 0 |  | tt | extracted core | met on the schematic |
 | function | at most 0 | 0 | 0 |  | tt | extracted core | met on the schematic |
-| eye_width | at least 0.5 UI | 0.9147 | 0.9004 | 80% | ff_hot | extracted core | met on the schematic |
+| eye_width | at least 0.5 UI | 0.9147 | 0.9003 | 80% | ff_hot | extracted core | met on the schematic |
 | eye_height | at least 200 mV | 325.8 | 279.7 | 40% | ss_cold | extracted core | met on the schematic |
 | power | at most 25 mW | 22.16 | 22.16 | 11% | tt | extracted core | met on the schematic |
 | cal_time (stretch) | at most 1.0 us | 0.6804 | 0.6804 | 32% | ff_cold | extracted core | met on the schematic (stretch) |
-| pwd | at most 0.2 UI | 0.02882 | 0.03055 | 85% | ff_cold | extracted core | met on the schematic |
+| pwd | at most 0.2 UI | 0.02376 | 0.02692 | 87% | ff_hot | extracted core | met on the schematic |
 | bandwidth | at least 100 MHz | 138.7 | 117.9 | 18% | ss_hot | extracted core | met on the schematic |
-| noise | at most 150 nA | 59.53 | 67.35 | 55% | ff_hot | extracted core | met on the schematic |
+| noise | at most 150 nA | 59.54 | 67.36 | 55% | ff_hot | extracted core | met on the schematic |
 | sensitivity (stretch) | at most -26 dBm | -26.1 | -25.57 | -2% | ff_hot | extracted core | missed on the schematic (stretch) |
 | supply_sensitivity | at most 50 uA/V | 18.3 | 30.3 | 39% | ff_hot | extracted core | met on the schematic |
-| offset_trimmed | at most 0.3 uA | 0.08478 | 0.1181 | 61% | ff_cold sample 7 | extracted core | met on the schematic |
-| offset_untrimmed (stretch) | printed | 0.9848 | 1.085 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
+| offset_trimmed | at most 0.3 uA | 0.08473 | 0.1181 | 61% | ff_cold sample 7 | extracted core | met on the schematic |
+| offset_untrimmed (stretch) | printed | 0.9847 | 1.085 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
 | tia_stability | at least 45 deg | 75.61 | 75.61 | 68% | tt | extracted core | met on the schematic |
-| agc_stability | at least 45 deg | 76.18 | 73.51 | 63% | ss_cold | extracted core | met on the schematic |
+| agc_stability | at least 45 deg | 74.12 | 71.26 | 58% | ss_cold | extracted core | met on the schematic |
 | startup | at most 1000 ns | 808.6 | 879.7 | 12% | ss_hot | extracted core | met on the schematic |
-| model_agreement | at most 0.1 UI | 0.004323 | 0.008469 | 92% | ff_hot | model and extracted core | met on the schematic |
+| model_agreement | at most 0.1 UI | 0.004336 | 0.0084 | 92% | ff_hot | model and extracted core | met on the schematic |
 | logic_bench | at most 0 | 0 | 0 |  | tt | logic in Icarus, with the model | met |
 | logic_reset | at most 0 | 0 | 0 |  | tt | logic in Icarus, with the model | met |
 | logic_setup | at least 0 ns | 8.795 | 8.795 |  | tt | routed logic | met |
 | logic_hold | at least 0 ns | 0.1095 | 0.1095 |  | tt | routed logic | met |
 | logic_routing | at most 0 | 0 | 0 |  | tt | routed logic | met |
-| supply_sensitivity_light | at most 50 uA/V | 160.4 | 172 | -244% | ff_cold | extracted core | missed on the schematic |
+| supply_sensitivity_light | at most 50 uA/V | 155.8 | 163.7 | -227% | ff_cold | extracted core | missed on the schematic |
+| supply_sensitivity_light_100 | at most 50 uA/V | 46.89 | 46.98 | 6% | ff_hot | extracted core | met on the schematic |
 | cal_strobes | 6 | 6 | 6 |  | tt | logic in d_cosim | met |
 | cal_search_error | 0 | 0 | 0 |  | tt | logic in d_cosim | met |
 | cal_done_time | 0.66 to 0.74 us | 0.7003 | 0.7004 |  | ff_cold | logic in d_cosim | met |
 | cal_code_error | at most 1 | 0.5036 | 0.5036 | 50% | tt sample 4 | extracted core | met on the schematic |
 | comparator_offset | at most 2 mV | 1.753 | 1.753 | 12% | tt, sigma of 10 samples | schematic | met on the schematic |
-| reset_residual | at most 0.3 uA |  | 0.08024 | 73% | ss_cold sample 2 | extracted core | met on the schematic |
-| trim_drift_residual | at most 0.3 uA | 0.01141 | 0.01141 | 96% | tt sample 1 | extracted core | met on the schematic |
+| reset_residual | at most 0.3 uA |  | 0.08023 | 73% | ss_cold sample 2 | extracted core | met on the schematic |
+| trim_drift_residual | at most 0.3 uA | 0.0114 | 0.0114 | 96% | tt sample 1 | extracted core | met on the schematic |
 | bias_gm_spread | at most 0.02 | 0.01207 | 0.01207 | 40% | tt, sigma/mean of 10 samples | schematic | met on the schematic |
-| agc_acquire_time | at most 0.35 us | 0.1848 | 0.2848 | 19% | ss_hot | extracted core | met on the schematic |
-| agc_gate_margin | at least 50 mV | 89.25 | 71.45 | 43% | ss_cold | extracted core | met on the schematic |
-| agc_tail_headroom | at least 150 mV | 406.2 | 248.2 | 65% | ss_cold | extracted core | met on the schematic |
-| agc_acquire_time_ff_hot_high | at most 0.35 us |  | 0.2915 | 17% | ff_cold temp=85 | extracted core | met on the schematic |
-| agc_dark_zt | at most 0.5 dB | 0.1439 | 0.3008 | 40% | ff_hot | extracted core | met on the schematic |
-| eye_height_4ua | at least 200 mV | 303.9 | 264.3 | 32% | ss_cold ipp=4u | extracted core | met on the schematic |
+| agc_acquire_time | at most 0.35 us | 0.1048 | 0.2848 | 19% | ff_hot | extracted core | met on the schematic |
+| agc_gate_margin | at least 50 mV | 90.05 | 71.88 | 44% | ss_cold | extracted core | met on the schematic |
+| agc_tail_headroom | at least 150 mV | 406.4 | 248.3 | 66% | ss_cold | extracted core | met on the schematic |
+| agc_acquire_time_ff_hot_high | at most 0.35 us |  | 0.2848 | 19% | ff_cold temp=85 | extracted core | met on the schematic |
+| agc_dark_zt | at most 0.5 dB | 0.1411 | 0.2838 | 43% | ff_hot | extracted core | met on the schematic |
+| eye_height_4ua | at least 200 mV | 303.9 | 264.4 | 32% | ss_cold ipp=4u | extracted core | met on the schematic |
 | eye_height_ff_hot_high | at least 200 mV |  | 359.2 | 80% | ff_cold temp=85 | extracted core | met on the schematic |
 
 Rows of the 250 Mb/s mode, with RATE high:
 
 | Row | Limit | tt | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| supply_sensitivity_light_250 | at most 50 uA/V | 222.9 | 229.2 | -358% | ff_cold rate=1 | extracted core | missed on the schematic |
+| supply_sensitivity_light_250 | at most 50 uA/V | 202.9 | 206.1 | -312% | ff_cold rate=1 | extracted core | missed on the schematic |
 | function_250 | at most 0 | 0 | 0 |  | tt rate=1 | extracted core | met on the schematic |
 | eye_width_250 | at least 0.5 UI | 0.9301 | 0.9183 | 84% | ff_cold rate=1 | extracted core | met on the schematic |
 | eye_height_250 | at least 200 mV | 326 | 281.1 | 41% | ss_cold rate=1 | extracted core | met on the schematic |
-| eye_height_4ua_250 | at least 200 mV | 288.5 | 234.2 | 17% | ff_hot ipp=4u rate=1 | extracted core | met on the schematic |
+| eye_height_4ua_250 | at least 200 mV | 288.5 | 234.3 | 17% | ff_hot ipp=4u rate=1 | extracted core | met on the schematic |
 | power_250 | at most 25 mW | 21.98 | 21.98 | 12% | tt rate=1 | extracted core | met on the schematic |
-| pwd_250 | at most 0.2 UI | 0.01865 | 0.02527 | 87% | ff_cold rate=1 | extracted core | met on the schematic |
+| pwd_250 | at most 0.2 UI | 0.01129 | 0.018 | 91% | ff_cold rate=1 | extracted core | met on the schematic |
 | bandwidth_250 | at least 167 MHz | 208.5 | 184.1 | 10% | ss_hot rate=1 | extracted core | met on the schematic |
 | noise_250 | at most 150 nA | 118.1 | 134.2 | 11% | ff_hot rate=1 | extracted core | met on the schematic |
 | sensitivity_250 (stretch) | printed | -23.63 | -23.06 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
 | offset_trimmed_250 | at most 0.3 uA | 0.1334 | 0.1334 | 56% | tt rate=1 sample 8 | extracted core | met on the schematic |
 | offset_trimmed_250_corners | at most 0.3 uA |  | 0.109 | 64% | ff_hot rate=1 sample 1 | extracted core | met on the schematic |
-| supply_sensitivity_250 | at most 50 uA/V | 23.5 | 39.92 | 20% | ff_cold rate=1 | extracted core | met on the schematic |
-| tia_stability_250 | at least 45 deg | 73.91 | 72.87 | 62% | ss_cold rate=1 | extracted core | met on the schematic |
-| agc_stability_250 | at least 45 deg | 80.79 | 78.42 | 74% | ss_cold rate=1 | extracted core | met on the schematic |
-| agc_acquire_time_250 | at most 0.35 us | 0.2795 | 0.3115 | 11% | ss_cold rate=1 | extracted core | met on the schematic |
+| supply_sensitivity_250 | at most 50 uA/V | 23.49 | 39.58 | 21% | ff_cold rate=1 | extracted core | met on the schematic |
+| tia_stability_250 | at least 45 deg | 73.91 | 72.89 | 62% | ss_cold rate=1 | extracted core | met on the schematic |
+| agc_stability_250 | at least 45 deg | 80.11 | 77.33 | 72% | ss_cold rate=1 | extracted core | met on the schematic |
+| agc_acquire_time_250 | at most 0.35 us | 0.2675 | 0.2795 | 20% | ss_cold rate=1 | extracted core | met on the schematic |
 | trim_drift_250 (stretch) | printed | 0.07597 | 0.07597 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
-| model_agreement_250 | at most 0.1 UI | 0.001347 | 0.001347 | 99% | tt rate=1 | model and extracted core | met on the schematic |
+| model_agreement_250 | at most 0.1 UI | 0.001365 | 0.001365 | 99% | tt rate=1 | model and extracted core | met on the schematic |
 
 Rows of the recalibration after data, with and without a change of mode:
 
 | Row | Limit | tt | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| mode_change_to_250 | at most 0.3 uA | 0.1171 | 0.1171 | 61% | tt rate=0 rate_change=1 sample 8 | extracted core | met on the schematic |
+| mode_change_to_250 | at most 0.3 uA | 0.117 | 0.117 | 61% | tt rate=0 rate_change=1 sample 8 | extracted core | met on the schematic |
 | mode_change_to_250_corners | at most 0.3 uA |  | 0.1258 | 58% | ss_cold rate=0 rate_change=1 sample 3 | extracted core | met on the schematic |
-| mode_change_to_150 | at most 0.3 uA | 0.08666 | 0.08666 | 71% | tt rate=1 rate_change=1 sample 4 | extracted core | met on the schematic |
-| mode_change_to_150_corners | at most 0.3 uA |  | 0.08097 | 73% | ss_cold rate=1 rate_change=1 sample 2 | extracted core | met on the schematic |
-| recalibration_from_light_250 | at most 0.3 uA | 0.06812 | 0.1101 | 63% | ff_hot rate=1 rate_change=0 sample 1 | extracted core | met on the schematic |
+| mode_change_to_150 | at most 0.3 uA | 0.08659 | 0.08659 | 71% | tt rate=1 rate_change=1 sample 4 | extracted core | met on the schematic |
+| mode_change_to_150_corners | at most 0.3 uA |  | 0.08098 | 73% | ss_cold rate=1 rate_change=1 sample 2 | extracted core | met on the schematic |
+| recalibration_from_light_250 | at most 0.3 uA | 0.06856 | 0.11 | 63% | ff_hot rate=1 rate_change=0 sample 1 | extracted core | met on the schematic |
 | mode_change_link_errors | at most 0 | 0 | 0 |  | tt | extracted core | met on the schematic |
 | mode_change_link_eye_width | at least 0.5 UI | 0.9301 | 0.9301 | 86% | tt | extracted core | met on the schematic |
 | mode_change_link_eye_height | at least 200 mV | 326 | 326 | 63% | tt | extracted core | met on the schematic |
@@ -144,23 +145,30 @@ Rows of the 250 Mb/s mode, with RATE high:
 <!-- end of results table -->
 
 The Margin column is the room from the worst value to a one-sided limit, as a share of the limit. Every analog
-row except the two of supply sensitivity with light keeps at least 10% at the five corners. The closest are
-bandwidth_250 (184.1 MHz at ss_hot, 10%), noise_250 (134.2 nA at ff_hot, 11%), agc_acquire_time_250 (0.3115 us at
-ss_cold, 11%) and power (22.16 mW at tt, 11%). agc_acquire_time reads 0.2848 us at worst (ss_hot, 19%) and
-0.2915 us at fast MOS, 85 C and 1.32 V (17%), and eye_height_4ua_250 reads 234.2 mV at ff_hot (17%). The
-sensitivity stretch row is missed at ff_hot (-25.57 dBm) and met at tt (-26.10 dBm).
+row except the three of supply sensitivity with light keeps at least 10% at the five corners. Of those three,
+supply_sensitivity_light_100 holds with 6% (46.98 uA/V at ff_hot), and the other two fail. The closest of the rest
+are bandwidth_250 (184.1 MHz at ss_hot, 10%), noise_250 (134.2 nA at ff_hot, 11%) and power (22.16 mW at tt, 11%).
+agc_acquire_time reads 0.2848 us at worst (ff_hot, and fast MOS at 85 C and 1.32 V, 19%), agc_acquire_time_250
+0.2795 us (ss_cold, 20%), and eye_height_4ua_250 234.3 mV at ff_hot (17%). The sensitivity stretch row is missed
+at ff_hot (-25.57 dBm) and met at tt (-26.10 dBm).
 
-Supply sensitivity holds in the dark and fails with the AGC acting. The rows supply_sensitivity and
-supply_sensitivity_250 hold Mf's gates from a clean source with the photodiode dark, over the AGC's range of gate
-settings: 30.3 uA/V at worst (ff_hot) and 39.9 uA/V in the 250 Mb/s mode (ff_cold), against 50 uA/V. With the
-AGC loop closed on steady photocurrent of 150 and 300 uA (the psr_agc bench), the rows supply_sensitivity_light
-and supply_sensitivity_light_250 read 172.0 uA/V at worst (ff_cold, at 150 MHz and 300 uA) and 229.2 uA/V in the
-250 Mb/s mode (ff_cold, at 222 MHz), and 160.4 and 222.9 uA/V at tt. With light, Mf carries current and the
-replica's Mf carries none, so the two cores answer supply ripple differently. Three attempts are recorded in
-doc/attempts and doc/failures.md (Supply sensitivity with the AGC acting), and both rows stand in signoff/pending
-as out of reach with this circuit.
+Supply sensitivity holds in the dark and at 100 uA of steady light, and fails from 150 uA with the AGC acting. The
+rows supply_sensitivity and supply_sensitivity_250 hold Mf's gates from a clean source with the photodiode dark,
+over the AGC's range of gate settings: 30.3 uA/V at worst (ff_hot) and 39.6 uA/V in the 250 Mb/s mode (ff_cold),
+against 50 uA/V. With the AGC loop closed on steady photocurrent (the psr_agc bench), the row
+supply_sensitivity_light_100 reads 47.0 uA/V at worst at 100 uA (ff_hot, 6% of margin) and 46.9 uA/V at tt. At 150
+and 300 uA the rows supply_sensitivity_light and supply_sensitivity_light_250 read 163.7 uA/V at worst (ff_cold, at
+150 MHz and 300 uA) and 206.1 uA/V in the 250 Mb/s mode (ff_cold, at 222 MHz), and 155.8 and 202.9 uA/V at tt. At
+the two crossings of 1.32 V that `make crossings` runs the bench at, 100 uA gives 43.7 uA/V at fast MOS and 85 C
+and 52.0 uA/V at slow MOS and -40 C, which fails, and 150 and 300 uA give 192.9 uA/V at worst (slow MOS, -40 C) and
+234.9 uA/V in the 250 Mb/s mode. In the 250 Mb/s mode, which has no row at 100 uA, the bench prints up to 101.1
+uA/V at 100 uA (ss_hot). With light, Mf carries current and the replica's Mf carries none, so the two cores answer
+supply ripple differently. Three attempts at 150 and 300 uA are recorded in doc/attempts and doc/failures.md
+(Supply sensitivity with the AGC acting), and both rows stand in signoff/pending as out of reach with this circuit.
+The AGC's step is sized for the row at 100 uA at 1.32 V (doc/failures.md, Supply sensitivity at 100 uA of steady
+light).
 
-The sampled rows were run on a seed that CI does not use on the circuits of this run (`signoff sim
+The sampled rows were run on a seed that CI does not use on the circuits of this run, b21f84f (`signoff sim
 signoff/hubward_rx.toml offset reset_offset mode_change --corner tt,ss_cold --samples 2 --seed 7321`, which takes
 both modes and both mode-change directions): 0.095 uA at worst (tt, in the mode change to 250 Mb/s, the
 recalibration from light and the fast range's offset), against 0.3 uA. The other corners were not run on that seed.
@@ -170,30 +178,32 @@ which has no row in CI, left 0.086 uA on that seed, 2 samples at each of the fiv
 bias, whose mismatch rows are sampled as well, did not change in this release and were not rerun on a new seed.
 
 Outside CI, `make crossings` ran the short benches, the link, overload and mode_change benches, with the rows of
-both modes, at four crossings of the specification's ranges that the five corners leave out, and doc/crossings.md
-holds its results from a run on 2026-12-25 on the circuits of f7725a1. Two crossings are kept as rows of their own.
-Fast MOS at 85 C and 1.32 V, where the first AGC rest gave 146 mV of eye and the loop once overshot, holds the rows
+both modes, at four crossings of the specification's ranges that the five corners leave out, and the psr_agc bench
+at the two crossings of 1.32 V with slow MOS at -40 C and fast MOS at 85 C. doc/crossings.md holds its results from
+a run on 2026-12-25 on the circuits of b21f84f. Two crossings are kept as rows of their own. Fast MOS at 85 C and
+1.32 V, where the first AGC rest gave 146 mV of eye and the loop once overshot, holds the rows
 eye_height_ff_hot_high and agc_acquire_time_ff_hot_high in CI (ff_cold at 85 C). Slow MOS at 85 C, 1.08 V and bcs
 passives needs the bcs passives, which signoff's `at` cannot set, so the rows eye_height_4ua_ss_bcs and
 eye_height_5ua_250_ss_bcs of benches/extra.toml hold it in `make crossings`. The fast mode's 4 uA eye misses there
 (192.2 mV against 200 mV) and stands in signoff/pending, and the datasheet gives that mode 5 uA as its lowest
-photocurrent (218.9 mV there, 9.5% of margin). Two more rows keep less than 10% at a crossing, with their attempts
-in doc/failures.md: agc_acquire_time_250 at fast MOS, 85 C and 1.32 V (0.3155 us, 9.9%; Five-transistor error
-amplifier: acquisition over corners) and noise_250 at slow MOS, 85 C, 1.08 V and bcs passives (135.2 nA, 9.9%;
-Sensitivity at the fifth corner). Every run gave its figures. The overload bench gave no bit errors and a PWD of
-0.032 UI at most. The mode_change bench, with its default change to 250 Mb/s and no mismatch, left 0.068 uA at
-most at three crossings and 0.261 uA at fast MOS, -40 C, 1.32 V and wcs passives (code 31, a step off), against
+photocurrent (218.9 mV there, 9.5% of margin). Supply sensitivity at 100 uA misses at slow MOS, -40 C and 1.32 V
+(52.0 uA/V against 50 uA/V) and stands in signoff/pending, with the rows of 150 and 300 uA. One more row keeps less
+than 10% at a crossing, with its attempts in doc/failures.md: noise_250 at slow MOS, 85 C, 1.08 V and bcs passives
+(135.2 nA, 9.9%; Sensitivity at the fifth corner). agc_acquire_time_250 reads 0.2755 us at worst over the four
+crossings (slow MOS, -40 C, 1.32 V, 21%). Every run gave its figures. The overload bench gave no bit errors and a
+PWD of 0.029 UI at most. The mode_change bench, with its default change to 250 Mb/s and no mismatch, left 0.067 uA
+at most at three crossings and 0.261 uA at fast MOS, -40 C, 1.32 V and wcs passives (code 31, a step off), against
 0.3 uA; the same run on the circuits of 08e02f5 gave 0.261 uA as well, and the cause was not analysed.
 
-`make agc-step` and `make agc-step-250` ran at the five corners on the AGC with its split and cascoded step mirror. In the
-150 Mb/s range the responses to steps of +-5 and +-10 mV of the AGC's reference agree within 2.7% (doc/agc_step.md).
-In the 250 Mb/s range (doc/agc_step_250.md) they agree within 3.8% at every corner, but at ss_cold and ff_cold the
-mean Mf gate moved 2.62 and 3.27 mV between the two halves of the 0.3 us before the step, over the check's 2 mV, so
-the check rates those corners not settled and the target exits with an error. It stands in signoff/pending.
+`make agc-step` and `make agc-step-250` ran at the five corners on the circuits of b21f84f. In the 150 Mb/s range
+the responses to steps of +-5 and +-10 mV of the AGC's reference agree within 3.2% (doc/agc_step.md). In the
+250 Mb/s range (doc/agc_step_250.md) they agree within 4.2% at every corner, but at tt, ss_cold and ff_cold the mean
+Mf gate moved 2.91, 3.47 and 3.86 mV between the two halves of the 0.3 us before the step, over the check's 2 mV,
+so the check rates those corners not settled and the target exits with an error. It stands in signoff/pending.
 Whether the loop was still moving or the 250 Mb/s pattern's mean differs between the two 150 ns halves was not
 analysed. `make prbs-long` and `make sweep` ran the model in both modes for 10,000 bits of PRBS7 and PRBS15 and
 over inputs of 4 to 300 uA, and doc/prbs_long.md and doc/sweep.md hold their results, from model runs with the tt
-parameters that `make model-params` took from the extracted core with the new AGC and limiter.
+parameters that `make model-params` took from the extracted core on the circuits of b21f84f.
 
 ![Eye at tt and at ss_cold](doc/eye.png)
 
@@ -223,7 +233,7 @@ means signed off. SIGNOFF OPEN means that every failing item stands in signoff/p
 | `make flow` | takes rtl/cal_sar.sv through OpenROAD-flow-scripts into build/flow |
 | `make prbs-long` | runs the model in both modes on 10,000 bits of PRBS7 and PRBS15 at 20 and 300 uA and writes doc/prbs_long.md |
 | `make sweep` | runs the model in both modes at 4 to 300 uA and writes doc/sweep.md and doc/sweep.png |
-| `make crossings` | runs the short benches at four crossings of the specification's ranges and writes doc/crossings.md |
+| `make crossings` | runs the short benches at four crossings of the specification's ranges, and psr_agc at two of them, and writes doc/crossings.md |
 | `make agc-step` | steps the AGC's reference with data running in the 150 Mb/s range and writes doc/agc_step.md |
 | `make agc-step-250` | the same steps in the 250 Mb/s range, with PRBS7 at 250 Mb/s, and writes doc/agc_step_250.md |
 | `make plots-250` | runs the link and noise benches with RATE high at tt and ss_hot and redraws doc/eye_250.png and doc/transimpedance_250.png |
@@ -270,7 +280,7 @@ off, because ngspice's devices are silent in transient. A second run with noise 
 
 The model leaves out the change of the TIA's poles as Mf opens, the peak detector's droop and the 1.4% of vtia
 that reaches vref at high frequency. Its AGC time constant comes from the assisted acquisition at 300 uA, so the
-model acquires faster than the transistors at 100 uA. Its PWD at 300 uA is 0.001 UI against the transistors' 0.025
+model acquires faster than the transistors at 100 uA. Its PWD at 300 uA is 0.002 UI against the transistors' 0.024
 UI at tt, because the model has no compression asymmetry. rtl/model/params_tt.txt is the tt parameter set of both
 ranges, written by `make model-params`.
 
@@ -353,16 +363,16 @@ The offset run reads two triangle periods on each side, which on the 40 CI sampl
 
 | Run | Time | Budget |
 |---|---|---|
-| `.ci/run` on a clean clone of f7725a1 with an empty HOME | 56.9 minutes on 8 cores (418 core-minutes) | 30 minutes on 8 cores and 200 core-minutes |
+| `.ci/run` on a clean clone of b21f84f with an empty HOME | 32.9 minutes on 8 cores (241 core-minutes) | 30 minutes on 8 cores and 200 core-minutes |
 
 All runs take the extracted core with its fingers merged.
 
-CI is over both budgets, by about twice. `/usr/bin/time` around `.ci/run` on a clean clone of f7725a1 with an
-empty HOME gave 3415 s of wall time and 24898 s of user and 165 s of system time over all processes, 418
-core-minutes. The hubward_rx sign-off's spec check took 3304 s of it. Read from each run's files, the runs of the
-mode_change bench took 110 minutes in all, link 75, offset 67, overload 55, psr 24, agc_loop 8, link_mode_change 7
-and psr_agc 3, with eight runs side by side. On a 2-core machine that is an estimated 210 minutes, which was not
-run, over CI's limit of 120. The clean-clone run of 06153b9 took 30:49 and about 223 core-minutes on 2026-12-24
-with every bench but psr_agc. On this machine, one link run at tt took 342 s on the circuits of 08e02f5 and
-338 s on those of bad97e3, so the rise does not come from the circuits. The psr_agc bench
-that this release adds took about 3 core-minutes. CI's time stands as an open item in signoff/pending.
+CI is over both budgets, by about a fifth. `/usr/bin/time` around `.ci/run` on a clean clone of b21f84f with an
+empty HOME gave 1975 s of wall time and 14299 s of user and 147 s of system time over all processes, 241
+core-minutes. The hubward_rx sign-off's spec check took 1894 s of it. Read from each run's files, the runs of the
+mode_change bench took 59 minutes in all, offset 44, link 42, overload 31, model 18, psr 13, agc_loop 5, psr_agc 4
+and link_mode_change 4, with eight runs side by side. On a 2-core machine that is an estimated 121 minutes, half the
+core-minutes, which was not run, over CI's limit of 120. The host's speed moves these figures: one link run at tt
+took 169 s in this run and 342 s on 2026-12-24 on the circuits of 08e02f5, and the clean-clone run of f7725a1 took
+56.9 minutes and 418 core-minutes on the slower host. The psr_agc bench's third light, 100 uA, adds about one
+core-minute. CI's time stands as an open item in signoff/pending.

@@ -12,31 +12,31 @@ response.
 
 | Corner | Mean gate movement | Pattern ripple | Before the step | Largest distance | Responses |
 |---|---|---|---|---|---|
-| tt | 0.56 mV | 5.7 mV | settled | 2.5% | agree |
-| ss_hot | 0.57 mV | 5.7 mV | settled | 0.3% | agree |
-| ss_cold | 0.68 mV | 5.7 mV | settled | 1.0% | agree |
-| ff_cold | 0.80 mV | 5.6 mV | settled | 2.7% | agree |
-| ff_hot | 0.17 mV | 5.2 mV | settled | 1.7% | agree |
+| tt | 0.69 mV | 6.8 mV | settled | 2.5% | agree |
+| ss_hot | 0.43 mV | 6.8 mV | settled | 0.4% | agree |
+| ss_cold | 0.73 mV | 7.6 mV | settled | 1.3% | agree |
+| ff_cold | 0.96 mV | 6.7 mV | settled | 3.2% | agree |
+| ff_hot | 0.06 mV | 6.5 mV | settled | 1.0% | agree |
 
 | Corner | Step | Gate per step, settled | 63% of it after | Largest distance from the mean response |
 |---|---|---|---|---|
-| tt | -10 mV | -0.27 | 49 ns | 1.7% |
-| tt | -5 mV | -0.27 | 49 ns | 1.4% |
-| tt | +5 mV | -0.27 | 49 ns | 0.6% |
-| tt | +10 mV | -0.27 | 49 ns | 2.5% |
-| ss_hot | -10 mV | -0.26 | 59 ns | 0.2% |
-| ss_hot | -5 mV | -0.26 | 59 ns | 0.1% |
-| ss_hot | +5 mV | -0.26 | 59 ns | 0.2% |
-| ss_hot | +10 mV | -0.26 | 59 ns | 0.3% |
-| ss_cold | -10 mV | -0.20 | 34 ns | 0.8% |
-| ss_cold | -5 mV | -0.20 | 34 ns | 0.5% |
-| ss_cold | +5 mV | -0.20 | 34 ns | 0.3% |
-| ss_cold | +10 mV | -0.20 | 34 ns | 1.0% |
-| ff_cold | -10 mV | -0.26 | 35 ns | 2.7% |
-| ff_cold | -5 mV | -0.26 | 35 ns | 1.7% |
-| ff_cold | +5 mV | -0.26 | 35 ns | 1.7% |
-| ff_cold | +10 mV | -0.26 | 35 ns | 2.6% |
-| ff_hot | -10 mV | -0.35 | 67 ns | 1.6% |
-| ff_hot | -5 mV | -0.35 | 67 ns | 0.9% |
-| ff_hot | +5 mV | -0.36 | 68 ns | 0.7% |
-| ff_hot | +10 mV | -0.36 | 68 ns | 1.7% |
+| tt | -10 mV | -0.27 | 40 ns | 1.7% |
+| tt | -5 mV | -0.27 | 40 ns | 1.4% |
+| tt | +5 mV | -0.27 | 40 ns | 0.6% |
+| tt | +10 mV | -0.27 | 40 ns | 2.5% |
+| ss_hot | -10 mV | -0.26 | 53 ns | 0.4% |
+| ss_hot | -5 mV | -0.26 | 53 ns | 0.2% |
+| ss_hot | +5 mV | -0.26 | 53 ns | 0.2% |
+| ss_hot | +10 mV | -0.26 | 53 ns | 0.3% |
+| ss_cold | -10 mV | -0.20 | 31 ns | 1.0% |
+| ss_cold | -5 mV | -0.20 | 31 ns | 0.7% |
+| ss_cold | +5 mV | -0.20 | 31 ns | 0.5% |
+| ss_cold | +10 mV | -0.20 | 31 ns | 1.3% |
+| ff_cold | -10 mV | -0.26 | 31 ns | 3.2% |
+| ff_cold | -5 mV | -0.26 | 31 ns | 1.8% |
+| ff_cold | +5 mV | -0.26 | 31 ns | 2.0% |
+| ff_cold | +10 mV | -0.26 | 31 ns | 2.9% |
+| ff_hot | -10 mV | -0.34 | 54 ns | 0.9% |
+| ff_hot | -5 mV | -0.34 | 54 ns | 0.5% |
+| ff_hot | +5 mV | -0.35 | 54 ns | 0.4% |
+| ff_hot | +10 mV | -0.35 | 54 ns | 1.0% |

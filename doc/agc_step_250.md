@@ -12,31 +12,31 @@ response.
 
 | Corner | Mean gate movement | Pattern ripple | Before the step | Largest distance | Responses |
 |---|---|---|---|---|---|
-| tt | 1.47 mV | 12.7 mV | settled | 3.0% | agree |
-| ss_hot | 1.21 mV | 13.3 mV | settled | 3.1% | agree |
-| ss_cold | 2.62 mV | 13.2 mV | not settled | 3.8% | do not agree |
-| ff_cold | 3.27 mV | 16.2 mV | not settled | 2.9% | do not agree |
-| ff_hot | 1.60 mV | 15.2 mV | settled | 3.1% | agree |
+| tt | 2.91 mV | 14.8 mV | not settled | 3.9% | do not agree |
+| ss_hot | 1.54 mV | 11.8 mV | settled | 4.0% | agree |
+| ss_cold | 3.47 mV | 15.0 mV | not settled | 3.8% | do not agree |
+| ff_cold | 3.86 mV | 18.6 mV | not settled | 3.8% | do not agree |
+| ff_hot | 0.79 mV | 12.6 mV | settled | 4.2% | agree |
 
 | Corner | Step | Gate per step, settled | 63% of it after | Largest distance from the mean response |
 |---|---|---|---|---|
-| tt | -10 mV | -0.55 | 57 ns | 3.0% |
-| tt | -5 mV | -0.54 | 58 ns | 1.5% |
-| tt | +5 mV | -0.53 | 60 ns | 1.6% |
-| tt | +10 mV | -0.52 | 60 ns | 2.9% |
-| ss_hot | -10 mV | -0.57 | 78 ns | 3.1% |
-| ss_hot | -5 mV | -0.57 | 76 ns | 1.4% |
-| ss_hot | +5 mV | -0.55 | 75 ns | 1.6% |
-| ss_hot | +10 mV | -0.54 | 74 ns | 2.9% |
-| ss_cold | -10 mV | -0.39 | 38 ns | 3.8% |
-| ss_cold | -5 mV | -0.38 | 38 ns | 1.6% |
-| ss_cold | +5 mV | -0.38 | 38 ns | 2.0% |
-| ss_cold | +10 mV | -0.37 | 38 ns | 3.5% |
-| ff_cold | -10 mV | -0.50 | 38 ns | 2.9% |
-| ff_cold | -5 mV | -0.50 | 38 ns | 1.3% |
-| ff_cold | +5 mV | -0.48 | 39 ns | 1.5% |
-| ff_cold | +10 mV | -0.48 | 40 ns | 2.7% |
-| ff_hot | -10 mV | -0.73 | 79 ns | 3.1% |
-| ff_hot | -5 mV | -0.72 | 78 ns | 1.4% |
-| ff_hot | +5 mV | -0.70 | 75 ns | 1.6% |
-| ff_hot | +10 mV | -0.69 | 75 ns | 2.9% |
+| tt | -10 mV | -0.61 | 57 ns | 3.9% |
+| tt | -5 mV | -0.60 | 57 ns | 1.8% |
+| tt | +5 mV | -0.58 | 57 ns | 2.0% |
+| tt | +10 mV | -0.57 | 58 ns | 3.7% |
+| ss_hot | -10 mV | -0.66 | 79 ns | 4.0% |
+| ss_hot | -5 mV | -0.64 | 77 ns | 1.9% |
+| ss_hot | +5 mV | -0.62 | 74 ns | 2.1% |
+| ss_hot | +10 mV | -0.61 | 69 ns | 3.8% |
+| ss_cold | -10 mV | -0.42 | 36 ns | 3.8% |
+| ss_cold | -5 mV | -0.42 | 36 ns | 1.6% |
+| ss_cold | +5 mV | -0.41 | 36 ns | 2.0% |
+| ss_cold | +10 mV | -0.40 | 35 ns | 3.5% |
+| ff_cold | -10 mV | -0.55 | 36 ns | 3.8% |
+| ff_cold | -5 mV | -0.54 | 35 ns | 1.7% |
+| ff_cold | +5 mV | -0.52 | 35 ns | 2.0% |
+| ff_cold | +10 mV | -0.52 | 35 ns | 3.6% |
+| ff_hot | -10 mV | -0.82 | 78 ns | 4.2% |
+| ff_hot | -5 mV | -0.80 | 75 ns | 1.9% |
+| ff_hot | +5 mV | -0.77 | 67 ns | 2.2% |
+| ff_hot | +10 mV | -0.75 | 64 ns | 4.0% |

@@ -66,7 +66,8 @@ waits four clocks, then takes six decisions of two clocks each, MSB first, with 
 final residual is centred within half a step. CAL_DONE rises 0.68 us after the release (extracted core, link bench,
 every corner), the half-step cell turns off and the comparator clock stops. While RST_N is low the AGC holds
 its device off with the gate at VDD. After the release the gate comes down to its rest, a fixed distance above
-the point where the AGC device starts to conduct, within 0.4 to 0.7 us, so start the light after CAL_DONE. The DAC step is 0.25 uA at the input and its range is
+the point where the AGC device starts to conduct, within 0.6 us (within 10 mV of it 0.23 to 0.53 us after the
+release at the five corners, agc_acquire runs of the clean-clone CI run of b21f84f), so start the light after CAL_DONE. The DAC step is 0.25 uA at the input and its range is
 +-8 uA. You can then send data.
 
 To load a code of your own, for instance one stored from an earlier calibration, set TRIM_IN and raise
@@ -126,75 +127,76 @@ other than the TIA core are schematics there.
 |---|---|---|---|---|---|---|---|
 | function_typical | at most 0 | 0 | 0 |  | tt | extracted core | met on the schematic |
 | function | at most 0 | 0 | 0 |  | tt | extracted core | met on the schematic |
-| eye_width | at least 0.5 UI | 0.9147 | 0.9004 | 80% | ff_hot | extracted core | met on the schematic |
+| eye_width | at least 0.5 UI | 0.9147 | 0.9003 | 80% | ff_hot | extracted core | met on the schematic |
 | eye_height | at least 200 mV | 325.8 | 279.7 | 40% | ss_cold | extracted core | met on the schematic |
 | power | at most 25 mW | 22.16 | 22.16 | 11% | tt | extracted core | met on the schematic |
 | cal_time (stretch) | at most 1.0 us | 0.6804 | 0.6804 | 32% | ff_cold | extracted core | met on the schematic (stretch) |
-| pwd | at most 0.2 UI | 0.02882 | 0.03055 | 85% | ff_cold | extracted core | met on the schematic |
+| pwd | at most 0.2 UI | 0.02376 | 0.02692 | 87% | ff_hot | extracted core | met on the schematic |
 | bandwidth | at least 100 MHz | 138.7 | 117.9 | 18% | ss_hot | extracted core | met on the schematic |
-| noise | at most 150 nA | 59.53 | 67.35 | 55% | ff_hot | extracted core | met on the schematic |
+| noise | at most 150 nA | 59.54 | 67.36 | 55% | ff_hot | extracted core | met on the schematic |
 | sensitivity (stretch) | at most -26 dBm | -26.1 | -25.57 | -2% | ff_hot | extracted core | missed on the schematic (stretch) |
 | supply_sensitivity | at most 50 uA/V | 18.3 | 30.3 | 39% | ff_hot | extracted core | met on the schematic |
-| offset_trimmed | at most 0.3 uA | 0.08478 | 0.1181 | 61% | ff_cold sample 7 | extracted core | met on the schematic |
-| offset_untrimmed (stretch) | printed | 0.9848 | 1.085 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
+| offset_trimmed | at most 0.3 uA | 0.08473 | 0.1181 | 61% | ff_cold sample 7 | extracted core | met on the schematic |
+| offset_untrimmed (stretch) | printed | 0.9847 | 1.085 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
 | tia_stability | at least 45 deg | 75.61 | 75.61 | 68% | tt | extracted core | met on the schematic |
-| agc_stability | at least 45 deg | 76.18 | 73.51 | 63% | ss_cold | extracted core | met on the schematic |
+| agc_stability | at least 45 deg | 74.12 | 71.26 | 58% | ss_cold | extracted core | met on the schematic |
 | startup | at most 1000 ns | 808.6 | 879.7 | 12% | ss_hot | extracted core | met on the schematic |
-| model_agreement | at most 0.1 UI | 0.004323 | 0.008469 | 92% | ff_hot | model and extracted core | met on the schematic |
+| model_agreement | at most 0.1 UI | 0.004336 | 0.0084 | 92% | ff_hot | model and extracted core | met on the schematic |
 | logic_bench | at most 0 | 0 | 0 |  | tt | logic in Icarus, with the model | met |
 | logic_reset | at most 0 | 0 | 0 |  | tt | logic in Icarus, with the model | met |
 | logic_setup | at least 0 ns | 8.795 | 8.795 |  | tt | routed logic | met |
 | logic_hold | at least 0 ns | 0.1095 | 0.1095 |  | tt | routed logic | met |
 | logic_routing | at most 0 | 0 | 0 |  | tt | routed logic | met |
-| supply_sensitivity_light | at most 50 uA/V | 160.4 | 172 | -244% | ff_cold | extracted core | missed on the schematic |
+| supply_sensitivity_light | at most 50 uA/V | 155.8 | 163.7 | -227% | ff_cold | extracted core | missed on the schematic |
+| supply_sensitivity_light_100 | at most 50 uA/V | 46.89 | 46.98 | 6% | ff_hot | extracted core | met on the schematic |
 | cal_strobes | 6 | 6 | 6 |  | tt | logic in d_cosim | met |
 | cal_search_error | 0 | 0 | 0 |  | tt | logic in d_cosim | met |
 | cal_done_time | 0.66 to 0.74 us | 0.7003 | 0.7004 |  | ff_cold | logic in d_cosim | met |
 | cal_code_error | at most 1 | 0.5036 | 0.5036 | 50% | tt sample 4 | extracted core | met on the schematic |
 | comparator_offset | at most 2 mV | 1.753 | 1.753 | 12% | tt, sigma of 10 samples | schematic | met on the schematic |
-| reset_residual | at most 0.3 uA |  | 0.08024 | 73% | ss_cold sample 2 | extracted core | met on the schematic |
-| trim_drift_residual | at most 0.3 uA | 0.01141 | 0.01141 | 96% | tt sample 1 | extracted core | met on the schematic |
+| reset_residual | at most 0.3 uA |  | 0.08023 | 73% | ss_cold sample 2 | extracted core | met on the schematic |
+| trim_drift_residual | at most 0.3 uA | 0.0114 | 0.0114 | 96% | tt sample 1 | extracted core | met on the schematic |
 | bias_gm_spread | at most 0.02 | 0.01207 | 0.01207 | 40% | tt, sigma/mean of 10 samples | schematic | met on the schematic |
-| agc_acquire_time | at most 0.35 us | 0.1848 | 0.2848 | 19% | ss_hot | extracted core | met on the schematic |
-| agc_gate_margin | at least 50 mV | 89.25 | 71.45 | 43% | ss_cold | extracted core | met on the schematic |
-| agc_tail_headroom | at least 150 mV | 406.2 | 248.2 | 65% | ss_cold | extracted core | met on the schematic |
-| agc_acquire_time_ff_hot_high | at most 0.35 us |  | 0.2915 | 17% | ff_cold temp=85 | extracted core | met on the schematic |
-| agc_dark_zt | at most 0.5 dB | 0.1439 | 0.3008 | 40% | ff_hot | extracted core | met on the schematic |
-| eye_height_4ua | at least 200 mV | 303.9 | 264.3 | 32% | ss_cold ipp=4u | extracted core | met on the schematic |
+| agc_acquire_time | at most 0.35 us | 0.1048 | 0.2848 | 19% | ff_hot | extracted core | met on the schematic |
+| agc_gate_margin | at least 50 mV | 90.05 | 71.88 | 44% | ss_cold | extracted core | met on the schematic |
+| agc_tail_headroom | at least 150 mV | 406.4 | 248.3 | 66% | ss_cold | extracted core | met on the schematic |
+| agc_acquire_time_ff_hot_high | at most 0.35 us |  | 0.2848 | 19% | ff_cold temp=85 | extracted core | met on the schematic |
+| agc_dark_zt | at most 0.5 dB | 0.1411 | 0.2838 | 43% | ff_hot | extracted core | met on the schematic |
+| eye_height_4ua | at least 200 mV | 303.9 | 264.4 | 32% | ss_cold ipp=4u | extracted core | met on the schematic |
 | eye_height_ff_hot_high | at least 200 mV |  | 359.2 | 80% | ff_cold temp=85 | extracted core | met on the schematic |
 
 Rows of the 250 Mb/s mode, with RATE high:
 
 | Row | Limit | tt | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| supply_sensitivity_light_250 | at most 50 uA/V | 222.9 | 229.2 | -358% | ff_cold rate=1 | extracted core | missed on the schematic |
+| supply_sensitivity_light_250 | at most 50 uA/V | 202.9 | 206.1 | -312% | ff_cold rate=1 | extracted core | missed on the schematic |
 | function_250 | at most 0 | 0 | 0 |  | tt rate=1 | extracted core | met on the schematic |
 | eye_width_250 | at least 0.5 UI | 0.9301 | 0.9183 | 84% | ff_cold rate=1 | extracted core | met on the schematic |
 | eye_height_250 | at least 200 mV | 326 | 281.1 | 41% | ss_cold rate=1 | extracted core | met on the schematic |
-| eye_height_4ua_250 | at least 200 mV | 288.5 | 234.2 | 17% | ff_hot ipp=4u rate=1 | extracted core | met on the schematic |
+| eye_height_4ua_250 | at least 200 mV | 288.5 | 234.3 | 17% | ff_hot ipp=4u rate=1 | extracted core | met on the schematic |
 | power_250 | at most 25 mW | 21.98 | 21.98 | 12% | tt rate=1 | extracted core | met on the schematic |
-| pwd_250 | at most 0.2 UI | 0.01865 | 0.02527 | 87% | ff_cold rate=1 | extracted core | met on the schematic |
+| pwd_250 | at most 0.2 UI | 0.01129 | 0.018 | 91% | ff_cold rate=1 | extracted core | met on the schematic |
 | bandwidth_250 | at least 167 MHz | 208.5 | 184.1 | 10% | ss_hot rate=1 | extracted core | met on the schematic |
 | noise_250 | at most 150 nA | 118.1 | 134.2 | 11% | ff_hot rate=1 | extracted core | met on the schematic |
 | sensitivity_250 (stretch) | printed | -23.63 | -23.06 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
 | offset_trimmed_250 | at most 0.3 uA | 0.1334 | 0.1334 | 56% | tt rate=1 sample 8 | extracted core | met on the schematic |
 | offset_trimmed_250_corners | at most 0.3 uA |  | 0.109 | 64% | ff_hot rate=1 sample 1 | extracted core | met on the schematic |
-| supply_sensitivity_250 | at most 50 uA/V | 23.5 | 39.92 | 20% | ff_cold rate=1 | extracted core | met on the schematic |
-| tia_stability_250 | at least 45 deg | 73.91 | 72.87 | 62% | ss_cold rate=1 | extracted core | met on the schematic |
-| agc_stability_250 | at least 45 deg | 80.79 | 78.42 | 74% | ss_cold rate=1 | extracted core | met on the schematic |
-| agc_acquire_time_250 | at most 0.35 us | 0.2795 | 0.3115 | 11% | ss_cold rate=1 | extracted core | met on the schematic |
+| supply_sensitivity_250 | at most 50 uA/V | 23.49 | 39.58 | 21% | ff_cold rate=1 | extracted core | met on the schematic |
+| tia_stability_250 | at least 45 deg | 73.91 | 72.89 | 62% | ss_cold rate=1 | extracted core | met on the schematic |
+| agc_stability_250 | at least 45 deg | 80.11 | 77.33 | 72% | ss_cold rate=1 | extracted core | met on the schematic |
+| agc_acquire_time_250 | at most 0.35 us | 0.2675 | 0.2795 | 20% | ss_cold rate=1 | extracted core | met on the schematic |
 | trim_drift_250 (stretch) | printed | 0.07597 | 0.07597 |  | greatest of all runs | extracted core | measured on the schematic (stretch) |
-| model_agreement_250 | at most 0.1 UI | 0.001347 | 0.001347 | 99% | tt rate=1 | model and extracted core | met on the schematic |
+| model_agreement_250 | at most 0.1 UI | 0.001365 | 0.001365 | 99% | tt rate=1 | model and extracted core | met on the schematic |
 
 Rows of the recalibration after data, with and without a change of mode:
 
 | Row | Limit | tt | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| mode_change_to_250 | at most 0.3 uA | 0.1171 | 0.1171 | 61% | tt rate=0 rate_change=1 sample 8 | extracted core | met on the schematic |
+| mode_change_to_250 | at most 0.3 uA | 0.117 | 0.117 | 61% | tt rate=0 rate_change=1 sample 8 | extracted core | met on the schematic |
 | mode_change_to_250_corners | at most 0.3 uA |  | 0.1258 | 58% | ss_cold rate=0 rate_change=1 sample 3 | extracted core | met on the schematic |
-| mode_change_to_150 | at most 0.3 uA | 0.08666 | 0.08666 | 71% | tt rate=1 rate_change=1 sample 4 | extracted core | met on the schematic |
-| mode_change_to_150_corners | at most 0.3 uA |  | 0.08097 | 73% | ss_cold rate=1 rate_change=1 sample 2 | extracted core | met on the schematic |
-| recalibration_from_light_250 | at most 0.3 uA | 0.06812 | 0.1101 | 63% | ff_hot rate=1 rate_change=0 sample 1 | extracted core | met on the schematic |
+| mode_change_to_150 | at most 0.3 uA | 0.08659 | 0.08659 | 71% | tt rate=1 rate_change=1 sample 4 | extracted core | met on the schematic |
+| mode_change_to_150_corners | at most 0.3 uA |  | 0.08098 | 73% | ss_cold rate=1 rate_change=1 sample 2 | extracted core | met on the schematic |
+| recalibration_from_light_250 | at most 0.3 uA | 0.06856 | 0.11 | 63% | ff_hot rate=1 rate_change=0 sample 1 | extracted core | met on the schematic |
 | mode_change_link_errors | at most 0 | 0 | 0 |  | tt | extracted core | met on the schematic |
 | mode_change_link_eye_width | at least 0.5 UI | 0.9301 | 0.9301 | 86% | tt | extracted core | met on the schematic |
 | mode_change_link_eye_height | at least 200 mV | 326 | 326 | 63% | tt | extracted core | met on the schematic |
@@ -212,9 +214,9 @@ Rows of the 250 Mb/s mode, with RATE high:
 
 <!-- end of results table -->
 
-The tables come from `.ci/run` on a clean clone of f7725a1 with an empty HOME on 2026-12-25. Its tia_core
+The tables come from `.ci/run` on a clean clone of b21f84f with an empty HOME on 2026-12-25. Its tia_core
 sign-off ended SIGNOFF PASS, and its hubward_rx sign-off SIGNOFF OPEN, because the two rows of supply sensitivity
-with light fail and stand on the open list. The second table holds the 250 Mb/s mode's rows, and the third
+at 150 and 300 uA of steady light fail and stand on the open list. The second table holds the 250 Mb/s mode's rows, and the third
 the recalibration after 300 uA data, with and without a change of mode, and the link across a change of mode. The
 Margin column is the room from the worst value to a one-sided limit, as a share of the limit. The sensitivity row
 is a stretch goal, printed, and met at tt (-26.10 dBm), ss_hot, ss_cold and ff_cold but missed at ff_hot
@@ -229,17 +231,22 @@ bench took from block runs at that corner.
 ## Supply sensitivity
 
 Ripple on VDD, referred to the input, worst from 1 to 150 MHz (250 MHz with RATE high), extracted core, from the
-same CI run. In the dark, with Mf's gate held anywhere in the AGC's range, it is 18.3 uA/V at tt and 30.3 uA/V at
-worst (ff_hot), and 39.9 uA/V at worst with RATE high (ff_cold), within the specification's 50 uA/V. With the AGC
-acting on steady photocurrent of 150 and 300 uA it fails: 160.4 uA/V at tt and 172.0 uA/V at worst (ff_cold, at
-150 MHz and 300 uA), and 229.2 uA/V at worst with RATE high (ff_cold, at 222 MHz). With light, Mf carries current
-and the replica's Mf carries none, so the two TIA cores answer the ripple differently. At ff_cold, 10 mV of ripple
-at 150 MHz is then 1.7 uA at the input, against 300 uA peak-to-peak of signal.
+same CI run at the five corners and from `make crossings` on the same circuits at 1.32 V with slow MOS at -40 C and
+fast MOS at 85 C. In the dark, with Mf's gate held anywhere in the AGC's range, it is 18.3 uA/V at tt and
+30.3 uA/V at worst (ff_hot), and 39.6 uA/V at worst with RATE high (ff_cold), within the specification's 50 uA/V.
+With the AGC acting on 100 uA of steady light it holds at the five corners, 46.9 uA/V at tt and 47.0 uA/V at worst
+(ff_hot), and at fast MOS, 1.32 V and 85 C (43.7 uA/V), and fails at slow MOS, 1.32 V and -40 C (52.0 uA/V). From
+150 uA of steady light it fails: at 150 and 300 uA, 155.8 uA/V at tt and 163.7 uA/V at worst over the five corners
+(ff_cold, at 150 MHz and 300 uA), 192.9 uA/V at slow MOS, 1.32 V and -40 C, and with RATE high 206.1 uA/V at worst
+over the five corners (ff_cold, at 222 MHz) and 234.9 uA/V at that crossing. With RATE high 100 uA gives up to
+101.1 uA/V (ss_hot). With light, Mf carries current and the replica's Mf carries none, so the two TIA cores answer
+the ripple differently. At ff_cold, 10 mV of ripple at 150 MHz is then 1.6 uA at the input, against 300 uA
+peak-to-peak of signal.
 
 ## Power
 
 The power drawn from VDD at 20 uA, over the eye window of the link bench, extracted core. The five corners are from
-the clean-clone CI run of f7725a1, and the four crossings from the run of `make crossings` on the same circuits
+the clean-clone CI run of b21f84f, and the four crossings from the run of `make crossings` on the same circuits
 (doc/crossings.md). The specification holds the power at tt and 1.2 V only (the power rows above).
 
 | Corner or crossing | MOS, supply, temperature, passives | 150 Mb/s | 250 Mb/s |
@@ -265,9 +272,9 @@ runs, and 0.74 UI with PRBS15, because its runs of 15 equal bits let the referen
 at 20 uA, about 11 uA at the input. The sweep of `make sweep` (doc/sweep.md) gives an eye width of 0.91 UI and a PWD
 of 0.002 UI or less from 4 to 300 uA in the 150 Mb/s mode. The eye height is 324 mV from 8 uA up and 320 mV at
 4 uA, and 288 mV at 4 uA in the 250 Mb/s mode, where the limiter is not fully switched. These model runs use the tt
-parameters that `make model-params` took from the extracted core with the present AGC and limiter.
+parameters that `make model-params` took from the extracted core on the circuits of b21f84f.
 
-The model has no compression asymmetry in the AGC, so its PWD at 300 uA (0.001 UI) is lower than the transistors'
+The model has no compression asymmetry in the AGC, so its PWD at 300 uA (0.002 UI) is lower than the transistors'
 (the pwd row above). It also leaves out the change of the TIA's poles as the AGC device opens and the peak
 detector's droop, and its one AGC time constant comes from the 300 uA acquisition.
 

@@ -533,11 +533,13 @@ benches and psr_agc at the five corners and the crossings, no mismatch; the step
 
 With attempt 4 the step is 139.3 mV at ff_cold, 150.5 at fast MOS, 1.32 V, 85 C, 162.4 at slow MOS, 1.32 V, -40 C
 and 169.7 at fast MOS, 1.32 V, -40 C, wcs (138.1, 142.1, 155.9 and 168.5 on 08e02f5), and 155.6, 168.6, 155.5 and
-147.2 mV at tt, ss_hot, ss_cold and ff_hot. At 100 uA the bench read 45.4 uA/V at ff_cold, 43.7 at fast MOS,
+147.2 mV at tt, ss_hot, ss_cold and ff_hot. In the clean-clone CI run of b21f84f and `make crossings` on the same
+circuits, at 100 uA the bench read 45.4 uA/V at ff_cold, 43.7 at fast MOS,
 1.32 V, 85 C and 47.0 at worst over the five corners (ff_hot); slow MOS, 1.32 V, -40 C still reads 52.0 uA/V. The
-larger step raised the 100 uA figure where Mf had been well open at 100 uA (ss_hot 27.7 to 43.3, ss_cold 18.2 to
-36.2 uA/V): the figure is largest where the loop has just opened Mf. The 150 and 300 uA figures fell at every
-corner (ff_cold 172.0 to 163.7 uA/V, fast range 229.2 to 206.1). The AGC now engages at 75 to 90 uA, and at 170
-to 190 uA in the fast range (agc_engagement bench), so the AGC loop bench's fast-range lights moved from 220 and
-260 uA to 240 and 270 uA, above 1.25 times the engagement. `make model-params` refitted the model's AGC law:
+larger step raised the 100 uA figure at the slow corners (ss_hot 27.7 to 43.3, ss_cold 18.2 to 36.2 uA/V) and
+lowered it at tt and the fast ones; why the two move apart was not analysed. The 150 and 300 uA figures fell at
+every sign-off corner (ff_cold 172.0 to 163.7 uA/V, fast range 229.2 to 206.1) but ss_hot in the fast range (106.0
+to 106.5 uA/V). The AGC now engages at 75 to 90 uA, and at 170 to 190 uA in the fast range (agc_engagement
+bench), so the AGC loop bench's fast-range lights moved from 220 and 260 uA to 240 and 270 uA, above 1.25 times
+the engagement. `make model-params` refitted the model's AGC law:
 engagement 84.1 to 93.6 uA, and 179.3 to 198.1 uA in the fast range.

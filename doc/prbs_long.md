@@ -10,10 +10,10 @@ RATE is low, and the figures are taken after the first 653 ns of light.
 
 | Pattern | Input (uA p-p) | Bits decided | Bit errors | Eye width (UI) | Eye height (mV) | vref wander (mV p-p) | vref wander, input (uA p-p) | Run time (s) | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| PRBS7 | 20 | 10002 | 0 | 0.908 | 324 | 9.93 | 5.452 | 128 | met |
-| PRBS7 | 300 | 10002 | 0 | 0.911 | 324 | 41.09 | 80.636 | 135 | met |
-| PRBS15 | 20 | 10002 | 0 | 0.745 | 324 | 19.38 | 10.648 | 127 | met |
-| PRBS15 | 300 | 10002 | 0 | 0.750 | 324 | 79.98 | 156.930 | 147 | met |
+| PRBS7 | 20 | 10002 | 0 | 0.908 | 324 | 9.93 | 5.452 | 66 | met |
+| PRBS7 | 300 | 10002 | 0 | 0.913 | 324 | 45.79 | 80.866 | 71 | met |
+| PRBS15 | 20 | 10002 | 0 | 0.744 | 324 | 19.39 | 10.648 | 66 | met |
+| PRBS15 | 300 | 10002 | 0 | 0.747 | 324 | 89.52 | 158.060 | 72 | met |
 
 ## 250 Mb/s mode
 
@@ -21,9 +21,9 @@ RATE is high, and the figures are taken after the first 992 ns of light.
 
 | Pattern | Input (uA p-p) | Bits decided | Bit errors | Eye width (UI) | Eye height (mV) | vref wander (mV p-p) | vref wander, input (uA p-p) | Run time (s) | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| PRBS7 | 20 | 9852 | 0 | 0.928 | 324 | 3.13 | 3.549 | 88 | met |
-| PRBS7 | 300 | 9852 | 0 | 0.929 | 324 | 27.35 | 53.587 | 83 | met |
-| PRBS15 | 20 | 9852 | 0 | 0.793 | 324 | 6.93 | 7.841 | 76 | met |
-| PRBS15 | 300 | 9852 | 0 | 0.800 | 324 | 59.38 | 116.337 | 82 | met |
+| PRBS7 | 20 | 9852 | 0 | 0.928 | 324 | 3.13 | 3.549 | 38 | met |
+| PRBS7 | 300 | 9852 | 0 | 0.929 | 324 | 29.97 | 53.279 | 42 | met |
+| PRBS15 | 20 | 9852 | 0 | 0.793 | 324 | 6.93 | 7.841 | 41 | met |
+| PRBS15 | 300 | 9852 | 0 | 0.800 | 324 | 65.47 | 116.396 | 45 | met |
 
 A row is met when it has no bit error and an eye of at least 0.5 UI and 200 mV, the specification's eye limits at 20 uA, which are held here at 300 uA as well. Run time is the wall-clock time of one Icarus run on one core, with 3 runs side by side. You can rerun them with `make prbs-long`, and the tables of every run stay in build/model_long.

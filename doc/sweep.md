@@ -10,9 +10,9 @@ The receiver model runs the sign-off timeline at each peak-to-peak input from 4 
 | 8 | 0.911 | 324 | 0.001 | 0 | met |
 | 20 | 0.911 | 324 | 0.002 | 0 | met |
 | 50 | 0.912 | 324 | 0.002 | 0 | met |
-| 100 | 0.913 | 324 | 0.002 | 0 | met |
-| 200 | 0.913 | 324 | 0.002 | 0 | met |
-| 300 | 0.913 | 324 | 0.001 | 0 | met |
+| 100 | 0.915 | 324 | 0.002 | 0 | met |
+| 200 | 0.915 | 324 | 0.002 | 0 | met |
+| 300 | 0.915 | 324 | 0.002 | 0 | met |
 
 ## 150 Mb/s mode, noise on
 
@@ -22,9 +22,9 @@ The receiver model runs the sign-off timeline at each peak-to-peak input from 4 
 | 8 | 0.912 | 324 | 0.001 | 0 | met |
 | 20 | 0.912 | 324 | 0.001 | 0 | met |
 | 50 | 0.912 | 324 | 0.002 | 0 | met |
-| 100 | 0.913 | 324 | 0.002 | 0 | met |
-| 200 | 0.913 | 324 | 0.002 | 0 | met |
-| 300 | 0.913 | 324 | 0.001 | 0 | met |
+| 100 | 0.915 | 324 | 0.002 | 0 | met |
+| 200 | 0.915 | 324 | 0.002 | 0 | met |
+| 300 | 0.915 | 324 | 0.002 | 0 | met |
 
 ## 250 Mb/s mode, noise off
 
@@ -35,8 +35,8 @@ The receiver model runs the sign-off timeline at each peak-to-peak input from 4 
 | 20 | 0.929 | 324 | 0.001 | 0 | met |
 | 50 | 0.930 | 324 | 0.001 | 0 | met |
 | 100 | 0.931 | 324 | 0.002 | 0 | met |
-| 200 | 0.931 | 324 | 0.001 | 0 | met |
-| 300 | 0.930 | 324 | 0.001 | 0 | met |
+| 200 | 0.931 | 324 | 0.002 | 0 | met |
+| 300 | 0.931 | 324 | 0.001 | 0 | met |
 
 ## 250 Mb/s mode, noise on
 
@@ -47,11 +47,11 @@ The receiver model runs the sign-off timeline at each peak-to-peak input from 4 
 | 20 | 0.927 | 324 | 0.013 | 0 | met |
 | 50 | 0.929 | 324 | 0.006 | 0 | met |
 | 100 | 0.931 | 324 | 0.004 | 0 | met |
-| 200 | 0.930 | 324 | 0.003 | 0 | met |
+| 200 | 0.931 | 324 | 0.003 | 0 | met |
 | 300 | 0.930 | 324 | 0.002 | 0 | met |
 
 A row is met when it has no bit error, an eye of at least 0.5 UI and 200 mV and a PWD of at most 0.2 UI. The specification sets the eye limits at 20 uA and the PWD limit at 300 uA only, and they are held at every input and in both modes here.
 
 ![Eye width, eye height and PWD against input in both modes](sweep.png)
 
-You can rerun the sweep with `make sweep`. Each run took 5 to 6 s of one core, with 3 runs side by side.
+You can rerun the sweep with `make sweep`. Each run took 2 to 4 s of one core, with 3 runs side by side.
