@@ -511,7 +511,8 @@ VDD; the cascode (Supply sensitivity with the AGC acting, attempt 3) removed tha
 At 1.32 V the step was 124.7 mV at ff_cold against 138.1 mV on 08e02f5, the loop opened Mf at lower light, and the
 photocurrent that Mf carried at 100 uA raised the figure. CI had no case at 100 uA, and make crossings did not run
 psr_agc. The bench now runs 100 uA as the row supply_sensitivity_light_100, and make crossings runs psr_agc at
-1.32 V with slow MOS at -40 C and fast MOS at 85 C.
+1.32 V with slow MOS at -40 C and fast MOS at 85 C. On the circuits of 92d82cf the new row read 58.1 uA/V at ff_cold
+and 59.2 uA/V at tt (`signoff sim signoff/hubward_rx.toml psr_agc --corner tt,ff_cold`).
 
 The step is now larger at every supply and still independent of VDD. Each trial ran `signoff sim` with the AGC's
 benches and psr_agc at the five corners and the crossings, no mismatch; the step is threshold less hold in the dark
