@@ -5,7 +5,7 @@ hubward-rx is the receiver front end of a 650 nm plastic-optical-fibre link at 1
 into 100 ohm differential for photocurrents of 4 to 300 uA peak-to-peak (5 to 300 uA at 250 Mb/s). A shunt-feedback TIA with a PMOS device
 across its feedback resistor handles the range: an AGC loop opens the PMOS as the signal grows, so that the swing
 at the TIA output stays near 170 mV (144 to 204 mV over the five corners and both modes at 300 uA, agc_acquire
-bench). An RC low-pass of the TIA output, returned to a replica TIA, is the decision
+bench in the clean-clone CI run of b21f84f). An RC low-pass of the TIA output, returned to a replica TIA, is the decision
 threshold. A three-stage limiter drives a CML buffer, and a 6-bit offset DAC on the first stage is set after reset
 by a successive-approximation search with a StrongARM comparator on the output.
 

@@ -528,7 +528,7 @@ benches and psr_agc at the five corners and the crossings, no mismatch; the step
    range then took 0.41 to 0.51 us at ss_hot. A 3 uA amplifier tail in the 150 Mb/s range took 0.418 us at ss_hot.
    Not kept.
 4. xrstep at 247 um with xcc from 3.7 to 3.3 pF: the faster loop recovers from the overshoot before the swing
-   leaves the 10% band. Kept. At 2.6 and 2.4 pF the fast range's swing never settled within 10% at ss_cold and
+   leaves the 10% band. Kept. At 2.6 and 2.4 pF, with xrstep at 250 um, the fast range's swing never settled within 10% at ss_cold and
    ff_cold (0.66 and 0.61 us). With xrstep at 250 um ss_cold took 0.338 us again, because the dip after the
    overshoot crossed the band, so the acquisition at ss_cold lies about 1% of step from that edge.
 
